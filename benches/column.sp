@@ -18,7 +18,7 @@ VDCDS dcds_level 0 {dcds}
 .control
 set num_threads=1
 save v(col) v(vddd) v(dcds_level) v(valid) v(gain16) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
-tran 20n 20.5u uic
+tran 20n 20.5u 0 2n uic
 
 * CDS DIFFERENCE ON COL
 * reset level at the end of AZR, signal level at the end of each INT phase A (the samples)

@@ -8,10 +8,10 @@ CCM vcm 0 100p
 VCMDS vcmd_s 0 1.465
 RCMD vcmd_s vcmd 50
 CCMD vcmd 0 100p
-VRPS vrefp_s 0 1.9
+VRPS vrefp_s 0 1.9034
 RRP vrefp_s vrefp 50
 CRP vrefp 0 100p
-VRNS vrefn_s 0 1.1
+VRNS vrefn_s 0 1.0966
 RRN vrefn_s vrefn 50
 CRN vrefn 0 100p
 VRHS vrefh_s 0 1.6
@@ -52,10 +52,18 @@ AISB d_sb d_sbb line_invert
 ADSB [d_sb d_sbb] [sb_s sbb_s] line_drive
 RSB sb_s sb 100
 RSBB sbb_s sbb 100
+AISO d_so d_sob line_invert
+ADSO [d_so d_sob] [so_s sob_s] line_drive
+RSO so_s so 100
+RSOB sob_s sob 100
 AIFA d_fa d_fab line_invert
 ADFA [d_fa d_fab] [fa_s fab_s] line_drive
 RFA fa_s fa 100
 RFAB fab_s fab 100
+AIFAV d_fav d_favb line_invert
+ADFAV [d_fav d_favb] [fav_s favb_s] line_drive
+RFAV fav_s fav 100
+RFAVB favb_s favb 100
 AIFBX d_fbx d_fbxb line_invert
 ADFBX [d_fbx d_fbxb] [fbx_s fbxb_s] line_drive
 RFBX fbx_s fbx 100
@@ -90,5 +98,7 @@ RVPD vpd_s vpd 100
 RVPDB vpdb_s vpdb 100
 
 * INTEGRATOR
-XCORE col out vcm vcmd vrefp vrefn azo azob azx azxb azv azvb clr clrb sa sab sb sbb fa fab fbx fbxb fbv fbvb fbo fbob dp dpb dz dzb dn dnb vpc vpcb vpd vpdb vbp vbpc vbnc vbn vdda 0 misca_core
+XCORE col out vcm vcmd vrefp vrefn azo azob azx azxb azv azvb clr clrb sa sab sb sbb so sob fa fab
++ fav favb fbx fbxb fbv fbvb fbo fbob dp dpb dz dzb dn dnb vpc vpcb vpd vpdb vbp vbpc vbnc vbn vdda 0
++ misca_core
 XPOUT out 0 cparasitic c=20f

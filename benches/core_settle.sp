@@ -8,13 +8,15 @@ MISCA integrator settling: INT and CONV phases at full swing, 250 ns windows
 
 * COLUMN
 * The column falls by 0.8 V (1x full scale) in the first row and by 0.22 V in the second, so the
-* cyclic steps swing CFB by almost 0.6 V in a sample phase.
+* cyclic steps swing CFB by almost 0.6 V in a sample phase. The first step of each row amplifies
+* with the charge that CFB kept from INT, as in a row.
 VCOL pix 0 PWL(0 1.5 1.2u 1.5 1.3u 0.7 12.2u 0.7 12.3u 1.5 13.2u 1.5 13.3u 1.28)
 XLINE pix col misca_colline
 
 * SWITCH LINES
 .model line_source d_source(input_file="$ROOT/benches/core_settle.vec")
-ALINES [d_azo d_azx d_azv d_clr d_sa d_sb d_fa d_fbx d_fbv d_fbo d_dp d_dz d_dn d_vpc d_vpd] line_source
+ALINES [d_azo d_azx d_azv d_clr d_sa d_sb d_so d_fa d_fav d_fbx d_fbv d_fbo d_dp d_dz d_dn d_vpc
++ d_vpd] line_source
 
 * COMPARATOR INPUTS AS THE OUTPUT LOAD
 VCKL ckl 0 0
@@ -31,23 +33,23 @@ let int_b_mv = 1000 * abs(int_b_end - int_b_final)
 meas tran azc_end find v(out) at=6.25u
 meas tran azc_final find v(out) at=7.95u
 let azc_mv = 1000 * abs(azc_end - azc_final)
-meas tran sample0_end find v(out) at=8.25u
-meas tran sample0_final find v(out) at=9.95u
+meas tran sample0_end find v(out) at=10.25u
+meas tran sample0_final find v(out) at=11.95u
 let sample0_mv = 1000 * abs(sample0_end - sample0_final)
-meas tran amplify0_end find v(out) at=10.25u
-meas tran amplify0_final find v(out) at=11.95u
+meas tran amplify0_end find v(out) at=8.25u
+meas tran amplify0_final find v(out) at=9.95u
 let amplify0_mv = 1000 * abs(amplify0_end - amplify0_final)
-meas tran sample1_end find v(out) at=18.25u
-meas tran sample1_final find v(out) at=19.95u
+meas tran sample1_end find v(out) at=20.25u
+meas tran sample1_final find v(out) at=21.95u
 let sample1_mv = 1000 * abs(sample1_end - sample1_final)
-meas tran amplify1_end find v(out) at=20.25u
-meas tran amplify1_final find v(out) at=21.95u
+meas tran amplify1_end find v(out) at=18.25u
+meas tran amplify1_final find v(out) at=19.95u
 let amplify1_mv = 1000 * abs(amplify1_end - amplify1_final)
-meas tran sample2_end find v(out) at=22.25u
-meas tran sample2_final find v(out) at=23.95u
+meas tran sample2_end find v(out) at=24.25u
+meas tran sample2_final find v(out) at=25.95u
 let sample2_mv = 1000 * abs(sample2_end - sample2_final)
-meas tran amplify2_end find v(out) at=24.25u
-meas tran amplify2_final find v(out) at=25.95u
+meas tran amplify2_end find v(out) at=22.25u
+meas tran amplify2_final find v(out) at=23.95u
 let amplify2_mv = 1000 * abs(amplify2_end - amplify2_final)
 * INT step against (CS/CF) D at 1x full scale
 meas tran col_reset find v(col) at=1.1u

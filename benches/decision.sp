@@ -10,7 +10,8 @@ MISCA gain decision threshold: held DEC, comparator H clocked at 20 MHz, test in
 
 * SWITCH LINES
 .model line_source d_source(input_file="$ROOT/benches/decision.vec")
-ALINES [d_azo d_azx d_azv d_clr d_sa d_sb d_fa d_fbx d_fbv d_fbo d_dp d_dz d_dn d_vpc d_vpd] line_source
+ALINES [d_azo d_azx d_azv d_clr d_sa d_sb d_so d_fa d_fav d_fbx d_fbv d_fbo d_dp d_dz d_dn d_vpc
++ d_vpd] line_source
 
 * COLUMN FROM THE TEST INPUT
 * Reset level 1.5 V through AZR, then a walk from 15 mV to 55 mV below it at 10 mV/us, 0.5 mV a strobe

@@ -1,4 +1,4 @@
-MISCA column offset: one 1x row through the test input, to the first cyclic residue
+MISCA column offset: one 1x row through the test input, to the second cyclic residue
 .include ../circuits/misca_core.sp
 .include ../circuits/misca_ota.sp
 .include ../circuits/misca_bias.sp
@@ -10,7 +10,8 @@ MISCA column offset: one 1x row through the test input, to the first cyclic resi
 
 * SWITCH LINES
 .model line_source d_source(input_file="$ROOT/benches/offset.vec")
-ALINES [d_azo d_azx d_azv d_clr d_sa d_sb d_fa d_fbx d_fbv d_fbo d_dp d_dz d_dn d_vpc d_vpd] line_source
+ALINES [d_azo d_azx d_azv d_clr d_sa d_sb d_so d_fa d_fav d_fbx d_fbv d_fbo d_dp d_dz d_dn d_vpc
++ d_vpd] line_source
 
 * COLUMN FROM THE TEST INPUT, NO SIGNAL
 VTIN tin_s 0 1.5
@@ -29,11 +30,15 @@ XCMPL out vrefl ck ql qlb vdda 0 misca_cmp
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 1n 5.75u
+tran 1n 6u
 let vres = v(out) - v(vcm)
-meas tran residue find vres at=5.74u
-* v0 = G CS/CF times the column offset, with G = 1 and CS/CF = 1/2
-let offset = 2000 * residue
+meas tran residue1 find vres at=5.49u
+meas tran residue2 find vres at=5.99u
+* With zero digits v1 = 2 v0 + e1 and v2 = 2 v1 + e, where e is the error that each later step
+* adds. The code reads v0 + e1/2 + e/2 = (v2 - v1)/2, and 1x with CS/CF = 1/2 doubles it at COL.
+let offset = 1000 * (residue2 - residue1)
+let residue1_mv = 1000 * residue1
+echo "residue1_mv = $&residue1_mv"
 echo "offset_mv = $&offset"
 .endc
 .end

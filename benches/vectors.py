@@ -8,15 +8,16 @@ misca_lsup give. Run it after editing a table: python3 benches/vectors.py
 
 from pathlib import Path
 
-LINES = "AZO AZX AZV CLR SA SB FA FBX FBV FBO DP DZ DN VPC VPD".split()
+LINES = "AZO AZX AZV CLR SA SB SO FA FAV FBX FBV FBO DP DZ DN VPC VPD".split()
 OFF_NS, ON_NS = 1, 12
 
 AZR = "AZO AZX SA FA FBX FBO VPC"
 HOLD = "SA FA FBX FBO VPC"
-DEC = "CLR SA FA FBX FBO VPD"
-DEC_2 = "CLR SA FA FBX FBO VPC"  # VPI back on VCM before CF is released
+DEC = "CLR SA FAV FBV DZ VPD"
+DEC_2 = "CLR SA FAV FBV DZ VPC"  # VPI back on VCM while CF is still cleared
 INT_B = "SB FA FBX FBO VPC"
-AZC_1 = "AZO AZV SA VPC"
+AZC_1 = "AZO AZV SO VPC"
+AZC_2 = "SA FA VPC"  # CFA back in feedback, CFB floating with its charge from INT
 SAMPLE = "SA FA FBV FBO VPC"
 
 # start (us), lines closed
@@ -24,17 +25,17 @@ TABLES = {
     # INT and CONV phases held 2 us, so that each 250 ns value can be compared with its settled one
     "core_settle": [
         (0.0, AZR), (1.0, HOLD), (2.0, DEC), (2.25, DEC_2), (2.5, HOLD), (3.0, INT_B), (5.0, HOLD), (5.5, AZC_1),
-        (6.0, HOLD), (8.0, SAMPLE), (10.0, "SA FA FBX DP VPC"),
-        (12.0, AZR), (13.0, HOLD), (14.0, DEC), (14.25, DEC_2), (14.5, HOLD), (15.0, INT_B), (15.5, HOLD), (16.0, AZC_1),
-        (16.5, HOLD), (18.0, SAMPLE), (20.0, "SA FA FBX DP VPC"), (22.0, SAMPLE), (24.0, "SA FA FBX DN VPC"),
-        (26.0, SAMPLE),
+        (6.0, AZC_2), (8.0, "SA FA FBX DP VPC"), (10.0, SAMPLE),
+        (12.0, AZR), (13.0, HOLD), (14.0, DEC), (14.25, DEC_2), (14.5, HOLD), (15.0, INT_B), (15.5, AZC_1),
+        (16.0, AZC_2), (18.0, "SA FA FBX DP VPC"), (20.0, SAMPLE), (22.0, "SA FA FBX DN VPC"), (24.0, SAMPLE),
+        (26.0, "SA FA FBX DZ VPC"),
     ],
     # reset, then the gain decision held while the test input walks the column down
     "decision": [(0.0, AZR), (1.0, HOLD), (1.5, DEC)],
-    # one 1x row at the row's own pace, up to the first cyclic sample
+    # one 1x row at the row's own pace, through the second cyclic residue with zero digits
     "offset": [
-        (0.0, AZR), (2.0, HOLD), (3.5, DEC), (3.75, DEC_2), (4.0, HOLD), (4.25, INT_B), (4.5, HOLD), (4.75, HOLD),
-        (5.0, AZC_1), (5.25, HOLD), (5.5, SAMPLE),
+        (0.0, AZR), (2.0, HOLD), (3.5, DEC), (3.75, DEC_2), (4.0, HOLD), (4.25, INT_B), (4.5, AZC_1),
+        (4.75, AZC_2), (5.25, "SA FA FBX DZ VPC"), (5.5, SAMPLE), (5.75, "SA FA FBX DZ VPC"),
     ],
 }
 

@@ -1,7 +1,7 @@
 .subckt misca_column COL TIN VCM VCMD VREFP VREFN VREFH VREFL IREF CLK AZO1 AZO2 AZX1 AZX2 AZV1
 + AZV2 CLR1 CLR2 SA1 SA2 SB1 SB2 FA1 FA2 FBX1 FBX2 FBV1 FBV2 FBO1 FBO2 DP1 DP2 DZ1 DZ2 DN1 DN2
-+ VPC1 VPC2 VPD1 VPD2 HCOL1 HCOL2 HREF1 HREF2 CKH1 CKH2 CKL1 CKL2 TST CMPH CMPL VDDA VDDD VSSA
-+ VSSD
++ VPC1 VPC2 VPD1 VPD2 HCOL1 HCOL2 HREF1 HREF2 CKH1 CKH2 CKL1 CKL2 SO1 SO2 FAV1 FAV2 TST CMPH CMPL
++ VDDA VDDD VSSA VSSD
 
 * BIAS AND COLUMN LOAD
 XBIAS IREF vbnl vbp vbpc vbnc vbn VDDA VSSA misca_bias
@@ -15,16 +15,19 @@ XTSW TIN COL test testb VDDA VSSA misca_testsw
 * PHASES
 XPHASE CLK AZO1 AZO2 AZX1 AZX2 AZV1 AZV2 CLR1 CLR2 SA1 SA2 SB1 SB2 FA1 FA2 FBX1 FBX2 FBV1 FBV2
 + FBO1 FBO2 DP1 DP2 DZ1 DZ2 DN1 DN2 VPC1 VPC2 VPD1 VPD2 HCOL1 HCOL2 HREF1 HREF2 CKH1 CKH2 CKL1
-+ CKL2 p_azo p_azob p_azx p_azxb p_azv p_azvb p_clr p_clrb p_sa p_sab p_sb p_sbb p_fa p_fab
-+ p_fbx p_fbxb p_fbv p_fbvb p_fbo p_fbob p_dp p_dpb p_dz p_dzb p_dn p_dnb p_vpc p_vpcb p_vpd
-+ p_vpdb p_hcol p_hcolb p_href p_hrefb p_ckh p_ckhb p_ckl p_cklb VDDD VSSD misca_phase
++ CKL2 SO1 SO2 FAV1 FAV2 p_azo p_azob p_azx p_azxb p_azv p_azvb p_clr p_clrb p_sa p_sab p_sb
++ p_sbb p_fa p_fab p_fbx p_fbxb p_fbv p_fbvb p_fbo p_fbob p_dp p_dpb p_dz p_dzb p_dn p_dnb p_vpc
++ p_vpcb p_vpd p_vpdb p_hcol p_hcolb p_href p_hrefb p_ckh p_ckhb p_ckl p_cklb p_so p_sob p_fav
++ p_favb VDDD VSSD misca_phase
 XLSAZO p_azo p_azob azo azob VDDD VDDA VSSA misca_lsup
 XLSAZX p_azx p_azxb azx azxb VDDD VDDA VSSA misca_lsup
 XLSAZV p_azv p_azvb azv azvb VDDD VDDA VSSA misca_lsup
 XLSCLR p_clr p_clrb clr clrb VDDD VDDA VSSA misca_lsup
 XLSSA p_sa p_sab sa sab VDDD VDDA VSSA misca_lsup
 XLSSB p_sb p_sbb sb sbb VDDD VDDA VSSA misca_lsup
+XLSSO p_so p_sob so sob VDDD VDDA VSSA misca_lsup
 XLSFA p_fa p_fab fa fab VDDD VDDA VSSA misca_lsup
+XLSFAV p_fav p_favb fav favb VDDD VDDA VSSA misca_lsup
 XLSFBX p_fbx p_fbxb fbx fbxb VDDD VDDA VSSA misca_lsup
 XLSFBV p_fbv p_fbvb fbv fbvb VDDD VDDA VSSA misca_lsup
 XLSFBO p_fbo p_fbob fbo fbob VDDD VDDA VSSA misca_lsup
@@ -39,9 +42,9 @@ XLSCKH p_ckh p_ckhb ckh ckhb VDDD VDDA VSSA misca_lsup
 XLSCKL p_ckl p_cklb ckl cklb VDDD VDDA VSSA misca_lsup
 
 * INTEGRATOR
-XCORE COL OUT VCM VCMD VREFP VREFN azo azob azx azxb azv azvb clr clrb sa sab sb sbb fa fab fbx
-+ fbxb fbv fbvb fbo fbob dp dpb dz dzb dn dnb vpc vpcb vpd vpdb vbp vbpc vbnc vbn VDDA VSSA
-+ misca_core
+XCORE COL OUT VCM VCMD VREFP VREFN azo azob azx azxb azv azvb clr clrb sa sab sb sbb so sob fa
++ fab fav favb fbx fbxb fbv fbvb fbo fbob dp dpb dz dzb dn dnb vpc vpcb vpd vpdb vbp vbpc vbnc vbn
++ VDDA VSSA misca_core
 
 * COMPARATOR H INPUT
 * break-before-make pair: COL for the gain decision, VREFH for the cyclic steps

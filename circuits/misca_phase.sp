@@ -16,9 +16,9 @@ X3 OUT OUTB VDDD VSSD sg13g2_inv_1           ; unit drive, one up-shifter input
 
 .subckt misca_phase CLK AZO1 AZO2 AZX1 AZX2 AZV1 AZV2 CLR1 CLR2 SA1 SA2 SB1 SB2 FA1 FA2 FBX1
 + FBX2 FBV1 FBV2 FBO1 FBO2 DP1 DP2 DZ1 DZ2 DN1 DN2 VPC1 VPC2 VPD1 VPD2 HCOL1 HCOL2 HREF1 HREF2
-+ CKH1 CKH2 CKL1 CKL2 AZO AZOB AZX AZXB AZV AZVB CLR CLRB SA SAB SB SBB FA FAB FBX FBXB FBV FBVB
-+ FBO FBOB DP DPB DZ DZB DN DNB VPC VPCB VPD VPDB HCOL HCOLB HREF HREFB CKH CKHB CKL CKLB VDDD
-+ VSSD
++ CKH1 CKH2 CKL1 CKL2 SO1 SO2 FAV1 FAV2 AZO AZOB AZX AZXB AZV AZVB CLR CLRB SA SAB SB SBB FA FAB
++ FBX FBXB FBV FBVB FBO FBOB DP DPB DZ DZB DN DNB VPC VPCB VPD VPDB HCOL HCOLB HREF HREFB CKH CKHB
++ CKL CKLB SO SOB FAV FAVB VDDD VSSD
 
 * CLOCK BUFFERS
 * The mux select follows the timer clock through a delay cell, so DTB has fallen well before
@@ -28,7 +28,7 @@ XC1 CLKN CLK VDDD VSSD sg13g2_inv_2          ; light load on the CLK pin
 XC2 CLKA CLKN VDDD VSSD sg13g2_inv_4         ; sharp timer clock into the XOR and the RC driver
 XC6 SELD CLKA VDDD VSSD sg13g2_dlygate4sd1_1 ; about 0.4 ns behind the timer clock
 XC3 SELN SELD VDDD VSSD sg13g2_inv_2         ; taper towards XC4
-XC4 SEL SELN VDDD VSSD sg13g2_inv_8          ; 19 mux selects, about 100 fF
+XC4 SEL SELN VDDD VSSD sg13g2_inv_8          ; 21 mux selects, about 110 fF
 
 * DEAD-TIME TIMER
 XT1 RCIN CLKA VDDD VSSD sg13g2_inv_1         ; its output resistance is small against XR1
@@ -36,7 +36,7 @@ XR1 RCIN RC VSSD rppd w=0.5u l=40u           ; 21 kOhm, with XC5 a 12 ns RC for 
 XC5 RC VSSD cap_cmim w=20u l=20u             ; 0.6 pF, large against the gate load on RC
 XT2 CLKD RC VDDD VSSD sg13g2_inv_1           ; unit input load on the RC node
 XT3 DT CLKA CLKD VDDD VSSD sg13g2_xor2_1     ; DT is high from a CLK edge until CLKD follows
-XT4 DTB DT VDDD VSSD sg13g2_inv_4            ; 17 o21ai inputs, about 50 fF
+XT4 DTB DT VDDD VSSD sg13g2_inv_4            ; 19 o21ai inputs, about 55 fF
 
 * SWITCH LINES
 XLAZO AZO1 AZO2 SEL DTB AZO AZOB VDDD VSSD misca_phase_line
@@ -45,7 +45,9 @@ XLAZV AZV1 AZV2 SEL DTB AZV AZVB VDDD VSSD misca_phase_line
 XLCLR CLR1 CLR2 SEL DTB CLR CLRB VDDD VSSD misca_phase_line
 XLSA SA1 SA2 SEL DTB SA SAB VDDD VSSD misca_phase_line
 XLSB SB1 SB2 SEL DTB SB SBB VDDD VSSD misca_phase_line
+XLSO SO1 SO2 SEL DTB SO SOB VDDD VSSD misca_phase_line
 XLFA FA1 FA2 SEL DTB FA FAB VDDD VSSD misca_phase_line
+XLFAV FAV1 FAV2 SEL DTB FAV FAVB VDDD VSSD misca_phase_line
 XLFBX FBX1 FBX2 SEL DTB FBX FBXB VDDD VSSD misca_phase_line
 XLFBV FBV1 FBV2 SEL DTB FBV FBVB VDDD VSSD misca_phase_line
 XLFBO FBO1 FBO2 SEL DTB FBO FBOB VDDD VSSD misca_phase_line

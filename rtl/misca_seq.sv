@@ -2,7 +2,6 @@
 `timescale 1ns/1ps
 
 module misca_seq #(
-  parameter int GAIN_TRIM  = 31, // code scale error in 1/4096, taken out of every code
   parameter int OFFSET_1X  = 36, // code offset at 1x, in LSB
   parameter int OFFSET_16X = 82  // code offset at 16x, in LSB
 ) (
@@ -20,7 +19,9 @@ module misca_seq #(
   output logic               CLR1,  CLR2,
   output logic               SA1,   SA2,
   output logic               SB1,   SB2,
+  output logic               SO1,   SO2,
   output logic               FA1,   FA2,
+  output logic               FAV1,  FAV2,
   output logic               FBX1,  FBX2,
   output logic               FBV1,  FBV2,
   output logic               FBO1,  FBO2,
@@ -64,20 +65,26 @@ module misca_seq #(
   localparam int HREF = 16;
   localparam int CKH  = 17;
   localparam int CKL  = 18;
+  localparam int SO   = 19;
+  localparam int FAV  = 20;
+  localparam int LINES = 21;
 
   // PHASE PATTERNS
-  localparam logic [18:0] HOLD     = 19'(1 << SA) | 19'(1 << FA) | 19'(1 << FBX) | 19'(1 << FBO)
-                                   | 19'(1 << VPC) | 19'(1 << HCOL);
-  localparam logic [18:0] REST     = HOLD | 19'(1 << AZO) | 19'(1 << AZX);
-  localparam logic [18:0] DECIDE   = (HOLD & ~19'(1 << VPC)) | 19'(1 << CLR) | 19'(1 << VPD);
-  localparam logic [18:0] RELEASE  = HOLD | 19'(1 << CLR);
-  localparam logic [18:0] SAMPLE_B = (HOLD & ~19'(1 << SA)) | 19'(1 << SB);
-  localparam logic [18:0] REZERO   = 19'(1 << AZO) | 19'(1 << AZV) | 19'(1 << SA) | 19'(1 << VPC)
-                                   | 19'(1 << HREF);
-  localparam logic [18:0] CONVERT  = 19'(1 << SA) | 19'(1 << FA) | 19'(1 << VPC) | 19'(1 << HREF);
-  localparam logic [18:0] CONV_IN  = CONVERT | 19'(1 << FBV) | 19'(1 << FBO);
-  localparam logic [18:0] CONV_AMP = CONVERT | 19'(1 << FBX);
-  localparam logic [18:0] STROBE   = 19'(1 << CKH) | 19'(1 << CKL);
+  localparam logic [LINES-1:0] HOLD     = LINES'(1 << SA) | LINES'(1 << FA) | LINES'(1 << FBX)
+                                        | LINES'(1 << FBO) | LINES'(1 << VPC) | LINES'(1 << HCOL);
+  localparam logic [LINES-1:0] REST     = HOLD | LINES'(1 << AZO) | LINES'(1 << AZX);
+  localparam logic [LINES-1:0] CLEAR    = LINES'(1 << SA) | LINES'(1 << HCOL) | LINES'(1 << CLR)
+                                        | LINES'(1 << FAV) | LINES'(1 << FBV) | LINES'(1 << DZ);
+  localparam logic [LINES-1:0] DECIDE   = CLEAR | LINES'(1 << VPD);
+  localparam logic [LINES-1:0] RELEASE  = CLEAR | LINES'(1 << VPC);
+  localparam logic [LINES-1:0] SAMPLE_B = (HOLD & ~LINES'(1 << SA)) | LINES'(1 << SB);
+  localparam logic [LINES-1:0] REZERO   = LINES'(1 << AZO) | LINES'(1 << AZV) | LINES'(1 << SO)
+                                        | LINES'(1 << VPC) | LINES'(1 << HREF);
+  localparam logic [LINES-1:0] CONVERT  = LINES'(1 << SA) | LINES'(1 << FA) | LINES'(1 << VPC)
+                                        | LINES'(1 << HREF);
+  localparam logic [LINES-1:0] CONV_IN  = CONVERT | LINES'(1 << FBV) | LINES'(1 << FBO);
+  localparam logic [LINES-1:0] CONV_AMP = CONVERT | LINES'(1 << FBX);
+  localparam logic [LINES-1:0] STROBE   = LINES'(1 << CKH) | LINES'(1 << CKL);
 
   // STATES
   localparam logic [2:0] S_IDLE = 3'd0;
@@ -94,8 +101,8 @@ module misca_seq #(
   logic               test_row;           // TEST captured at START
   logic               test_next;
   logic               amplify;            // CONV amplify phase may follow the comparators
-  logic [18:0]        phase1, phase2;
-  logic [18:0]        phase1_next, phase2_next;
+  logic [LINES-1:0]   phase1, phase2;
+  logic [LINES-1:0]   phase1_next, phase2_next;
   logic signed [13:0] sum;
   logic signed [13:0] total;
   logic [13:0]        weight;
@@ -156,21 +163,23 @@ module misca_seq #(
         phase2_next = HOLD;
       end
       S_DEC: begin
-        // VPI returns to VCM behind the strobe while CF is still shorted, so the 35 mV step
-        // of X is not integrated on the parasitic of X.
+        // CF is cleared on VCM while X-OUT closes the loop. VPI returns to VCM behind the
+        // strobe, with CF still off X, so the 35 mV step of X reaches no capacitor that integrates.
         phase1_next = DECIDE;
-        phase2_next = RELEASE | 19'(1 << CKH);
+        phase2_next = RELEASE | LINES'(1 << CKH);
       end
       S_INT: begin
         phase1_next = HOLD;
         phase2_next = SAMPLE_B;
       end
       S_AZC: begin
+        // CFA and CFB float with v0 while the OTA re-zeroes, then CFA returns alone.
         phase1_next = REZERO;
-        phase2_next = CONVERT | 19'(1 << FBX) | 19'(1 << FBO);
+        phase2_next = CONVERT;
       end
       S_CONV: begin
-        phase1_next = CONV_IN | STROBE;
+        // The first step amplifies with the charge that CFB kept from INT, so it has no sample.
+        phase1_next = ((count_next == 4'd0) ? CONVERT : CONV_IN) | STROBE;
         phase2_next = (count_next == 4'd12) ? CONV_IN : CONV_AMP;
       end
       default: begin
@@ -223,11 +232,8 @@ module misca_seq #(
   assign weight = 14'd2048 >> count;
   assign total  = sum + (CMPH ? 14'sd1 : 14'sd0);
 
-  // The fixed constants come from the typical schematic and are the same at every corner.
-  always_comb begin
-    trimmed = int'(total) - (GAIN16 ? OFFSET_16X : OFFSET_1X);
-    trimmed = trimmed - ((trimmed * GAIN_TRIM + 2048) >>> 12);
-  end
+  // The fixed offsets are the same at every corner. The gain is set by the references.
+  assign trimmed = int'(total) - (GAIN16 ? OFFSET_16X : OFFSET_1X);
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -257,7 +263,7 @@ module misca_seq #(
   // DP2, DZ2 and DN2 follow the comparator latches directly, so the amplify phase
   // sees the decision strobed at the start of its own clock.
   assign DP2 = amplify && CMPH;
-  assign DZ2 = amplify && !CMPH && CMPL;
+  assign DZ2 = (amplify && !CMPH && CMPL) || phase2[DZ];
   assign DN2 = amplify && !CMPH && !CMPL;
 
   // OUTPUTS
@@ -267,7 +273,9 @@ module misca_seq #(
   assign {CLR1,  CLR2}  = {phase1[CLR],  phase2[CLR]};
   assign {SA1,   SA2}   = {phase1[SA],   phase2[SA]};
   assign {SB1,   SB2}   = {phase1[SB],   phase2[SB]};
+  assign {SO1,   SO2}   = {phase1[SO],   phase2[SO]};
   assign {FA1,   FA2}   = {phase1[FA],   phase2[FA]};
+  assign {FAV1,  FAV2}  = {phase1[FAV],  phase2[FAV]};
   assign {FBX1,  FBX2}  = {phase1[FBX],  phase2[FBX]};
   assign {FBV1,  FBV2}  = {phase1[FBV],  phase2[FBV]};
   assign {FBO1,  FBO2}  = {phase1[FBO],  phase2[FBO]};

@@ -2,14 +2,14 @@
 `timescale 1ns/1ps
 
 // The output is split into two words because the Icarus shim of d_cosim carries at most
-// 32 bits a port. Listed one after the other in the instance, they read as one 57-bit list.
+// 32 bits a port. Listed one after the other in the instance, they read as one 61-bit list.
 module misca_seq_cosim (
   input  [7:0]  din,
   output [31:0] dout_high,
-  output [24:0] dout_low
+  output [28:0] dout_low
 );
 
-  wire [56:0] lines;
+  wire [60:0] lines;
 
   misca_seq sequencer (
     .CLK        (din[7]),
@@ -19,13 +19,15 @@ module misca_seq_cosim (
     .FORCE_GAIN (din[3:2]),
     .CMPH       (din[1]),
     .CMPL       (din[0]),
-    .AZO1 (lines[56]), .AZO2 (lines[55]),
-    .AZX1 (lines[54]), .AZX2 (lines[53]),
-    .AZV1 (lines[52]), .AZV2 (lines[51]),
-    .CLR1 (lines[50]), .CLR2 (lines[49]),
-    .SA1  (lines[48]), .SA2  (lines[47]),
-    .SB1  (lines[46]), .SB2  (lines[45]),
-    .FA1  (lines[44]), .FA2  (lines[43]),
+    .AZO1 (lines[60]), .AZO2 (lines[59]),
+    .AZX1 (lines[58]), .AZX2 (lines[57]),
+    .AZV1 (lines[56]), .AZV2 (lines[55]),
+    .CLR1 (lines[54]), .CLR2 (lines[53]),
+    .SA1  (lines[52]), .SA2  (lines[51]),
+    .SB1  (lines[50]), .SB2  (lines[49]),
+    .SO1  (lines[48]), .SO2  (lines[47]),
+    .FA1  (lines[46]), .FA2  (lines[45]),
+    .FAV1 (lines[44]), .FAV2 (lines[43]),
     .FBX1 (lines[42]), .FBX2 (lines[41]),
     .FBV1 (lines[40]), .FBV2 (lines[39]),
     .FBO1 (lines[38]), .FBO2 (lines[37]),
@@ -47,7 +49,7 @@ module misca_seq_cosim (
     .CODE   (lines[12:0])
   );
 
-  assign dout_high = lines[56:25];
-  assign dout_low  = lines[24:0];
+  assign dout_high = lines[60:29];
+  assign dout_low  = lines[28:0];
 
 endmodule

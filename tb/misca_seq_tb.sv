@@ -16,7 +16,7 @@ module misca_seq_tb;
   // LINE INDICES
   localparam int AZO = 0, AZX = 1, AZV = 2, CLR = 3, SA = 4, SB = 5, FA = 6, FBX = 7, FBV = 8;
   localparam int FBO = 9, DP = 10, DZ = 11, DN = 12, VPC = 13, VPD = 14, HCOL = 15, HREF = 16;
-  localparam int CKH = 17, CKL = 18;
+  localparam int CKH = 17, CKL = 18, SO = 19, FAV = 20;
 
   // DUT
   logic       CLK = 1'b0;
@@ -27,12 +27,12 @@ module misca_seq_tb;
   logic [1:0] FORCE_GAIN = 2'bxx;
   logic       START = 1'bx;
 
-  wire [18:0]        enable1, enable2;
+  wire [20:0]        enable1, enable2;
   wire               TST, RST, TX, SEL, GAIN16, VALID;
   wire signed [12:0] CODE;
 
   // The behavioural column is ideal, so the product's constants are set to zero here.
-  misca_seq #(.GAIN_TRIM(0), .OFFSET_1X(0), .OFFSET_16X(0)) dut (
+  misca_seq #(.OFFSET_1X(0), .OFFSET_16X(0)) dut (
     .CLK, .RST_N, .CMPH, .CMPL, .TEST, .FORCE_GAIN, .START,
     .AZO1 (enable1[AZO]),  .AZO2 (enable2[AZO]),
     .AZX1 (enable1[AZX]),  .AZX2 (enable2[AZX]),
@@ -40,7 +40,9 @@ module misca_seq_tb;
     .CLR1 (enable1[CLR]),  .CLR2 (enable2[CLR]),
     .SA1  (enable1[SA]),   .SA2  (enable2[SA]),
     .SB1  (enable1[SB]),   .SB2  (enable2[SB]),
+    .SO1  (enable1[SO]),   .SO2  (enable2[SO]),
     .FA1  (enable1[FA]),   .FA2  (enable2[FA]),
+    .FAV1 (enable1[FAV]),  .FAV2 (enable2[FAV]),
     .FBX1 (enable1[FBX]),  .FBX2 (enable2[FBX]),
     .FBV1 (enable1[FBV]),  .FBV2 (enable2[FBV]),
     .FBO1 (enable1[FBO]),  .FBO2 (enable2[FBO]),
@@ -57,21 +59,20 @@ module misca_seq_tb;
   );
 
   // A copy with fixed constants, so that the trim arithmetic is checked on the same rows
-  localparam int TRIM_GAIN = 27, TRIM_1X = 22, TRIM_16X = 40;
+  localparam int TRIM_1X = 22, TRIM_16X = 40;
   wire signed [12:0] CODE_TRIM;
 
-  misca_seq #(.GAIN_TRIM(TRIM_GAIN), .OFFSET_1X(TRIM_1X), .OFFSET_16X(TRIM_16X)) trimmed (
+  misca_seq #(.OFFSET_1X(TRIM_1X), .OFFSET_16X(TRIM_16X)) trimmed (
     .CLK, .RST_N, .CMPH, .CMPL, .TEST, .FORCE_GAIN, .START, .CODE(CODE_TRIM)
   );
 
   function automatic int trim_of(input int code, input logic gain16);
-    int shifted = code - (gain16 ? TRIM_16X : TRIM_1X);
-    int value = shifted - ((shifted * TRIM_GAIN + 2048) >>> 12);
+    int value = code - (gain16 ? TRIM_16X : TRIM_1X);
     return value > 4095 ? 4095 : (value < -4096 ? -4096 : value);
   endfunction
 
-  wire [18:0] line = CLK ? enable1 : enable2;
-  wire [56:0] outputs = {enable1, enable2, TST, RST, TX, SEL, GAIN16, VALID, CODE};
+  wire [20:0] line = CLK ? enable1 : enable2;
+  wire [60:0] outputs = {enable1, enable2, TST, RST, TX, SEL, GAIN16, VALID, CODE};
 
   always #(HALF) CLK = !CLK;
 
@@ -80,7 +81,7 @@ module misca_seq_tb;
   real col = VP;
   real x_base = VP;    // X node level held by CAZ
   real v = 0.0;        // OUT - X on the feedback capacitor
-  real cfb = 0.0;      // residue sampled on CFB
+  real cfb = 0.0;      // charge on CFB, as a residue
   real cs_top = VP;    // CS top plate level
   real vpi_shift = 0.0; // VPI below VCM, settled a quarter clock after an edge
   int  model_errors = 0;
@@ -111,13 +112,23 @@ module misca_seq_tb;
     else if (TST) col = VP;
 
     // AUTO-ZERO
+    // At AZC both halves of CF float with v0, and CFB keeps its share for the first step.
     if (line[AZO]) begin
       if (line[AZX]) x_base = col;
-      else if (line[AZV]) x_base = VCM;
+      else if (line[AZV]) begin
+        if (line[FA] || line[FBX] || line[FBO]) model_error("CF in the loop while X is re-zeroed");
+        if (!line[SO]) model_error("CS off OUT during AZC");
+        if (x_base != VCM) cfb = v;
+        x_base = VCM;
+      end
       if (line[FA]) v = 0.0;
     end
 
-    if (line[CLR]) v = 0.0;
+    // CF cleared on VCM while X-OUT closes the loop
+    if (line[CLR]) begin
+      if (!(line[FAV] && line[FBV] && line[DZ]) || line[FA] || line[FBX]) model_error("CF not cleared on VCM");
+      v = 0.0;
+    end
 
     // INTEGRATION
     if (line[SA] && line[SB]) model_error("CS top plate on COL and X");
@@ -188,9 +199,9 @@ module misca_seq_tb;
     $display("%s  %-24s %s", ok ? "PASS" : "FAIL", name, detail);
   endtask
 
-  function automatic int unknown_bits(input logic [56:0] value);
+  function automatic int unknown_bits(input logic [60:0] value);
     int n = 0;
-    for (int i = 0; i < 57; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) n++;
+    for (int i = 0; i < 61; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) n++;
     return n;
   endfunction
 
@@ -199,14 +210,15 @@ module misca_seq_tb;
 
   // Icarus 13 miscounts $countones over a concatenation indexed by localparam ints
   // (it returned 7 for two bits), so the pairs are summed as integers.
-  function automatic int high(input logic [18:0] e, input int a, input int b,
+  function automatic int high(input logic [20:0] e, input int a, input int b,
                               input int c = -1, input int d = -1);
     return int'(e[a]) + int'(e[b]) + (c >= 0 ? int'(e[c]) : 0) + (d >= 0 ? int'(e[d]) : 0);
   endfunction
 
-  function automatic int conflict_count(input logic [18:0] e);
+  function automatic int conflict_count(input logic [20:0] e);
     int n = 0;
-    if (high(e, SA, SB) > 1) n++;
+    if (high(e, SA, SB, SO) > 1) n++;
+    if (high(e, FA, FAV) > 1) n++;
     if (high(e, FBX, FBV) > 1) n++;
     if (high(e, FBO, DP, DZ, DN) > 1) n++;
     if (high(e, VPC, VPD) > 1) n++;
@@ -422,8 +434,7 @@ module misca_seq_tb;
     code_case("gain_edge_40mv", 0.040, 2'b00, 1'b0, ideal_code(0.040, 1'b0), 1);
 
     // FIXED CONSTANTS
-    // 1536 less 22 is 1514, and 1514 * 27 / 4096 rounds to 10
-    if (trim_of(1536, 1'b0) != 1504) $fatal(1, "trim_of is wrong");
+    if (trim_of(1536, 1'b0) != 1514) $fatal(1, "trim_of is wrong");
     run_row(0.3, 2'b00, 1'b0, 0);
     report("trim_1x", CODE_TRIM === 13'(trim_of(row_code, 1'b0)),
            $sformatf("code %0d trimmed to %0d (expect %0d)", row_code, CODE_TRIM, trim_of(row_code, 1'b0)));

@@ -47,17 +47,6 @@ XSDN cfb_bot VREFN DN DNB VDDA VSSA misca_capsw_sww
 XSVPC VPI VCM VPC VPCB VDDA VSSA misca_capsw_sw
 XSVPD VPI VCMD VPD VPDB VDDA VSSA misca_capsw_sw
 
-* PLATE AND WIRE LOADS (ESTIMATES)
-* MIM bottom plates see about 8 fF to substrate, top plates 2 fF of via and strap
-XPX x VSSA cparasitic c=14f
-XPG G VSSA cparasitic c=5f
-XPCST cs_top VSSA cparasitic c=4f
-XPCSB VCM VSSA cparasitic c=8f
-XPFAT cfa_top VSSA cparasitic c=3f
-XPFAB cfa_bot VSSA cparasitic c=9f
-XPFBT cfb_top VSSA cparasitic c=3f
-XPFBB cfb_bot VSSA cparasitic c=10f
-XPVPI VPI VSSA cparasitic c=4f
 .ends misca_capsw
 
 * Plain transmission gate: 0.6/0.45 keeps Ron under 16 kOhm (1 pF, 16 ns) at ss_cold and 1.9 V

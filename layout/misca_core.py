@@ -1,0 +1,339 @@
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.environ.get("KLAYOUT_PATH", os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")).split(":")[0]
+sys.path += [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# SWITCH SIZES (um)
+SWITCHES = {  # kind: main W, dummy W (half size, both sides)
+    "sw": (0.6, None),
+    "swd": (0.6, 0.3),
+    "sww": (2.0, None),
+    "swdw": (1.5, 0.75),
+}
+SWITCH_L = 0.45
+
+# SWITCH ORDER, LEFT TO RIGHT
+CAPSW = [  # instance, kind, A, B, ON, ONB
+    ("SVPD", "sw", "VPI", "VCMD", "VPD", "VPDB"),
+    ("SVPC", "sw", "VPI", "VCM", "VPC", "VPCB"),
+    ("SDN", "sww", "cfb_bot", "VREFN", "DN", "DNB"),
+    ("SDP", "sww", "cfb_bot", "VREFP", "DP", "DPB"),
+    ("SDZ", "sww", "cfb_bot", "VCM", "DZ", "DZB"),
+    ("SFBO", "sww", "cfb_bot", "OUT", "FBO", "FBOB"),
+    ("SFBV", "swdw", "cfb_top", "VCM", "FBV", "FBVB"),
+    ("SFBX", "swdw", "cfb_top", "x", "FBX", "FBXB"),
+    ("SAZX", "swd", "x", "COL", "AZX", "AZXB"),
+    ("SAZV", "swd", "x", "VCM", "AZV", "AZVB"),
+    ("SCLR", "swd", "x", "OUT", "CLR", "CLRB"),
+    ("SSB", "swd", "cs_top", "x", "SB", "SBB"),
+    ("SSA", "swd", "cs_top", "COL", "SA", "SAB"),
+    ("SSO", "sw", "cs_top", "OUT", "SO", "SOB"),
+    ("SFAT", "swd", "cfa_top", "x", "FA", "FAB"),
+    ("SFVT", "swd", "cfa_top", "VCM", "FAV", "FAVB"),
+    ("SFAB", "sw", "cfa_bot", "OUT", "FA", "FAB"),
+    ("SFVB", "sw", "cfa_bot", "VCM", "FAV", "FAVB"),
+    ("SAZO", "swd", "OUT", "G", "AZO", "AZOB"),
+]
+
+# CAPACITOR ARRAY
+# Rows 1 and 2 of a 4 x 6 grid hold the halves, point-symmetric about the centre; the rest is the dummy ring.
+ARRAY = {  # (row, column): top plate, bottom plate
+    (2, 1): ("cfa_top", "cfa_bot"), (2, 2): ("cs_top", "VCM"), (2, 3): ("G", "x"), (2, 4): ("cfb_top", "cfb_bot"),
+    (1, 1): ("cfb_top", "cfb_bot"), (1, 2): ("G", "x"), (1, 3): ("cs_top", "VCM"), (1, 4): ("cfa_top", "cfa_bot"),
+}
+UNIT = 18.2
+GAP = 3.4
+PITCH = UNIT + GAP
+TRACKS = ["VCM", "OUT", "COL", "VPI", "cfb_bot", "cfb_top", "cfa_bot", "cfa_top", "G", "x", "cs_top"]
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+pcells = {}
+
+
+# DRAWING HELPERS
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(cell, name, points, width):
+    path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+    cell.shapes(layout.layer(*LAYERS[name])).insert(path.polygon())
+
+
+def label(cell, name, x, y, text):
+    number = LAYERS[name][0]
+    cell.shapes(layout.layer(number, 25)).insert(db.DText(text, x, y))
+
+
+def device(cell, kind, x, y, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+    cell.insert(db.DCellInstArray(pcells[key].cell_index(), db.DTrans(x, y)))
+
+
+def via(cell, x, y, lower, upper, width=0.3, height=0.5):
+    """Single vias from Metal<lower> to Metal<upper> at (x, y), with a pad on every level."""
+    for level in range(lower, upper + 1):
+        box(cell, METALS[level - 1], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        if level < upper:
+            box(cell, VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via4_array(cell, x, y):
+    box(cell, "Metal4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    for dx in (-0.205, 0.205):
+        for dy in (-0.205, 0.205):
+            box(cell, "Via4", x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+
+
+def top_stack(cell, x, y):
+    """TopMetal2 down to a Metal4 pad, centred on (x, y)."""
+    box(cell, "TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+    box(cell, "TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    box(cell, "TopMetal1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+    box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    box(cell, "Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    via4_array(cell, x, y)
+
+
+def tie(cell, x1, x2, y, ntype):
+    """Well or substrate tie, 0.8 um tall, with a Metal1 rail."""
+    box(cell, "Activ", x1, y, x2, y + 0.8)
+    if not ntype:
+        box(cell, "pSD", x1 - 0.03, y - 0.03, x2 + 0.03, y + 0.83)
+    box(cell, "Metal1", x1, y + 0.05, x2, y + 0.75)
+    count = int((x2 - x1 - 0.3) / 0.36)
+    start = (x1 + x2) / 2 - (count - 1) * 0.18
+    for index in range(count):
+        cx = start + index * 0.36
+        box(cell, "Cont", cx - 0.08, y + 0.32, cx + 0.08, y + 0.48)
+
+
+def gate_contact(cell, x, y, up):
+    """Poly head, contact and Metal1 pad beyond the channel end at y; x is the gate centre."""
+    sign = 1 if up else -1
+    box(cell, "GatPoly", x - 0.225, y, x + 0.225, y + sign * 0.37)
+    box(cell, "Cont", x - 0.08, y + sign * 0.14, x + 0.08, y + sign * 0.30)
+    box(cell, "Metal1", x - 0.15, y + sign * 0.06, x + 0.15, y + sign * 0.38)
+
+
+# TRANSMISSION GATES
+def transmission_gate(cell, x0, kind, rows):
+    """One switch with its lanes; returns (lane A x, lane B x, lane B to the next switch)."""
+    main, dummy = SWITCHES[kind]
+    widths = [dummy, main, dummy] if dummy else [main]
+    count = len(widths)
+    starts = [x0 + 0.5 + 1.34 * index for index in range(count)]
+    gates = [start + 0.565 for start in starts]
+    lane_a, lane_b = x0, starts[-1] + 1.13 + 0.5
+    yn, yj, yp = rows["yn"], rows["yj"], rows["yp"]
+
+    for start, width, gate in zip(starts, widths, gates):
+        device(cell, "nmosHV", start, yn, w=f"{width}u", l=f"{SWITCH_L}u")
+        device(cell, "pmosHV", start, yp - width, w=f"{width}u", l=f"{SWITCH_L}u")
+        for strip in (0.07, 0.90):
+            box(cell, "Metal1", start + strip, yn + width, start + strip + 0.16, yj + 0.15)
+            box(cell, "Metal1", start + strip, yj - 0.15, start + strip + 0.16, yp - width)
+        gate_contact(cell, gate, yn, up=False)
+        gate_contact(cell, gate, yp, up=True)
+
+    # source and drain joins
+    middle = starts[count // 2]
+    box(cell, "Metal1", lane_a - 0.15, yj - 0.15, middle + 0.23, yj + 0.15)
+    box(cell, "Metal1", middle + 0.90, yj - 0.15, lane_b + 0.15, yj + 0.15)
+    for lane in (lane_a, lane_b):
+        via(cell, lane, yj, 1, 4)
+
+    # gate lines: ON drives the main nmos and the pmos dummies, ONB the rest
+    near_n, far_n, near_p, far_p = yn - 0.22, yn - 0.82, yp + 0.22, yp + 0.82
+    center = gates[count // 2]
+    if count == 3:
+        line_onb, line_on = (gates[0] + gates[1]) / 2, (gates[1] + gates[2]) / 2
+    else:
+        line_on, line_onb = center - 0.35, center + 0.35
+    box(cell, "Metal1", center - 0.15, far_n - 0.15, center + 0.15, near_n)
+    box(cell, "Metal1", center - 0.15, near_p, center + 0.15, far_p + 0.15)
+    landings = {"on": [(line_on, far_n)], "onb": [(line_onb, far_p)]}
+    wire(cell, "Metal2", [(center, far_n), (line_on, far_n)], 0.3)
+    wire(cell, "Metal2", [(center, far_p), (line_onb, far_p)], 0.3)
+    for y in (far_n, far_p):
+        box(cell, "Via1", center - 0.095, y - 0.095, center + 0.095, y + 0.095)
+    if count == 3:
+        wire(cell, "Metal2", [(gates[0], near_n), (gates[2], near_n)], 0.3)
+        wire(cell, "Metal2", [(gates[0], near_p), (gates[2], near_p)], 0.3)
+        for gate in (gates[0], gates[2]):
+            for y in (near_n, near_p):
+                box(cell, "Via1", gate - 0.095, y - 0.095, gate + 0.095, y + 0.095)
+        landings["onb"].append((line_onb, near_n))
+        landings["on"].append((line_on, near_p))
+    for net, points in landings.items():
+        line = points[0][0]
+        top = max(y for _, y in points)
+        box(cell, "Metal3", line - 0.15, 0, line + 0.15, top + 0.15)
+        for _, y in points:
+            box(cell, "Via2", line - 0.095, y - 0.095, line + 0.095, y + 0.095)
+    return lane_a, lane_b, line_on, line_onb
+
+
+def nudge(x, lanes):
+    """Move a Metal4 riser off the switch lanes."""
+    while any(abs(x - lane) < 0.8 for lane in lanes):
+        x += 0.1
+    return round(x, 3)
+
+
+def capsw():
+    cell = layout.create_cell("misca_capsw")
+
+    # SWITCH STRIP
+    kinds_width = sum(2.93 if SWITCHES[kind][1] is None else 5.61 for _, kind, *_ in CAPSW)
+    array_width = 6 * UNIT + 5 * GAP
+    x = round((array_width - kinds_width) / 2, 1)
+    strip_left = x - 1.0
+    yn = 5.0
+    yj = yn + 2.0 + 0.62
+    yp = yj + 0.62 + 2.0
+    rows = {"yn": yn, "yj": yj, "yp": yp}
+    lanes, lines = {}, {}
+    for name, kind, net_a, net_b, on, onb in CAPSW:
+        lane_a, lane_b, line_on, line_onb = transmission_gate(cell, x, kind, rows)
+        lanes.setdefault(net_a, []).append(lane_a)
+        lanes.setdefault(net_b, []).append(lane_b)
+        lines.setdefault(on, []).append(line_on)
+        lines.setdefault(onb, []).append(line_onb)
+        x = lane_b + 0.6
+    strip_right = x - 0.6 + 1.0
+
+    # control pins, with Metal2 joins under the strip for the lines that two switches share
+    shared = [net for net, group in lines.items() if len(group) > 1]
+    for net, group in lines.items():
+        label(cell, "Metal3", group[0], 0.15, net)
+        if net in shared:
+            y = 0.5 + 0.6 * shared.index(net)
+            wire(cell, "Metal2", [(min(group), y), (max(group), y)], 0.3)
+            for line in group:
+                box(cell, "Via2", line - 0.095, y - 0.095, line + 0.095, y + 0.095)
+
+    # wells, implants and ties
+    box(cell, "ThickGateOx", strip_left - 0.5, 0, strip_right + 0.5, yp + 3.2)
+    box(cell, "NWell", strip_left, yj, strip_right, yp + 2.67)
+    box(cell, "pSD", strip_left, yp - 2.4, strip_right, yp + 0.4)
+    tie(cell, strip_left, strip_right, yn - 2.2, ntype=False)
+    tie(cell, strip_left + 0.62, strip_right - 0.62, yp + 1.25, ntype=True)
+    label(cell, "Metal1", strip_right - 1, yp + 1.65, "VDDA")
+    label(cell, "Metal1", strip_right - 1, yn - 1.8, "VSSA")
+
+    # CHANNEL
+    # One Metal3 track a net; risers are Metal4.
+    lane_x = [lane for group in lanes.values() for lane in group]
+    track_y = {net: yp + 3.7 + 0.8 * index for index, net in enumerate(TRACKS)}
+    mim_y = track_y[TRACKS[-1]] + 4.6
+    jog_y = mim_y - 4.0
+    stack_y = mim_y - 2.4
+    risers = {net: list(group) for net, group in lanes.items()}
+    for net, group in lanes.items():
+        for lane in group:
+            top = track_y.get(net, yp + 3.2)
+            box(cell, "Metal4", lane - 0.15, yj, lane + 0.15, top + 0.15)
+            if net in track_y:
+                box(cell, "Via3", lane - 0.095, top - 0.095, lane + 0.095, top + 0.095)
+            else:
+                label(cell, "Metal4", lane, top, net)
+
+    # CAPACITOR ARRAY
+    def mim(row, column):
+        return column * PITCH, mim_y + row * PITCH
+
+    ring = [(0, c) for c in range(6)] + [(r, 5) for r in (1, 2, 3)] + [(3, c) for c in range(4, -1, -1)] + [(2, 0), (1, 0)]
+    for index, (row, column) in enumerate(ring):
+        x0, y0 = mim(row, column)
+        device(cell, "cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
+        next_row, next_column = ring[(index + 1) % len(ring)]
+        dx, dy = next_column - column, next_row - row
+        # Metal5 across the gap joins the bottom plates; a TopMetal1 tab and TopVia1 join the top plate to it.
+        if dx:
+            edge = x0 + (UNIT if dx > 0 else 0)
+            box(cell, "Metal5", edge, y0 - 0.6, edge + dx * GAP, y0 + UNIT + 0.6)
+            mid = y0 + UNIT / 2
+            box(cell, "TopMetal1", edge - dx * 0.5, mid - 1.0, edge + dx * 1.44, mid + 1.0)
+            box(cell, "TopVia1", edge + dx * 0.6, mid - 0.21, edge + dx * 1.02, mid + 0.21)
+        else:
+            edge = y0 + (UNIT if dy > 0 else 0)
+            box(cell, "Metal5", x0 - 0.6, edge, x0 + UNIT + 0.6, edge + dy * GAP)
+            mid = x0 + UNIT / 2
+            box(cell, "TopMetal1", mid - 1.0, edge - dy * 0.5, mid + 1.0, edge + dy * 1.44)
+            box(cell, "TopVia1", mid - 0.21, edge + dy * 0.6, mid + 0.21, edge + dy * 1.02)
+
+    for (row, column), (top_net, bottom_net) in ARRAY.items():
+        x0, y0 = mim(row, column)
+        device(cell, "cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
+        if row == 1:
+            # straight down over and under the dummy below
+            top_x = nudge(x0 + UNIT / 2 - 3, lane_x)
+            bottom_x = nudge(x0 + UNIT / 2 + 3, lane_x)
+            wire(cell, "TopMetal2", [(top_x, y0 + 1.5), (top_x, stack_y)], 2.0)
+            box(cell, "TopVia2", top_x - 0.45, y0 + 1.05, top_x + 0.45, y0 + 1.95)
+            top_stack(cell, top_x, stack_y)
+            via4_array(cell, bottom_x, y0 + 0.8)
+            wire(cell, "Metal4", [(bottom_x, y0 + 0.8), (bottom_x, track_y[bottom_net])], 0.4)
+        else:
+            # down the column gap beside the unit, outward from the centre
+            side = -1 if column <= 2 else 1
+            corner = x0 + (1.5 if side < 0 else UNIT - 1.5)
+            gap = x0 + (-GAP / 2 if side < 0 else UNIT + GAP / 2)
+            top_x = nudge(gap - 2.5, lane_x)
+            bottom_x = nudge(gap, lane_x)
+            wire(cell, "TopMetal2", [(corner, y0 + 1.5), (gap, y0 + 1.5), (gap, stack_y), (top_x, stack_y)], 2.0)
+            box(cell, "TopVia2", corner - 0.45, y0 + 1.05, corner + 0.45, y0 + 1.95)
+            top_stack(cell, top_x, stack_y)
+            plate_x = x0 + (0.8 if side < 0 else UNIT - 0.8)
+            via4_array(cell, plate_x, y0 + 0.8)
+            wire(cell, "Metal4", [(plate_x, y0 + 0.8), (gap, y0 + 0.8), (gap, jog_y), (bottom_x, jog_y),
+                                  (bottom_x, track_y[bottom_net])], 0.4)
+        wire(cell, "Metal4", [(top_x, stack_y), (top_x, track_y[top_net])], 0.4)
+        box(cell, "Via3", top_x - 0.095, track_y[top_net] - 0.095, top_x + 0.095, track_y[top_net] + 0.095)
+        box(cell, "Via3", bottom_x - 0.095, track_y[bottom_net] - 0.095, bottom_x + 0.095, track_y[bottom_net] + 0.095)
+        risers[top_net].append(top_x)
+        risers[bottom_net].append(bottom_x)
+
+    # tracks
+    for net, y in track_y.items():
+        left, right = min(risers[net]) - 0.2, max(risers[net]) + 0.2
+        box(cell, "Metal3", left, y - 0.2, right, y + 0.2)
+        if net.upper() == net or net == "G":
+            label(cell, "Metal3", left + 0.1, y, net)
+
+    # dummy ring to VSSA, down the left side to the substrate rail
+    ring_x = 1.0
+    via4_array(cell, ring_x, mim_y + 0.8)
+    wire(cell, "Metal4", [(ring_x, mim_y + 0.8), (ring_x, yn - 1.8)], 0.4)
+    box(cell, "Metal1", ring_x - 0.2, yn - 2.15, strip_left, yn - 1.45)
+    via(cell, ring_x, yn - 1.8, 1, 4, 0.4, 0.6)
+    return cell
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+    for build in (capsw,):
+        cell = build()
+        cell.write(os.path.join(folder, f"{cell.name}.gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout")

@@ -7,6 +7,22 @@ KIT = os.environ.get("KLAYOUT_PATH", os.path.expandvars("$PDK_ROOT/ihp-sg13g2/li
 sys.path += [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
+# OTA SIZES
+OTA = {  # device: W (um, all fingers), L (um), fingers
+    "MT": (40, 1, 4),
+    "M1": (60, 2, 6),
+    "M2": (60, 2, 6),
+    "M3": (28, 8, 4),
+    "M4": (28, 8, 4),
+    "M5": (12, 1, 2),
+    "M6": (12, 1, 2),
+    "M7": (8, 0.7, 2),
+    "M8": (8, 0.7, 2),
+    "M9": (16, 0.5, 2),
+    "M10": (16, 0.5, 2),
+}
+CC = 8.2  # output capacitor side (um)
+
 # SWITCH SIZES (um)
 SWITCHES = {  # kind: main W, dummy W (half size, both sides)
     "sw": (0.6, None),
@@ -328,9 +344,171 @@ def capsw():
     return cell
 
 
+# OTA
+OTA_NETS = {  # device: drain, gate, source
+    "MT": ("tail", "VBP", "VDDA"),
+    "M1": ("fold_o", "G", "tail"),
+    "M2": ("fold_m", "VPI", "tail"),
+    "M3": ("fold_m", "VBN", "VSSA"),
+    "M4": ("fold_o", "VBN", "VSSA"),
+    "M5": ("mir", "VBNC", "fold_m"),
+    "M6": ("OUT", "VBNC", "fold_o"),
+    "M7": ("top_m", "mir", "VDDA"),
+    "M8": ("top_o", "mir", "VDDA"),
+    "M9": ("mir", "VBPC", "top_m"),
+    "M10": ("OUT", "VBPC", "top_o"),
+}
+OTA_LINES = {"VDDA": -4.5, "fold_m": -1.8, "mir": -1.2, "top_m": -0.6, "tail": 0.0, "top_o": 0.6, "fold_o": 1.8}
+
+
+def interleave(devices):
+    """ABBA order of the fingers of a matched pair, or one device's fingers."""
+    if len(devices) == 1:
+        return devices * OTA[devices[0]][2]
+    first, second = devices
+    order = []
+    for index in range(max(OTA[first][2], OTA[second][2])):
+        pair = [first, second] if index % 2 == 0 else [second, first]
+        order += [device for device in pair if order.count(device) < OTA[device][2]]
+    return order
+
+
+def finger_row(cell, devices, y, kind):
+    """Single-finger devices centred on x = 0, gate heads outside the channel; returns the row's geometry."""
+    length = OTA[devices[0]][1]
+    width = OTA[devices[0]][0] / OTA[devices[0]][2]
+    order = interleave(devices)
+    pitch = length + 0.68 + 0.5
+    left = -(len(order) * pitch - 0.5) / 2
+    fingers = []
+    for index, name in enumerate(order):
+        x = left + index * pitch
+        device(cell, f"{kind}HV", x, y, w=f"{width:g}u", l=f"{length:g}u")
+        drain, gate, source = OTA_NETS[name]
+        below = name == devices[0] or gate == OTA_NETS[devices[0]][1]  # the pair's second gate is above
+        edge = y if below else y + width
+        sign = -1 if below else 1
+        box(cell, "GatPoly", x + 0.34, edge, x + 0.34 + length, edge + sign * 0.6)
+        center = x + 0.34 + length / 2
+        box(cell, "Cont", center - 0.08, edge + sign * 0.37, center + 0.08, edge + sign * 0.53)
+        fingers.append({"source": (x + 0.15, source), "drain": (x + length + 0.53, drain), "gate": (gate, below)})
+    return {"left": left, "right": -left, "bottom": y, "top": y + width, "fingers": fingers}
+
+
+def row_wiring(cell, row, lines):
+    """Metal2 buses over the row for sources and drains, Metal1 gate buses; Metal3 lines land where listed."""
+    nets = []
+    for finger in row["fingers"]:
+        for terminal in ("source", "drain"):
+            if finger[terminal][1] not in nets:
+                nets.append(finger[terminal][1])
+    height = row["top"] - row["bottom"]
+    assert height >= 0.8 * len(nets) + 0.2, "fingers too narrow for the source and drain buses"
+    first = row["bottom"] + (height - 0.8 * (len(nets) - 1)) / 2
+    bus_y = {net: first + 0.8 * index for index, net in enumerate(nets)}
+    for net, y in bus_y.items():
+        xs = [row["left"], row["right"]] + ([lines[net]] if net in lines else [])
+        box(cell, "Metal2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+        if net in lines:
+            box(cell, "Via2", lines[net] - 0.095, y - 0.095, lines[net] + 0.095, y + 0.095)
+    for finger in row["fingers"]:
+        for terminal in ("source", "drain"):
+            x, net = finger[terminal]
+            box(cell, "Metal1", x - 0.15, bus_y[net] - 0.2, x + 0.15, bus_y[net] + 0.2)
+            box(cell, "Via1", x - 0.095, bus_y[net] - 0.095, x + 0.095, bus_y[net] + 0.095)
+    gates = {}
+    for finger in row["fingers"]:
+        net, below = finger["gate"]
+        gates[net] = row["bottom"] - 0.45 if below else row["top"] + 0.45
+    for net, y in gates.items():
+        xs = [row["left"], row["right"]] + ([lines[net]] if net in lines else [])
+        box(cell, "Metal1", min(xs), y - 0.15, max(xs), y + 0.15)
+        if net in lines:
+            via(cell, lines[net], y, 1, 3)
+    return bus_y, gates
+
+
+def ota():
+    cell = layout.create_cell("misca_ota")
+    lines = dict(OTA_LINES)
+    width = {name: OTA[name][0] / OTA[name][2] for name in OTA}
+
+    # ROWS, BOTTOM TO TOP
+    # mirror and cascodes in the VDDA well, the folding nmos, the pair in its own well, the tail
+    rows = {}
+    tie_bottom = 0.62
+    rows["mirror"] = finger_row(cell, ["M7", "M8"], tie_bottom + 1.65, "pmos")
+    rows["pcascode"] = finger_row(cell, ["M9", "M10"], rows["mirror"]["top"] + 1.0, "pmos")
+    well_top = rows["pcascode"]["top"] + 0.62
+    rows["ncascode"] = finger_row(cell, ["M5", "M6"], well_top + 0.62, "nmos")
+    tie_middle = rows["ncascode"]["top"] + 1.0
+    rows["sinks"] = finger_row(cell, ["M3", "M4"], tie_middle + 1.7, "nmos")
+    pair_well = rows["sinks"]["top"] + 0.62
+    rows["pair"] = finger_row(cell, ["M1", "M2"], pair_well + 0.62, "pmos")
+    tie_pair = rows["pair"]["top"] + 0.9
+    tail_well = tie_pair + 0.8 + 0.62 + 1.8
+    rows["tail"] = finger_row(cell, ["MT"], tail_well + 0.62 + 0.3, "pmos")
+    tie_top = rows["tail"]["top"] + 0.45
+
+    # output capacitor right of the lower rows, its plates on the OUT and VSSA lines
+    lower = max(rows[name]["right"] for name in ("mirror", "pcascode", "ncascode"))
+    cc_x, cc_y = lower + 3.0, rows["mirror"]["bottom"]
+    lines["OUT"] = cc_x - 1.39
+    lines["VSSA"] = cc_x + 1.0
+    device(cell, "cmim", cc_x, cc_y, w=f"{CC}u", l=f"{CC}u")
+    mid = cc_y + CC / 2
+    box(cell, "TopMetal1", cc_x + 0.5, mid - 1.0, cc_x - 2.1, mid + 1.0)
+    box(cell, "TopVia1", cc_x - 1.6, mid - 0.21, cc_x - 1.18, mid + 0.21)
+    box(cell, "Metal5", cc_x - 1.8, mid - 0.5, cc_x - 0.98, mid + 0.5)
+    via(cell, lines["OUT"], mid, 3, 5, 0.4, 0.6)
+    box(cell, "Metal3", lines["OUT"] - 0.15, mid, lines["OUT"] + 0.15, rows["ncascode"]["top"])
+    via(cell, lines["VSSA"], cc_y + 1.0, 3, 5, 0.4, 0.6)
+
+    # WIRING
+    buses = {name: row_wiring(cell, row, lines) for name, row in rows.items()}
+    span = {}
+    for name, (bus_y, gates) in buses.items():
+        for net, y in list(bus_y.items()) + list(gates.items()):
+            if net in lines:
+                span.setdefault(net, []).append(y)
+
+    # wells, implants and ties
+    wide = max(row["right"] for row in rows.values()) + 1.0
+    inner = max(-lines["VDDA"], rows["tail"]["right"], rows["pcascode"]["right"], rows["mirror"]["right"]) + 1.0
+    box(cell, "ThickGateOx", -wide - 1.0, 0, max(wide, cc_x + CC) + 1.0, tie_top + 1.5)
+    box(cell, "NWell", -inner, 0, inner, well_top)
+    box(cell, "NWell", -rows["pair"]["right"] - 0.62, pair_well, rows["pair"]["right"] + 0.62, tie_pair + 1.42)
+    box(cell, "NWell", -inner, tail_well, inner, tie_top + 1.42)
+    for first, last in (("mirror", "pcascode"), ("pair", "pair"), ("tail", "tail")):
+        half = max(rows[first]["right"], rows[last]["right"]) + 0.3
+        box(cell, "pSD", -half, rows[first]["bottom"] - 0.4, half, rows[last]["top"] + 0.4)
+    for y, half, net in ((tie_bottom, inner, "VDDA"), (tie_pair, rows["pair"]["right"], "tail"),
+                         (tie_top, inner, "VDDA"), (tie_middle, wide, "VSSA")):
+        tie(cell, -half + 0.62, half - 0.62, y, ntype=net != "VSSA")
+        x = lines[net]
+        box(cell, "Metal1", min(x, -half + 0.62) - 0.2, y + 0.05, max(x, half - 0.62) + 0.2, y + 0.75)
+        via(cell, x, y + 0.4, 1, 3)
+        span[net].append(y + 0.4)
+    span["VSSA"].append(cc_y + 1.0)
+
+    # Metal3 lines
+    for net, ys in span.items():
+        x = lines[net]
+        box(cell, "Metal3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
+
+    # PINS
+    for net in ("OUT", "VDDA", "VSSA"):
+        label(cell, "Metal3", lines[net], max(span[net]), net)
+    for name, (_, gates) in buses.items():
+        for net, y in gates.items():
+            if net.isupper():
+                label(cell, "Metal1", rows[name]["left"] + 0.3, y, net)
+    return cell
+
+
 def main(folder):
     os.makedirs(folder, exist_ok=True)
-    for build in (capsw,):
+    for build in (capsw, ota):
         cell = build()
         cell.write(os.path.join(folder, f"{cell.name}.gds"))
 

@@ -374,32 +374,44 @@ def interleave(devices):
 
 
 def finger_row(cell, devices, y, kind):
-    """Single-finger devices centred on x = 0, gate heads outside the channel; returns the row's geometry."""
+    """Single-finger devices centred on x = 0, sharing diffusion where neighbours share a net."""
     length = OTA[devices[0]][1]
     width = OTA[devices[0]][0] / OTA[devices[0]][2]
     order = interleave(devices)
-    pitch = length + 0.68 + 0.5
-    left = -(len(order) * pitch - 0.5) / 2
-    fingers = []
+    placed, x = [], 0.0
     for index, name in enumerate(order):
-        x = left + index * pitch
-        device(cell, f"{kind}HV", x, y, w=f"{width:g}u", l=f"{length:g}u")
         drain, gate, source = OTA_NETS[name]
-        below = name == devices[0] or gate == OTA_NETS[devices[0]][1]  # the pair's second gate is above
+        following = OTA_NETS[order[index + 1]] if index + 1 < len(order) else ()
+        if placed and placed[-1]["right"] in (drain, source):
+            x += length + 0.38  # abutted, so the shared strip is one contact row
+            left = placed[-1]["right"]
+        else:
+            x += (length + 1.18) if placed else 0.0
+            left = source if drain in following else drain
+        right = source if left == drain else drain
+        placed.append({"x": x, "name": name, "left": left, "right": right})
+    half = (x + length + 0.68) / 2
+    fingers = []
+    for finger in placed:
+        x = finger["x"] - half
+        device(cell, f"{kind}HV", x, y, w=f"{width:g}u", l=f"{length:g}u")
+        gate = OTA_NETS[finger["name"]][1]
+        below = finger["name"] == devices[0] or gate == OTA_NETS[devices[0]][1]  # the pair's second gate is above
         edge = y if below else y + width
         sign = -1 if below else 1
         box(cell, "GatPoly", x + 0.34, edge, x + 0.34 + length, edge + sign * 0.6)
         center = x + 0.34 + length / 2
         box(cell, "Cont", center - 0.08, edge + sign * 0.37, center + 0.08, edge + sign * 0.53)
-        fingers.append({"source": (x + 0.15, source), "drain": (x + length + 0.53, drain), "gate": (gate, below)})
-    return {"left": left, "right": -left, "bottom": y, "top": y + width, "fingers": fingers}
+        fingers.append({"left": (x + 0.15, finger["left"]), "right": (x + length + 0.53, finger["right"]),
+                        "gate": (gate, below)})
+    return {"left": -half, "right": half, "bottom": y, "top": y + width, "fingers": fingers}
 
 
 def row_wiring(cell, row, lines):
     """Metal2 buses over the row for sources and drains, Metal1 gate buses; Metal3 lines land where listed."""
     nets = []
     for finger in row["fingers"]:
-        for terminal in ("source", "drain"):
+        for terminal in ("left", "right"):
             if finger[terminal][1] not in nets:
                 nets.append(finger[terminal][1])
     height = row["top"] - row["bottom"]
@@ -412,7 +424,7 @@ def row_wiring(cell, row, lines):
         if net in lines:
             box(cell, "Via2", lines[net] - 0.095, y - 0.095, lines[net] + 0.095, y + 0.095)
     for finger in row["fingers"]:
-        for terminal in ("source", "drain"):
+        for terminal in ("left", "right"):
             x, net = finger[terminal]
             box(cell, "Metal1", x - 0.15, bus_y[net] - 0.2, x + 0.15, bus_y[net] + 0.2)
             box(cell, "Via1", x - 0.095, bus_y[net] - 0.095, x + 0.095, bus_y[net] + 0.095)

@@ -33,22 +33,23 @@ SWITCHES = {  # kind: main W, dummy W (half size, both sides)
 SWITCH_L = 0.45
 
 # SWITCH ORDER, LEFT TO RIGHT
-CAPSW = [  # instance, kind, A, B, ON, ONB
-    ("SVPD", "sw", "VPI", "VCMD", "VPD", "VPDB"),
+# A gate is symmetric, so each one is turned to put its x or cs_top side next to its own net.
+CAPSW = [  # instance, kind, left net, right net, ON, ONB
+    ("SVPD", "sw", "VCMD", "VPI", "VPD", "VPDB"),
     ("SVPC", "sw", "VPI", "VCM", "VPC", "VPCB"),
-    ("SDN", "sww", "cfb_bot", "VREFN", "DN", "DNB"),
-    ("SDP", "sww", "cfb_bot", "VREFP", "DP", "DPB"),
-    ("SDZ", "sww", "cfb_bot", "VCM", "DZ", "DZB"),
+    ("SFBV", "swdw", "VCM", "cfb_top", "FBV", "FBVB"),
+    ("SDN", "sww", "VREFN", "cfb_bot", "DN", "DNB"),
+    ("SDP", "sww", "VREFP", "cfb_bot", "DP", "DPB"),
+    ("SDZ", "sww", "VCM", "cfb_bot", "DZ", "DZB"),
     ("SFBO", "sww", "cfb_bot", "OUT", "FBO", "FBOB"),
-    ("SFBV", "swdw", "cfb_top", "VCM", "FBV", "FBVB"),
-    ("SFBX", "swdw", "cfb_top", "x", "FBX", "FBXB"),
+    ("SSO", "sw", "OUT", "cs_top", "SO", "SOB"),
+    ("SSA", "swd", "COL", "cs_top", "SA", "SAB"),
+    ("SSB", "swd", "cs_top", "x", "SB", "SBB"),
     ("SAZX", "swd", "x", "COL", "AZX", "AZXB"),
     ("SAZV", "swd", "x", "VCM", "AZV", "AZVB"),
     ("SCLR", "swd", "x", "OUT", "CLR", "CLRB"),
-    ("SSB", "swd", "cs_top", "x", "SB", "SBB"),
-    ("SSA", "swd", "cs_top", "COL", "SA", "SAB"),
-    ("SSO", "sw", "cs_top", "OUT", "SO", "SOB"),
-    ("SFAT", "swd", "cfa_top", "x", "FA", "FAB"),
+    ("SFBX", "swdw", "x", "cfb_top", "FBX", "FBXB"),
+    ("SFAT", "swd", "x", "cfa_top", "FA", "FAB"),
     ("SFVT", "swd", "cfa_top", "VCM", "FAV", "FAVB"),
     ("SFAB", "sw", "cfa_bot", "OUT", "FA", "FAB"),
     ("SFVB", "sw", "cfa_bot", "VCM", "FAV", "FAVB"),
@@ -57,14 +58,24 @@ CAPSW = [  # instance, kind, A, B, ON, ONB
 
 # CAPACITOR ARRAY
 # Rows 1 and 2 of a 4 x 6 grid hold the halves, point-symmetric about the centre; the rest is the dummy ring.
-ARRAY = {  # (row, column): top plate, bottom plate
-    (2, 1): ("cfa_top", "cfa_bot"), (2, 2): ("cs_top", "VCM"), (2, 3): ("G", "x"), (2, 4): ("cfb_top", "cfb_bot"),
-    (1, 1): ("cfb_top", "cfb_bot"), (1, 2): ("G", "x"), (1, 3): ("cs_top", "VCM"), (1, 4): ("cfa_top", "cfa_bot"),
-}
+# Each plate drops to the channel at a given x from the unit's left edge: inside the unit (row 1, over
+# and under the dummy below) or in a column gap (row 2). The gap between the CAZ and CS halves of row 2
+# carries x and cs_top, so both stay near the centre.
 UNIT = 18.2
 GAP = 3.4
 PITCH = UNIT + GAP
-TRACKS = ["VCM", "OUT", "COL", "VPI", "cfb_bot", "cfb_top", "cfa_bot", "cfa_top", "G", "x", "cs_top"]
+LEFT, RIGHT = -GAP / 2, UNIT + GAP / 2
+ARRAY = {  # (row, column): top plate, bottom plate, top riser x, bottom riser x
+    (2, 1): ("cfa_top", "cfa_bot", LEFT, LEFT),
+    (2, 2): ("G", "x", LEFT, RIGHT),
+    (2, 3): ("cs_top", "VCM", LEFT, RIGHT),
+    (2, 4): ("cfb_top", "cfb_bot", RIGHT, RIGHT),
+    (1, 1): ("cfb_top", "cfb_bot", 6.1, 12.1),
+    (1, 2): ("cs_top", "VCM", 12.1, 6.1),
+    (1, 3): ("G", "x", 12.1, 6.1),
+    (1, 4): ("cfa_top", "cfa_bot", 6.1, 12.1),
+}
+TRACKS = ["x", "VCM", "cs_top", "OUT", "COL", "G", "VPI", "cfa_top", "cfa_bot", "cfb_top", "cfb_bot"]  # bottom up
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -87,6 +98,7 @@ def box(cell, name, x1, y1, x2, y2):
 
 
 def wire(cell, name, points, width):
+    points = [point for index, point in enumerate(points) if index == 0 or point != points[index - 1]]
     path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
     cell.shapes(layout.layer(*LAYERS[name])).insert(path.polygon())
 
@@ -218,7 +230,7 @@ def capsw():
     cell = layout.create_cell("misca_capsw")
 
     # SWITCH STRIP
-    kinds_width = sum(2.93 if SWITCHES[kind][1] is None else 5.61 for _, kind, *_ in CAPSW)
+    kinds_width = sum(2.13 if SWITCHES[kind][1] is None else 4.81 for _, kind, *_ in CAPSW) + 1.2 * (len(CAPSW) - 1)
     array_width = 6 * UNIT + 5 * GAP
     x = round((array_width - kinds_width) / 2, 1)
     strip_left = x - 1.0
@@ -227,14 +239,14 @@ def capsw():
     yp = yj + 0.62 + 2.0
     rows = {"yn": yn, "yj": yj, "yp": yp}
     lanes, lines = {}, {}
-    for name, kind, net_a, net_b, on, onb in CAPSW:
+    for name, kind, net_left, net_right, on, onb in CAPSW:
         lane_a, lane_b, line_on, line_onb = transmission_gate(cell, x, kind, rows)
-        lanes.setdefault(net_a, []).append(lane_a)
-        lanes.setdefault(net_b, []).append(lane_b)
+        lanes.setdefault(net_left, []).append(lane_a)
+        lanes.setdefault(net_right, []).append(lane_b)
         lines.setdefault(on, []).append(line_on)
         lines.setdefault(onb, []).append(line_onb)
-        x = lane_b + 0.6
-    strip_right = x - 0.6 + 1.0
+        x = lane_b + 1.2
+    strip_right = x - 1.2 + 1.0
 
     # control pins, with Metal2 joins under the strip for the lines that two switches share
     shared = [net for net, group in lines.items() if len(group) > 1]
@@ -296,43 +308,36 @@ def capsw():
             box(cell, "TopMetal1", mid - 1.0, edge - dy * 0.5, mid + 1.0, edge + dy * 1.44)
             box(cell, "TopVia1", mid - 0.21, edge + dy * 0.6, mid + 0.21, edge + dy * 1.02)
 
-    for (row, column), (top_net, bottom_net) in ARRAY.items():
+    for (row, column), (top_net, bottom_net, top_at, bottom_at) in ARRAY.items():
         x0, y0 = mim(row, column)
         device(cell, "cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
-        if row == 1:
-            # straight down over and under the dummy below
-            top_x = nudge(x0 + UNIT / 2 - 3, lane_x)
-            bottom_x = nudge(x0 + UNIT / 2 + 3, lane_x)
-            wire(cell, "TopMetal2", [(top_x, y0 + 1.5), (top_x, stack_y)], 2.0)
-            box(cell, "TopVia2", top_x - 0.45, y0 + 1.05, top_x + 0.45, y0 + 1.95)
-            top_stack(cell, top_x, stack_y)
-            via4_array(cell, bottom_x, y0 + 0.8)
-            wire(cell, "Metal4", [(bottom_x, y0 + 0.8), (bottom_x, track_y[bottom_net])], 0.4)
-        else:
-            # down the column gap beside the unit, outward from the centre
-            side = -1 if column <= 2 else 1
-            corner = x0 + (1.5 if side < 0 else UNIT - 1.5)
-            gap = x0 + (-GAP / 2 if side < 0 else UNIT + GAP / 2)
-            top_x = nudge(gap - 2.5, lane_x)
-            bottom_x = nudge(gap, lane_x)
-            wire(cell, "TopMetal2", [(corner, y0 + 1.5), (gap, y0 + 1.5), (gap, stack_y), (top_x, stack_y)], 2.0)
-            box(cell, "TopVia2", corner - 0.45, y0 + 1.05, corner + 0.45, y0 + 1.95)
-            top_stack(cell, top_x, stack_y)
-            plate_x = x0 + (0.8 if side < 0 else UNIT - 0.8)
-            via4_array(cell, plate_x, y0 + 0.8)
-            wire(cell, "Metal4", [(plate_x, y0 + 0.8), (gap, y0 + 0.8), (gap, jog_y), (bottom_x, jog_y),
-                                  (bottom_x, track_y[bottom_net])], 0.4)
-        wire(cell, "Metal4", [(top_x, stack_y), (top_x, track_y[top_net])], 0.4)
-        box(cell, "Via3", top_x - 0.095, track_y[top_net] - 0.095, top_x + 0.095, track_y[top_net] + 0.095)
-        box(cell, "Via3", bottom_x - 0.095, track_y[bottom_net] - 0.095, bottom_x + 0.095, track_y[bottom_net] + 0.095)
-        risers[top_net].append(top_x)
-        risers[bottom_net].append(bottom_x)
+
+        # top plate: TopVia2 near the bottom edge, TopMetal2 down to a stack under the ring
+        top_x = x0 + top_at
+        via_x = top_x if 0 < top_at < UNIT else x0 + (1.5 if top_at < 0 else UNIT - 1.5)
+        stack_x = nudge(top_x if 0 < top_at < UNIT else top_x - 2.5, lane_x)
+        wire(cell, "TopMetal2", [(via_x, y0 + 1.5), (top_x, y0 + 1.5), (top_x, stack_y), (stack_x, stack_y)], 2.0)
+        box(cell, "TopVia2", via_x - 0.45, y0 + 1.05, via_x + 0.45, y0 + 1.95)
+        top_stack(cell, stack_x, stack_y)
+        wire(cell, "Metal4", [(stack_x, stack_y), (stack_x, track_y[top_net])], 0.4)
+
+        # bottom plate: Via4 near the bottom edge, Metal4 down to the channel
+        bottom_x = x0 + bottom_at
+        plate_x = bottom_x if 0 < bottom_at < UNIT else x0 + (0.8 if bottom_at < 0 else UNIT - 0.8)
+        riser_x = nudge(bottom_x, lane_x)
+        via4_array(cell, plate_x, y0 + 0.8)
+        wire(cell, "Metal4", [(plate_x, y0 + 0.8), (bottom_x, y0 + 0.8), (bottom_x, jog_y), (riser_x, jog_y),
+                              (riser_x, track_y[bottom_net])], 0.4)
+
+        for net, x in ((top_net, stack_x), (bottom_net, riser_x)):
+            box(cell, "Via3", x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
+            risers[net].append(x)
 
     # tracks
     for net, y in track_y.items():
         left, right = min(risers[net]) - 0.2, max(risers[net]) + 0.2
         box(cell, "Metal3", left, y - 0.2, right, y + 0.2)
-        if net.upper() == net or net == "G":
+        if net[0].isupper():
             label(cell, "Metal3", left + 0.1, y, net)
 
     # dummy ring to VSSA, down the left side to the substrate rail

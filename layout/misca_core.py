@@ -33,7 +33,7 @@ SWITCHES = {  # kind: main W, dummy W (half size, both sides)
 SWITCH_L = 0.45
 
 # SWITCH ORDER, LEFT TO RIGHT
-# A gate is symmetric, so each one is turned to put its x or cs_top side next to its own net.
+# The gates are symmetric and are turned where that keeps the x and cs_top lanes together.
 CAPSW = [  # instance, kind, left net, right net, ON, ONB
     ("SVPD", "sw", "VCMD", "VPI", "VPD", "VPDB"),
     ("SVPC", "sw", "VPI", "VCM", "VPC", "VPCB"),
@@ -115,27 +115,31 @@ def device(cell, kind, x, y, **params):
     cell.insert(db.DCellInstArray(pcells[key].cell_index(), db.DTrans(x, y)))
 
 
+def cut(cell, name, x, y, size=0.19):
+    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 def via(cell, x, y, lower, upper, width=0.3, height=0.5):
     """Single vias from Metal<lower> to Metal<upper> at (x, y), with a pad on every level."""
     for level in range(lower, upper + 1):
         box(cell, METALS[level - 1], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
         if level < upper:
-            box(cell, VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            cut(cell, VIAS[level - 1], x, y)
 
 
 def via4_array(cell, x, y):
     box(cell, "Metal4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
     for dx in (-0.205, 0.205):
         for dy in (-0.205, 0.205):
-            box(cell, "Via4", x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+            cut(cell, "Via4", x + dx, y + dy)
 
 
 def top_stack(cell, x, y):
     """TopMetal2 down to a Metal4 pad, centred on (x, y)."""
     box(cell, "TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-    box(cell, "TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    cut(cell, "TopVia2", x, y, 0.9)
     box(cell, "TopMetal1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-    box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    cut(cell, "TopVia1", x, y, 0.42)
     box(cell, "Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
     via4_array(cell, x, y)
 
@@ -163,7 +167,7 @@ def gate_contact(cell, x, y, up):
 
 # TRANSMISSION GATES
 def transmission_gate(cell, x0, kind, rows):
-    """One switch with its lanes; returns (lane A x, lane B x, lane B to the next switch)."""
+    """One switch from x0 on; returns the x of its left and right lanes and of its ON and ONB lines."""
     main, dummy = SWITCHES[kind]
     widths = [dummy, main, dummy] if dummy else [main]
     count = len(widths)
@@ -201,13 +205,13 @@ def transmission_gate(cell, x0, kind, rows):
     wire(cell, "Metal2", [(center, far_n), (line_on, far_n)], 0.3)
     wire(cell, "Metal2", [(center, far_p), (line_onb, far_p)], 0.3)
     for y in (far_n, far_p):
-        box(cell, "Via1", center - 0.095, y - 0.095, center + 0.095, y + 0.095)
+        cut(cell, "Via1", center, y)
     if count == 3:
         wire(cell, "Metal2", [(gates[0], near_n), (gates[2], near_n)], 0.3)
         wire(cell, "Metal2", [(gates[0], near_p), (gates[2], near_p)], 0.3)
         for gate in (gates[0], gates[2]):
             for y in (near_n, near_p):
-                box(cell, "Via1", gate - 0.095, y - 0.095, gate + 0.095, y + 0.095)
+                cut(cell, "Via1", gate, y)
         landings["onb"].append((line_onb, near_n))
         landings["on"].append((line_on, near_p))
     for net, points in landings.items():
@@ -215,7 +219,7 @@ def transmission_gate(cell, x0, kind, rows):
         top = max(y for _, y in points)
         box(cell, "Metal3", line - 0.15, 0, line + 0.15, top + 0.15)
         for _, y in points:
-            box(cell, "Via2", line - 0.095, y - 0.095, line + 0.095, y + 0.095)
+            cut(cell, "Via2", line, y)
     return lane_a, lane_b, line_on, line_onb
 
 
@@ -230,9 +234,8 @@ def capsw():
     cell = layout.create_cell("misca_capsw")
 
     # SWITCH STRIP
-    kinds_width = sum(2.13 if SWITCHES[kind][1] is None else 4.81 for _, kind, *_ in CAPSW) + 1.2 * (len(CAPSW) - 1)
-    array_width = 6 * UNIT + 5 * GAP
-    x = round((array_width - kinds_width) / 2, 1)
+    strip_width = sum(2.13 if SWITCHES[kind][1] is None else 4.81 for _, kind, *_ in CAPSW) + 1.2 * (len(CAPSW) - 1)
+    x = round((6 * UNIT + 5 * GAP - strip_width) / 2, 1)
     strip_left = x - 1.0
     yn = 5.0
     yj = yn + 2.0 + 0.62
@@ -256,7 +259,7 @@ def capsw():
             y = 0.5 + 0.6 * shared.index(net)
             wire(cell, "Metal2", [(min(group), y), (max(group), y)], 0.3)
             for line in group:
-                box(cell, "Via2", line - 0.095, y - 0.095, line + 0.095, y + 0.095)
+                cut(cell, "Via2", line, y)
 
     # wells, implants and ties
     box(cell, "ThickGateOx", strip_left - 0.5, 0, strip_right + 0.5, yp + 3.2)
@@ -268,7 +271,7 @@ def capsw():
     label(cell, "Metal1", strip_right - 1, yn - 1.8, "VSSA")
 
     # CHANNEL
-    # One Metal3 track a net; risers are Metal4.
+    # one Metal3 track for each net, Metal4 risers
     lane_x = [lane for group in lanes.values() for lane in group]
     track_y = {net: yp + 3.7 + 0.8 * index for index, net in enumerate(TRACKS)}
     mim_y = track_y[TRACKS[-1]] + 4.6
@@ -280,7 +283,7 @@ def capsw():
             top = track_y.get(net, yp + 3.2)
             box(cell, "Metal4", lane - 0.15, yj, lane + 0.15, top + 0.15)
             if net in track_y:
-                box(cell, "Via3", lane - 0.095, top - 0.095, lane + 0.095, top + 0.095)
+                cut(cell, "Via3", lane, top)
             else:
                 label(cell, "Metal4", lane, top, net)
 
@@ -294,7 +297,8 @@ def capsw():
         device(cell, "cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
         next_row, next_column = ring[(index + 1) % len(ring)]
         dx, dy = next_column - column, next_row - row
-        # Metal5 across the gap joins the bottom plates; a TopMetal1 tab and TopVia1 join the top plate to it.
+        # Metal5 across the gap to the next dummy joins the bottom plates, and a TopMetal1 tab with a
+        # TopVia1 ties each top plate to them.
         if dx:
             edge = x0 + (UNIT if dx > 0 else 0)
             box(cell, "Metal5", edge, y0 - 0.6, edge + dx * GAP, y0 + UNIT + 0.6)
@@ -317,7 +321,7 @@ def capsw():
         via_x = top_x if 0 < top_at < UNIT else x0 + (1.5 if top_at < 0 else UNIT - 1.5)
         stack_x = nudge(top_x if 0 < top_at < UNIT else top_x - 2.5, lane_x)
         wire(cell, "TopMetal2", [(via_x, y0 + 1.5), (top_x, y0 + 1.5), (top_x, stack_y), (stack_x, stack_y)], 2.0)
-        box(cell, "TopVia2", via_x - 0.45, y0 + 1.05, via_x + 0.45, y0 + 1.95)
+        cut(cell, "TopVia2", via_x, y0 + 1.5, 0.9)
         top_stack(cell, stack_x, stack_y)
         wire(cell, "Metal4", [(stack_x, stack_y), (stack_x, track_y[top_net])], 0.4)
 
@@ -330,7 +334,7 @@ def capsw():
                               (riser_x, track_y[bottom_net])], 0.4)
 
         for net, x in ((top_net, stack_x), (bottom_net, riser_x)):
-            box(cell, "Via3", x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
+            cut(cell, "Via3", x, track_y[net])
             risers[net].append(x)
 
     # tracks
@@ -380,6 +384,7 @@ def interleave(devices):
 
 def finger_row(cell, devices, y, kind):
     """Single-finger devices centred on x = 0, sharing diffusion where neighbours share a net."""
+    assert len({(OTA[name][0] / OTA[name][2], OTA[name][1]) for name in devices}) == 1, "one finger size a row"
     length = OTA[devices[0]][1]
     width = OTA[devices[0]][0] / OTA[devices[0]][2]
     order = interleave(devices)
@@ -427,12 +432,12 @@ def row_wiring(cell, row, lines):
         xs = [row["left"], row["right"]] + ([lines[net]] if net in lines else [])
         box(cell, "Metal2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
         if net in lines:
-            box(cell, "Via2", lines[net] - 0.095, y - 0.095, lines[net] + 0.095, y + 0.095)
+            cut(cell, "Via2", lines[net], y)
     for finger in row["fingers"]:
         for terminal in ("left", "right"):
             x, net = finger[terminal]
             box(cell, "Metal1", x - 0.15, bus_y[net] - 0.2, x + 0.15, bus_y[net] + 0.2)
-            box(cell, "Via1", x - 0.095, bus_y[net] - 0.095, x + 0.095, bus_y[net] + 0.095)
+            cut(cell, "Via1", x, bus_y[net])
     gates = {}
     for finger in row["fingers"]:
         net, below = finger["gate"]
@@ -448,7 +453,6 @@ def row_wiring(cell, row, lines):
 def ota():
     cell = layout.create_cell("misca_ota")
     lines = dict(OTA_LINES)
-    width = {name: OTA[name][0] / OTA[name][2] for name in OTA}
 
     # ROWS, BOTTOM TO TOP
     # mirror and cascodes in the VDDA well, the folding nmos, the pair in its own well, the tail

@@ -1,0 +1,538 @@
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.environ.get("KLAYOUT_PATH", os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")).split(":")[0]
+sys.path += [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# OTA SIZES
+OTA = {  # device: W (um, all fingers), L (um), fingers
+    "MT": (40, 1, 4),
+    "M1": (60, 2, 6),
+    "M2": (60, 2, 6),
+    "M3": (28, 8, 4),
+    "M4": (28, 8, 4),
+    "M5": (12, 1, 2),
+    "M6": (12, 1, 2),
+    "M7": (8, 0.7, 2),
+    "M8": (8, 0.7, 2),
+    "M9": (16, 0.5, 2),
+    "M10": (16, 0.5, 2),
+}
+CC = 8.2  # output capacitor side (um)
+
+# SWITCH SIZES (um)
+SWITCHES = {  # kind: main W, dummy W (half size, both sides)
+    "sw": (0.6, None),
+    "swd": (0.6, 0.3),
+    "sww": (2.0, None),
+    "swdw": (1.5, 0.75),
+}
+SWITCH_L = 0.45
+
+# SWITCH ORDER, LEFT TO RIGHT
+# The gates are symmetric and are turned where that keeps the x and cs_top lanes together.
+CAPSW = [  # instance, kind, left net, right net, ON, ONB
+    ("SVPD", "sw", "VCMD", "VPI", "VPD", "VPDB"),
+    ("SVPC", "sw", "VPI", "VCM", "VPC", "VPCB"),
+    ("SFBV", "swdw", "VCM", "cfb_top", "FBV", "FBVB"),
+    ("SDN", "sww", "VREFN", "cfb_bot", "DN", "DNB"),
+    ("SDP", "sww", "VREFP", "cfb_bot", "DP", "DPB"),
+    ("SDZ", "sww", "VCM", "cfb_bot", "DZ", "DZB"),
+    ("SFBO", "sww", "cfb_bot", "OUT", "FBO", "FBOB"),
+    ("SSO", "sw", "OUT", "cs_top", "SO", "SOB"),
+    ("SSA", "swd", "COL", "cs_top", "SA", "SAB"),
+    ("SSB", "swd", "cs_top", "x", "SB", "SBB"),
+    ("SAZX", "swd", "x", "COL", "AZX", "AZXB"),
+    ("SAZV", "swd", "x", "VCM", "AZV", "AZVB"),
+    ("SCLR", "swd", "x", "OUT", "CLR", "CLRB"),
+    ("SFBX", "swdw", "x", "cfb_top", "FBX", "FBXB"),
+    ("SFAT", "swd", "x", "cfa_top", "FA", "FAB"),
+    ("SFVT", "swd", "cfa_top", "VCM", "FAV", "FAVB"),
+    ("SFAB", "sw", "cfa_bot", "OUT", "FA", "FAB"),
+    ("SFVB", "sw", "cfa_bot", "VCM", "FAV", "FAVB"),
+    ("SAZO", "swd", "OUT", "G", "AZO", "AZOB"),
+]
+
+# CAPACITOR ARRAY
+# Rows 1 and 2 of a 4 x 6 grid hold the halves, point-symmetric about the centre; the rest is the dummy ring.
+# Each plate drops to the channel at a given x from the unit's left edge: inside the unit (row 1, over
+# and under the dummy below) or in a column gap (row 2). The gap between the CAZ and CS halves of row 2
+# carries x and cs_top, so both stay near the centre.
+UNIT = 18.2
+GAP = 3.4
+PITCH = UNIT + GAP
+LEFT, RIGHT = -GAP / 2, UNIT + GAP / 2
+ARRAY = {  # (row, column): top plate, bottom plate, top riser x, bottom riser x
+    (2, 1): ("cfa_top", "cfa_bot", LEFT, LEFT),
+    (2, 2): ("G", "x", LEFT, RIGHT),
+    (2, 3): ("cs_top", "VCM", LEFT, RIGHT),
+    (2, 4): ("cfb_top", "cfb_bot", RIGHT, RIGHT),
+    (1, 1): ("cfb_top", "cfb_bot", 6.1, 12.1),
+    (1, 2): ("cs_top", "VCM", 12.1, 6.1),
+    (1, 3): ("G", "x", 12.1, 6.1),
+    (1, 4): ("cfa_top", "cfa_bot", 6.1, 12.1),
+}
+TRACKS = ["x", "VCM", "cs_top", "OUT", "COL", "G", "VPI", "cfa_top", "cfa_bot", "cfb_top", "cfb_bot"]  # bottom up
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+pcells = {}
+
+
+# DRAWING HELPERS
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(cell, name, points, width):
+    points = [point for index, point in enumerate(points) if index == 0 or point != points[index - 1]]
+    path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+    cell.shapes(layout.layer(*LAYERS[name])).insert(path.polygon())
+
+
+def label(cell, name, x, y, text):
+    number = LAYERS[name][0]
+    cell.shapes(layout.layer(number, 25)).insert(db.DText(text, x, y))
+
+
+def device(cell, kind, x, y, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+    cell.insert(db.DCellInstArray(pcells[key].cell_index(), db.DTrans(x, y)))
+
+
+def cut(cell, name, x, y, size=0.19):
+    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via(cell, x, y, lower, upper, width=0.3, height=0.5):
+    """Single vias from Metal<lower> to Metal<upper> at (x, y), with a pad on every level."""
+    for level in range(lower, upper + 1):
+        box(cell, METALS[level - 1], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        if level < upper:
+            cut(cell, VIAS[level - 1], x, y)
+
+
+def via4_array(cell, x, y):
+    box(cell, "Metal4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    for dx in (-0.205, 0.205):
+        for dy in (-0.205, 0.205):
+            cut(cell, "Via4", x + dx, y + dy)
+
+
+def top_stack(cell, x, y):
+    """TopMetal2 down to a Metal4 pad, centred on (x, y)."""
+    box(cell, "TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+    cut(cell, "TopVia2", x, y, 0.9)
+    box(cell, "TopMetal1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+    cut(cell, "TopVia1", x, y, 0.42)
+    box(cell, "Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    via4_array(cell, x, y)
+
+
+def tie(cell, x1, x2, y, ntype):
+    """Well or substrate tie, 0.8 um tall, with a Metal1 rail."""
+    box(cell, "Activ", x1, y, x2, y + 0.8)
+    if not ntype:
+        box(cell, "pSD", x1 - 0.03, y - 0.03, x2 + 0.03, y + 0.83)
+    box(cell, "Metal1", x1, y + 0.05, x2, y + 0.75)
+    count = int((x2 - x1 - 0.3) / 0.36)
+    start = (x1 + x2) / 2 - (count - 1) * 0.18
+    for index in range(count):
+        cx = start + index * 0.36
+        box(cell, "Cont", cx - 0.08, y + 0.32, cx + 0.08, y + 0.48)
+
+
+def gate_contact(cell, x, y, up):
+    """Poly head, contact and Metal1 pad beyond the channel end at y; x is the gate centre."""
+    sign = 1 if up else -1
+    box(cell, "GatPoly", x - 0.225, y, x + 0.225, y + sign * 0.37)
+    box(cell, "Cont", x - 0.08, y + sign * 0.14, x + 0.08, y + sign * 0.30)
+    box(cell, "Metal1", x - 0.15, y + sign * 0.06, x + 0.15, y + sign * 0.38)
+
+
+# TRANSMISSION GATES
+def transmission_gate(cell, x0, kind, rows):
+    """One switch from x0 on; returns the x of its left and right lanes and of its ON and ONB lines."""
+    main, dummy = SWITCHES[kind]
+    widths = [dummy, main, dummy] if dummy else [main]
+    count = len(widths)
+    starts = [x0 + 0.5 + 1.34 * index for index in range(count)]
+    gates = [start + 0.565 for start in starts]
+    lane_a, lane_b = x0, starts[-1] + 1.13 + 0.5
+    yn, yj, yp = rows["yn"], rows["yj"], rows["yp"]
+
+    for start, width, gate in zip(starts, widths, gates):
+        device(cell, "nmosHV", start, yn, w=f"{width}u", l=f"{SWITCH_L}u")
+        device(cell, "pmosHV", start, yp - width, w=f"{width}u", l=f"{SWITCH_L}u")
+        for strip in (0.07, 0.90):
+            box(cell, "Metal1", start + strip, yn + width, start + strip + 0.16, yj + 0.15)
+            box(cell, "Metal1", start + strip, yj - 0.15, start + strip + 0.16, yp - width)
+        gate_contact(cell, gate, yn, up=False)
+        gate_contact(cell, gate, yp, up=True)
+
+    # source and drain joins
+    middle = starts[count // 2]
+    box(cell, "Metal1", lane_a - 0.15, yj - 0.15, middle + 0.23, yj + 0.15)
+    box(cell, "Metal1", middle + 0.90, yj - 0.15, lane_b + 0.15, yj + 0.15)
+    for lane in (lane_a, lane_b):
+        via(cell, lane, yj, 1, 4)
+
+    # gate lines: ON drives the main nmos and the pmos dummies, ONB the rest
+    near_n, far_n, near_p, far_p = yn - 0.22, yn - 0.82, yp + 0.22, yp + 0.82
+    center = gates[count // 2]
+    if count == 3:
+        line_onb, line_on = (gates[0] + gates[1]) / 2, (gates[1] + gates[2]) / 2
+    else:
+        line_on, line_onb = center - 0.35, center + 0.35
+    box(cell, "Metal1", center - 0.15, far_n - 0.15, center + 0.15, near_n)
+    box(cell, "Metal1", center - 0.15, near_p, center + 0.15, far_p + 0.15)
+    landings = {"on": [(line_on, far_n)], "onb": [(line_onb, far_p)]}
+    wire(cell, "Metal2", [(center, far_n), (line_on, far_n)], 0.3)
+    wire(cell, "Metal2", [(center, far_p), (line_onb, far_p)], 0.3)
+    for y in (far_n, far_p):
+        cut(cell, "Via1", center, y)
+    if count == 3:
+        wire(cell, "Metal2", [(gates[0], near_n), (gates[2], near_n)], 0.3)
+        wire(cell, "Metal2", [(gates[0], near_p), (gates[2], near_p)], 0.3)
+        for gate in (gates[0], gates[2]):
+            for y in (near_n, near_p):
+                cut(cell, "Via1", gate, y)
+        landings["onb"].append((line_onb, near_n))
+        landings["on"].append((line_on, near_p))
+    for net, points in landings.items():
+        line = points[0][0]
+        top = max(y for _, y in points)
+        box(cell, "Metal3", line - 0.15, 0, line + 0.15, top + 0.15)
+        for _, y in points:
+            cut(cell, "Via2", line, y)
+    return lane_a, lane_b, line_on, line_onb
+
+
+def nudge(x, lanes):
+    """Move a Metal4 riser off the switch lanes."""
+    while any(abs(x - lane) < 0.8 for lane in lanes):
+        x += 0.1
+    return round(x, 3)
+
+
+def capsw():
+    cell = layout.create_cell("misca_capsw")
+
+    # SWITCH STRIP
+    strip_width = sum(2.13 if SWITCHES[kind][1] is None else 4.81 for _, kind, *_ in CAPSW) + 1.2 * (len(CAPSW) - 1)
+    x = round((6 * UNIT + 5 * GAP - strip_width) / 2, 1)
+    strip_left = x - 1.0
+    yn = 5.0
+    yj = yn + 2.0 + 0.62
+    yp = yj + 0.62 + 2.0
+    rows = {"yn": yn, "yj": yj, "yp": yp}
+    lanes, lines = {}, {}
+    for name, kind, net_left, net_right, on, onb in CAPSW:
+        lane_a, lane_b, line_on, line_onb = transmission_gate(cell, x, kind, rows)
+        lanes.setdefault(net_left, []).append(lane_a)
+        lanes.setdefault(net_right, []).append(lane_b)
+        lines.setdefault(on, []).append(line_on)
+        lines.setdefault(onb, []).append(line_onb)
+        x = lane_b + 1.2
+    strip_right = x - 1.2 + 1.0
+
+    # control pins, with Metal2 joins under the strip for the lines that two switches share
+    shared = [net for net, group in lines.items() if len(group) > 1]
+    for net, group in lines.items():
+        label(cell, "Metal3", group[0], 0.15, net)
+        if net in shared:
+            y = 0.5 + 0.6 * shared.index(net)
+            wire(cell, "Metal2", [(min(group), y), (max(group), y)], 0.3)
+            for line in group:
+                cut(cell, "Via2", line, y)
+
+    # wells, implants and ties
+    box(cell, "ThickGateOx", strip_left - 0.5, 0, strip_right + 0.5, yp + 3.2)
+    box(cell, "NWell", strip_left, yj, strip_right, yp + 2.67)
+    box(cell, "pSD", strip_left, yp - 2.4, strip_right, yp + 0.4)
+    tie(cell, strip_left, strip_right, yn - 2.2, ntype=False)
+    tie(cell, strip_left + 0.62, strip_right - 0.62, yp + 1.25, ntype=True)
+    label(cell, "Metal1", strip_right - 1, yp + 1.65, "VDDA")
+    label(cell, "Metal1", strip_right - 1, yn - 1.8, "VSSA")
+
+    # CHANNEL
+    # one Metal3 track for each net, Metal4 risers
+    lane_x = [lane for group in lanes.values() for lane in group]
+    track_y = {net: yp + 3.7 + 0.8 * index for index, net in enumerate(TRACKS)}
+    mim_y = track_y[TRACKS[-1]] + 4.6
+    jog_y = mim_y - 4.0
+    stack_y = mim_y - 2.4
+    risers = {net: list(group) for net, group in lanes.items()}
+    for net, group in lanes.items():
+        for lane in group:
+            top = track_y.get(net, yp + 3.2)
+            box(cell, "Metal4", lane - 0.15, yj, lane + 0.15, top + 0.15)
+            if net in track_y:
+                cut(cell, "Via3", lane, top)
+            else:
+                label(cell, "Metal4", lane, top, net)
+
+    # CAPACITOR ARRAY
+    def mim(row, column):
+        return column * PITCH, mim_y + row * PITCH
+
+    ring = [(0, c) for c in range(6)] + [(r, 5) for r in (1, 2, 3)] + [(3, c) for c in range(4, -1, -1)] + [(2, 0), (1, 0)]
+    for index, (row, column) in enumerate(ring):
+        x0, y0 = mim(row, column)
+        device(cell, "cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
+        next_row, next_column = ring[(index + 1) % len(ring)]
+        dx, dy = next_column - column, next_row - row
+        # Metal5 across the gap to the next dummy joins the bottom plates, and a TopMetal1 tab with a
+        # TopVia1 ties each top plate to them.
+        if dx:
+            edge = x0 + (UNIT if dx > 0 else 0)
+            box(cell, "Metal5", edge, y0 - 0.6, edge + dx * GAP, y0 + UNIT + 0.6)
+            mid = y0 + UNIT / 2
+            box(cell, "TopMetal1", edge - dx * 0.5, mid - 1.0, edge + dx * 1.44, mid + 1.0)
+            box(cell, "TopVia1", edge + dx * 0.6, mid - 0.21, edge + dx * 1.02, mid + 0.21)
+        else:
+            edge = y0 + (UNIT if dy > 0 else 0)
+            box(cell, "Metal5", x0 - 0.6, edge, x0 + UNIT + 0.6, edge + dy * GAP)
+            mid = x0 + UNIT / 2
+            box(cell, "TopMetal1", mid - 1.0, edge - dy * 0.5, mid + 1.0, edge + dy * 1.44)
+            box(cell, "TopVia1", mid - 0.21, edge + dy * 0.6, mid + 0.21, edge + dy * 1.02)
+
+    for (row, column), (top_net, bottom_net, top_at, bottom_at) in ARRAY.items():
+        x0, y0 = mim(row, column)
+        device(cell, "cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
+
+        # top plate: TopVia2 near the bottom edge, TopMetal2 down to a stack under the ring
+        top_x = x0 + top_at
+        via_x = top_x if 0 < top_at < UNIT else x0 + (1.5 if top_at < 0 else UNIT - 1.5)
+        stack_x = nudge(top_x if 0 < top_at < UNIT else top_x - 2.5, lane_x)
+        wire(cell, "TopMetal2", [(via_x, y0 + 1.5), (top_x, y0 + 1.5), (top_x, stack_y), (stack_x, stack_y)], 2.0)
+        cut(cell, "TopVia2", via_x, y0 + 1.5, 0.9)
+        top_stack(cell, stack_x, stack_y)
+        wire(cell, "Metal4", [(stack_x, stack_y), (stack_x, track_y[top_net])], 0.4)
+
+        # bottom plate: Via4 near the bottom edge, Metal4 down to the channel
+        bottom_x = x0 + bottom_at
+        plate_x = bottom_x if 0 < bottom_at < UNIT else x0 + (0.8 if bottom_at < 0 else UNIT - 0.8)
+        riser_x = nudge(bottom_x, lane_x)
+        via4_array(cell, plate_x, y0 + 0.8)
+        wire(cell, "Metal4", [(plate_x, y0 + 0.8), (bottom_x, y0 + 0.8), (bottom_x, jog_y), (riser_x, jog_y),
+                              (riser_x, track_y[bottom_net])], 0.4)
+
+        for net, x in ((top_net, stack_x), (bottom_net, riser_x)):
+            cut(cell, "Via3", x, track_y[net])
+            risers[net].append(x)
+
+    # tracks
+    for net, y in track_y.items():
+        left, right = min(risers[net]) - 0.2, max(risers[net]) + 0.2
+        box(cell, "Metal3", left, y - 0.2, right, y + 0.2)
+        if net[0].isupper():
+            label(cell, "Metal3", left + 0.1, y, net)
+
+    # dummy ring to VSSA, down the left side to the substrate rail
+    ring_x = 1.0
+    via4_array(cell, ring_x, mim_y + 0.8)
+    wire(cell, "Metal4", [(ring_x, mim_y + 0.8), (ring_x, yn - 1.8)], 0.4)
+    box(cell, "Metal1", ring_x - 0.2, yn - 2.15, strip_left, yn - 1.45)
+    via(cell, ring_x, yn - 1.8, 1, 4, 0.4, 0.6)
+    return cell
+
+
+# OTA
+OTA_NETS = {  # device: drain, gate, source
+    "MT": ("tail", "VBP", "VDDA"),
+    "M1": ("fold_o", "G", "tail"),
+    "M2": ("fold_m", "VPI", "tail"),
+    "M3": ("fold_m", "VBN", "VSSA"),
+    "M4": ("fold_o", "VBN", "VSSA"),
+    "M5": ("mir", "VBNC", "fold_m"),
+    "M6": ("OUT", "VBNC", "fold_o"),
+    "M7": ("top_m", "mir", "VDDA"),
+    "M8": ("top_o", "mir", "VDDA"),
+    "M9": ("mir", "VBPC", "top_m"),
+    "M10": ("OUT", "VBPC", "top_o"),
+}
+OTA_LINES = {"VDDA": -4.5, "fold_m": -1.8, "mir": -1.2, "top_m": -0.6, "tail": 0.0, "top_o": 0.6, "fold_o": 1.8}
+
+
+def interleave(devices):
+    """ABBA order of the fingers of a matched pair, or one device's fingers."""
+    if len(devices) == 1:
+        return devices * OTA[devices[0]][2]
+    first, second = devices
+    order = []
+    for index in range(max(OTA[first][2], OTA[second][2])):
+        pair = [first, second] if index % 2 == 0 else [second, first]
+        order += [device for device in pair if order.count(device) < OTA[device][2]]
+    return order
+
+
+def finger_row(cell, devices, y, kind):
+    """Single-finger devices centred on x = 0, sharing diffusion where neighbours share a net."""
+    assert len({(OTA[name][0] / OTA[name][2], OTA[name][1]) for name in devices}) == 1, "one finger size a row"
+    length = OTA[devices[0]][1]
+    width = OTA[devices[0]][0] / OTA[devices[0]][2]
+    order = interleave(devices)
+    placed, x = [], 0.0
+    for index, name in enumerate(order):
+        drain, gate, source = OTA_NETS[name]
+        following = OTA_NETS[order[index + 1]] if index + 1 < len(order) else ()
+        if placed and placed[-1]["right"] in (drain, source):
+            x += length + 0.38  # abutted, so the shared strip is one contact row
+            left = placed[-1]["right"]
+        else:
+            x += (length + 1.18) if placed else 0.0
+            left = source if drain in following else drain
+        right = source if left == drain else drain
+        placed.append({"x": x, "name": name, "left": left, "right": right})
+    half = (x + length + 0.68) / 2
+    fingers = []
+    for finger in placed:
+        x = finger["x"] - half
+        device(cell, f"{kind}HV", x, y, w=f"{width:g}u", l=f"{length:g}u")
+        gate = OTA_NETS[finger["name"]][1]
+        below = finger["name"] == devices[0] or gate == OTA_NETS[devices[0]][1]  # the pair's second gate is above
+        edge = y if below else y + width
+        sign = -1 if below else 1
+        box(cell, "GatPoly", x + 0.34, edge, x + 0.34 + length, edge + sign * 0.6)
+        center = x + 0.34 + length / 2
+        box(cell, "Cont", center - 0.08, edge + sign * 0.37, center + 0.08, edge + sign * 0.53)
+        fingers.append({"left": (x + 0.15, finger["left"]), "right": (x + length + 0.53, finger["right"]),
+                        "gate": (gate, below)})
+    return {"left": -half, "right": half, "bottom": y, "top": y + width, "fingers": fingers}
+
+
+def row_wiring(cell, row, lines):
+    """Metal2 buses over the row for sources and drains, Metal1 gate buses; Metal3 lines land where listed."""
+    nets = []
+    for finger in row["fingers"]:
+        for terminal in ("left", "right"):
+            if finger[terminal][1] not in nets:
+                nets.append(finger[terminal][1])
+    height = row["top"] - row["bottom"]
+    assert height >= 0.8 * len(nets) + 0.2, "fingers too narrow for the source and drain buses"
+    first = row["bottom"] + (height - 0.8 * (len(nets) - 1)) / 2
+    bus_y = {net: first + 0.8 * index for index, net in enumerate(nets)}
+    for net, y in bus_y.items():
+        xs = [row["left"], row["right"]] + ([lines[net]] if net in lines else [])
+        box(cell, "Metal2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+        if net in lines:
+            cut(cell, "Via2", lines[net], y)
+    for finger in row["fingers"]:
+        for terminal in ("left", "right"):
+            x, net = finger[terminal]
+            box(cell, "Metal1", x - 0.15, bus_y[net] - 0.2, x + 0.15, bus_y[net] + 0.2)
+            cut(cell, "Via1", x, bus_y[net])
+    gates = {}
+    for finger in row["fingers"]:
+        net, below = finger["gate"]
+        gates[net] = row["bottom"] - 0.45 if below else row["top"] + 0.45
+    for net, y in gates.items():
+        xs = [row["left"], row["right"]] + ([lines[net]] if net in lines else [])
+        box(cell, "Metal1", min(xs), y - 0.15, max(xs), y + 0.15)
+        if net in lines:
+            via(cell, lines[net], y, 1, 3)
+    return bus_y, gates
+
+
+def ota():
+    cell = layout.create_cell("misca_ota")
+    lines = dict(OTA_LINES)
+
+    # ROWS, BOTTOM TO TOP
+    # mirror and cascodes in the VDDA well, the folding nmos, the pair in its own well, the tail
+    rows = {}
+    tie_bottom = 0.62
+    rows["mirror"] = finger_row(cell, ["M7", "M8"], tie_bottom + 1.65, "pmos")
+    rows["pcascode"] = finger_row(cell, ["M9", "M10"], rows["mirror"]["top"] + 1.0, "pmos")
+    well_top = rows["pcascode"]["top"] + 0.62
+    rows["ncascode"] = finger_row(cell, ["M5", "M6"], well_top + 0.62, "nmos")
+    tie_middle = rows["ncascode"]["top"] + 1.0
+    rows["sinks"] = finger_row(cell, ["M3", "M4"], tie_middle + 1.7, "nmos")
+    pair_well = rows["sinks"]["top"] + 0.62
+    rows["pair"] = finger_row(cell, ["M1", "M2"], pair_well + 0.62, "pmos")
+    tie_pair = rows["pair"]["top"] + 0.9
+    tail_well = tie_pair + 0.8 + 0.62 + 1.8
+    rows["tail"] = finger_row(cell, ["MT"], tail_well + 0.62 + 0.3, "pmos")
+    tie_top = rows["tail"]["top"] + 0.45
+
+    # output capacitor right of the lower rows, its plates on the OUT and VSSA lines
+    lower = max(rows[name]["right"] for name in ("mirror", "pcascode", "ncascode"))
+    cc_x, cc_y = lower + 3.0, rows["mirror"]["bottom"]
+    lines["OUT"] = cc_x - 1.39
+    lines["VSSA"] = cc_x + 1.0
+    device(cell, "cmim", cc_x, cc_y, w=f"{CC}u", l=f"{CC}u")
+    mid = cc_y + CC / 2
+    box(cell, "TopMetal1", cc_x + 0.5, mid - 1.0, cc_x - 2.1, mid + 1.0)
+    box(cell, "TopVia1", cc_x - 1.6, mid - 0.21, cc_x - 1.18, mid + 0.21)
+    box(cell, "Metal5", cc_x - 1.8, mid - 0.5, cc_x - 0.98, mid + 0.5)
+    via(cell, lines["OUT"], mid, 3, 5, 0.4, 0.6)
+    box(cell, "Metal3", lines["OUT"] - 0.15, mid, lines["OUT"] + 0.15, rows["ncascode"]["top"])
+    via(cell, lines["VSSA"], cc_y + 1.0, 3, 5, 0.4, 0.6)
+
+    # WIRING
+    buses = {name: row_wiring(cell, row, lines) for name, row in rows.items()}
+    span = {}
+    for name, (bus_y, gates) in buses.items():
+        for net, y in list(bus_y.items()) + list(gates.items()):
+            if net in lines:
+                span.setdefault(net, []).append(y)
+
+    # wells, implants and ties
+    wide = max(row["right"] for row in rows.values()) + 1.0
+    inner = max(-lines["VDDA"], rows["tail"]["right"], rows["pcascode"]["right"], rows["mirror"]["right"]) + 1.0
+    box(cell, "ThickGateOx", -wide - 1.0, 0, max(wide, cc_x + CC) + 1.0, tie_top + 1.5)
+    box(cell, "NWell", -inner, 0, inner, well_top)
+    box(cell, "NWell", -rows["pair"]["right"] - 0.62, pair_well, rows["pair"]["right"] + 0.62, tie_pair + 1.42)
+    box(cell, "NWell", -inner, tail_well, inner, tie_top + 1.42)
+    for first, last in (("mirror", "pcascode"), ("pair", "pair"), ("tail", "tail")):
+        half = max(rows[first]["right"], rows[last]["right"]) + 0.3
+        box(cell, "pSD", -half, rows[first]["bottom"] - 0.4, half, rows[last]["top"] + 0.4)
+    for y, half, net in ((tie_bottom, inner, "VDDA"), (tie_pair, rows["pair"]["right"], "tail"),
+                         (tie_top, inner, "VDDA"), (tie_middle, wide, "VSSA")):
+        tie(cell, -half + 0.62, half - 0.62, y, ntype=net != "VSSA")
+        x = lines[net]
+        box(cell, "Metal1", min(x, -half + 0.62) - 0.2, y + 0.05, max(x, half - 0.62) + 0.2, y + 0.75)
+        via(cell, x, y + 0.4, 1, 3)
+        span[net].append(y + 0.4)
+    span["VSSA"].append(cc_y + 1.0)
+
+    # Metal3 lines
+    for net, ys in span.items():
+        x = lines[net]
+        box(cell, "Metal3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
+
+    # PINS
+    for net in ("OUT", "VDDA", "VSSA"):
+        label(cell, "Metal3", lines[net], max(span[net]), net)
+    for name, (_, gates) in buses.items():
+        for net, y in gates.items():
+            if net.isupper():
+                label(cell, "Metal1", rows[name]["left"] + 0.3, y, net)
+    return cell
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+    for build in (capsw, ota):
+        cell = build()
+        cell.write(os.path.join(folder, f"{cell.name}.gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout")

@@ -1,12 +1,13 @@
-CONFIG := signoff/misca.toml
+CONFIGS := signoff/misca.toml signoff/misca_core.toml
 CORNER ?= tt
 PYTHON ?= python3
 
 .PHONY: all setup test pytest signoff sim ci clean
 
-all: rtl
+all: rtl layout
 
 -include rtl/rtl.mk
+-include layout/layout.mk
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,16 +15,17 @@ setup:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# Every configuration runs, and the target fails if any of them did.
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
 ci: test
 
 # One bench at one corner while designing: make sim BENCH=column CORNER=tt
-sim: rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+sim: rtl layout
+	signoff sim signoff/misca.toml $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@
 
 VD vddd 0 {vddd}
 VA vdda 0 {vdd}
-VCLK clk 0 pulse(0 {vddd} 20n 0.1n 0.1n 99.9n 200n)
+VCLK clk 0 pulse(0 {vddd} 20n 0.1n 0.1n 249.9n 500n)
 
 * ENABLES
 * DZ1 rises 0.3 ns after the second rising edge, as a registered enable would.
@@ -46,13 +46,18 @@ VCKH1 ckh1 0 0
 VCKH2 ckh2 0 {vddd}
 VCKL1 ckl1 0 {vddd}
 VCKL2 ckl2 0 0
-VDZ1 dz1 0 pwl(0 0 220.3n 0 220.4n {vddd})
+VDZ1 dz1 0 pwl(0 0 520.3n 0 520.4n {vddd})
 VDZ2 dz2 0 0
+VSO1 so1 0 0
+VSO2 so2 0 0
+VFAV1 fav1 0 0
+VFAV2 fav2 0 0
 
 XPH clk azo1 azo2 azx1 azx2 azv1 azv2 clr1 clr2 sa1 sa2 sb1 sb2 fa1 fa2 fbx1 fbx2 fbv1 fbv2 fbo1
 + fbo2 dp1 dp2 dz1 dz2 dn1 dn2 vpc1 vpc2 vpd1 vpd2 hcol1 hcol2 href1 href2 ckh1 ckh2 ckl1 ckl2
-+ azo azob azx azxb azv azvb clr clrb sa sab sb sbb fa fab fbx fbxb fbv fbvb fbo fbob dp dpb dz
-+ dzb dn dnb vpc vpcb vpd vpdb hcol hcolb href hrefb ckh ckhb ckl cklb vddd 0 misca_phase
++ so1 so2 fav1 fav2 azo azob azx azxb azv azvb clr clrb sa sab sb sbb fa fab fbx fbxb fbv fbvb fbo
++ fbob dp dpb dz dzb dn dnb vpc vpcb vpd vpdb hcol hcolb href hrefb ckh ckhb ckl cklb so sob fav
++ favb vddd 0 misca_phase
 
 * LOADS
 * AZO and AZX drive real up-shifters, the other lines a lumped gate load.
@@ -100,7 +105,7 @@ CCKLB cklb 0 20f
 .control
 set num_threads=1
 save clk vddd vdda azo azob azx azxb azv clr dz ckh ckhb ckl cklb swo swob swx swxb
-tran 0.1n 400n
+tran 0.1n 1.1u
 let half = v(vddd)[0]/2
 let halfa = v(vdda)[0]/2
 
@@ -123,9 +128,9 @@ meas tran dz_on when v(dz)=half rise=1 td=rise_edge
 
 * COMPARATOR CLOCKS
 meas tran ckl_up when v(ckl)=half rise=1 td=rise_edge
-meas tran ckh_down when v(ckh)=half fall=1 td=rise_edge
+meas tran ckl_down when v(ckl)=half fall=1 td=rise_edge
 meas tran ckh_up when v(ckh)=half rise=1 td=fall_edge
-meas tran ckl_down when v(ckl)=half fall=1 td=fall_edge
+meas tran ckh_down when v(ckh)=half fall=1 td=fall_edge
 
 * SWITCH LINES AT VDDA
 meas tran swx_off when v(swx)=halfa fall=1 td=rise_edge
@@ -136,12 +141,12 @@ meas tran swob_off when v(swob)=halfa rise=1 td=fall_edge
 meas tran swx_on when v(swx)=halfa rise=1 td=fall_edge
 
 * STATIC LINES
-meas tran held_min min v(azv) from=50n to=400n
-meas tran idle_max max v(clr) from=50n to=400n
+meas tran held_min min v(azv) from=50n to=1.1u
+meas tran idle_max max v(clr) from=50n to=1.1u
 
-let after_rise = min(min(min(azx_off, azxb_off), min(azo_on, azob_on)), min(min(dz_on, ckl_up), min(ckh_down, swx_off)))
+let after_rise = min(min(min(azx_off, azxb_off), min(azo_on, azob_on)), min(min(dz_on, ckl_up), swx_off))
 let after_rise = min(after_rise, min(swxb_off, swo_on))
-let after_fall = min(min(min(azo_off, azob_off), min(azx_on, azxb_on)), min(min(ckh_up, ckl_down), min(swo_off, swob_off)))
+let after_fall = min(min(min(azo_off, azob_off), min(azx_on, azxb_on)), min(ckh_up, min(swo_off, swob_off)))
 let after_fall = min(after_fall, swx_on)
 let found = (after_rise gt rise_edge) and (after_fall gt fall_edge) and (fall_edge gt rise_edge)
 if found = 0
@@ -152,7 +157,9 @@ let off = max(max(azx_off, azxb_off) - rise_edge, max(azo_off, azob_off) - fall_
 let on = min(min(azo_on, azob_on) - rise_edge, min(azx_on, azxb_on) - fall_edge)*1e9
 let dead = min(azo_on - azx_off, azx_on - azo_off)*1e9
 let late = (dz_on - rise_edge)*1e9
-let fast = max(max(ckl_up, ckh_down) - rise_edge, max(ckh_up, ckl_down) - fall_edge)*1e9
+let fast = max(ckl_up - rise_edge, ckh_up - fall_edge)*1e9
+let strobe_short = min(ckl_down - ckl_up, ckh_down - ckh_up)*1e9
+let strobe_long = max(ckl_down - ckl_up, ckh_down - ckh_up)*1e9
 let chain_off = max(max(swx_off, swxb_off) - rise_edge, max(swo_off, swob_off) - fall_edge)*1e9
 let chain_on = min(swo_on - rise_edge, swx_on - fall_edge)*1e9
 let chain_dead = min(swo_on - max(swx_off, swxb_off), swx_on - max(swo_off, swob_off))*1e9
@@ -161,6 +168,8 @@ echo "phase_on_ns = $&on"
 echo "phase_deadtime_ns = $&dead"
 echo "phase_late_enable_on_ns = $&late"
 echo "phase_fast_ns = $&fast"
+echo "strobe_shortest_ns = $&strobe_short"
+echo "strobe_longest_ns = $&strobe_long"
 echo "switch_off_ns = $&chain_off"
 echo "switch_on_ns = $&chain_on"
 echo "switch_deadtime_ns = $&chain_dead"

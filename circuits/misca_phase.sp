@@ -8,9 +8,11 @@ X2 OUTB DTB OUT EN VDDD VSSD sg13g2_o21ai_1  ; unit drive is enough for one up-s
 X3 OUT OUTB VDDD VSSD sg13g2_inv_1           ; unit drive, one up-shifter input and the hold feedback
 .ends misca_phase_line
 
-.subckt misca_phase_fast EN1 EN2 SEL OUT OUTB VDDD VSSD
+.subckt misca_phase_fast EN1 EN2 SEL ST OUT OUTB VDDD VSSD
+* A strobe rises at the CLK edge and falls with ST, well inside its phase. The comparator's reset
+* kicks OUT, and at the phase end that kick would be sampled by the switches that open there.
 X1 EN EN2 EN1 SEL VDDD VSSD sg13g2_mux2_1    ; same select path as the slow lines
-X2 OUTB EN VDDD VSSD sg13g2_inv_1            ; unit drive, one up-shifter input
+X2 OUTB EN ST VDDD VSSD sg13g2_nand2_1       ; unit drive, one up-shifter input
 X3 OUT OUTB VDDD VSSD sg13g2_inv_1           ; unit drive, one up-shifter input
 .ends misca_phase_fast
 
@@ -38,6 +40,13 @@ XT2 CLKD RC VDDD VSSD sg13g2_inv_1           ; unit input load on the RC node
 XT3 DT CLKA CLKD VDDD VSSD sg13g2_xor2_1     ; DT is high from a CLK edge until CLKD follows
 XT4 DTB DT VDDD VSSD sg13g2_inv_4            ; 19 o21ai inputs, about 55 fF
 
+* STROBE TIMER
+XS1 SRCIN CLKA VDDD VSSD sg13g2_inv_1        ; its output resistance is small against XR2
+XR2 SRCIN SRC VSSD rppd w=0.5u l=200u        ; 105 kOhm, with XC7 about 70 ns to the inverter threshold
+XC7 SRC VSSD cap_cmim w=25.8u l=25.8u        ; 1 pF
+XS2 CLKS SRC VDDD VSSD sg13g2_inv_1          ; unit input load on the RC node
+XS3 ST CLKA CLKS VDDD VSSD sg13g2_xor2_1     ; ST is high from a CLK edge until CLKS follows
+
 * SWITCH LINES
 XLAZO AZO1 AZO2 SEL DTB AZO AZOB VDDD VSSD misca_phase_line
 XLAZX AZX1 AZX2 SEL DTB AZX AZXB VDDD VSSD misca_phase_line
@@ -60,7 +69,7 @@ XLHCOL HCOL1 HCOL2 SEL DTB HCOL HCOLB VDDD VSSD misca_phase_line
 XLHREF HREF1 HREF2 SEL DTB HREF HREFB VDDD VSSD misca_phase_line
 
 * COMPARATOR CLOCKS
-XLCKH CKH1 CKH2 SEL CKH CKHB VDDD VSSD misca_phase_fast
-XLCKL CKL1 CKL2 SEL CKL CKLB VDDD VSSD misca_phase_fast
+XLCKH CKH1 CKH2 SEL ST CKH CKHB VDDD VSSD misca_phase_fast
+XLCKL CKL1 CKL2 SEL ST CKL CKLB VDDD VSSD misca_phase_fast
 
 .ends misca_phase

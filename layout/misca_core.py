@@ -33,7 +33,8 @@ SWITCHES = {  # kind: main W, dummy W (half size, both sides)
 SWITCH_L = 0.45
 
 # SWITCH ORDER, LEFT TO RIGHT
-# The gates are symmetric and are turned where that keeps the x and cs_top lanes together.
+# The gates are symmetric and are turned where that keeps the x and cs_top lanes together. The G lane of
+# SAZO sits under the top plate riser of the row 1 CAZ half, so G needs no track.
 CAPSW = [  # instance, kind, left net, right net, ON, ONB
     ("SVPD", "sw", "VCMD", "VPI", "VPD", "VPDB"),
     ("SVPC", "sw", "VPI", "VCM", "VPC", "VPCB"),
@@ -47,35 +48,43 @@ CAPSW = [  # instance, kind, left net, right net, ON, ONB
     ("SSB", "swd", "cs_top", "x", "SB", "SBB"),
     ("SAZX", "swd", "x", "COL", "AZX", "AZXB"),
     ("SAZV", "swd", "x", "VCM", "AZV", "AZVB"),
+    ("SAZO", "swd", "OUT", "G", "AZO", "AZOB"),
     ("SCLR", "swd", "x", "OUT", "CLR", "CLRB"),
     ("SFBX", "swdw", "x", "cfb_top", "FBX", "FBXB"),
     ("SFAT", "swd", "x", "cfa_top", "FA", "FAB"),
     ("SFVT", "swd", "cfa_top", "VCM", "FAV", "FAVB"),
     ("SFAB", "sw", "cfa_bot", "OUT", "FA", "FAB"),
     ("SFVB", "sw", "cfa_bot", "VCM", "FAV", "FAVB"),
-    ("SAZO", "swd", "OUT", "G", "AZO", "AZOB"),
 ]
 
 # CAPACITOR ARRAY
 # Rows 1 and 2 of a 4 x 6 grid hold the halves, point-symmetric about the centre; the rest is the dummy ring.
-# Each plate drops to the channel at a given x from the unit's left edge: inside the unit (row 1, over
-# and under the dummy below) or in a column gap (row 2). The gap between the CAZ and CS halves of row 2
-# carries x and cs_top, so both stay near the centre.
+# A row 1 half drops its plates straight down over and under the dummy below it, at the given x from its
+# left edge. A row 2 half drops both plates in Metal4 down the column gap on the given side, top plate in
+# the slot next to it and bottom plate in the far slot. The row 2 CAZ half (no riser) is joined to its
+# partner across the centre of the array instead.
 UNIT = 18.2
-GAP = 3.4
+GAP = 4.6
 PITCH = UNIT + GAP
 LEFT, RIGHT = -GAP / 2, UNIT + GAP / 2
+SLOT = 0.55  # riser offset from the gap centre
+LANE = "lane"  # riser straight down onto the net's own switch lane
+SHIELDED = (0, 4)  # column gaps with a VSSA floor, walls and roof
 ARRAY = {  # (row, column): top plate, bottom plate, top riser x, bottom riser x
     (2, 1): ("cfa_top", "cfa_bot", LEFT, LEFT),
-    (2, 2): ("G", "x", LEFT, RIGHT),
-    (2, 3): ("cs_top", "VCM", LEFT, RIGHT),
+    (2, 2): ("G", "x", None, None),
+    (2, 3): ("cs_top", "VCM", RIGHT, RIGHT),
     (2, 4): ("cfb_top", "cfb_bot", RIGHT, RIGHT),
     (1, 1): ("cfb_top", "cfb_bot", 6.1, 12.1),
     (1, 2): ("cs_top", "VCM", 12.1, 6.1),
-    (1, 3): ("G", "x", 12.1, 6.1),
+    (1, 3): ("G", "x", LANE, 6.1),
     (1, 4): ("cfa_top", "cfa_bot", 6.1, 12.1),
 }
-TRACKS = ["x", "VCM", "cs_top", "OUT", "COL", "G", "VPI", "cfa_top", "cfa_bot", "cfb_top", "cfb_bot"]  # bottom up
+
+# CHANNEL
+# Metal2 tracks between VSSA Metal2 walls, crossed by Metal4 risers.
+TRACKS = ["VPI", "COL", "OUT", "VCM", "x", "cs_top", "cfa_bot", "cfb_bot", "cfa_top", "cfb_top"]  # bottom up
+TRACK_PITCH = 1.2
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -271,19 +280,43 @@ def capsw():
     label(cell, "Metal1", strip_right - 1, yn - 1.8, "VSSA")
 
     # CHANNEL
-    # one Metal3 track for each net, Metal4 risers
-    lane_x = [lane for group in lanes.values() for lane in group]
-    track_y = {net: yp + 3.7 + 0.8 * index for index, net in enumerate(TRACKS)}
-    mim_y = track_y[TRACKS[-1]] + 4.6
-    jog_y = mim_y - 4.0
+    track_y = {net: yp + 3.9 + TRACK_PITCH * index for index, net in enumerate(TRACKS)}
+    walls_y = [track_y[TRACKS[0]] + (index - 0.5) * TRACK_PITCH for index in range(len(TRACKS) + 1)]
+    floor_y, ceiling_y = walls_y[0] - 0.15, walls_y[-1] + 0.15
+    mim_y = ceiling_y + 4.0
+    jog_y = mim_y - 1.5
     stack_y = mim_y - 2.4
-    risers = {net: list(group) for net, group in lanes.items()}
+    landings = {net: [] for net in TRACKS}
+
+    def land(net, x):
+        if x in landings[net]:
+            return
+        y = track_y[net]
+        cut(cell, "Via2", x, y)
+        box(cell, "Metal3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        cut(cell, "Via3", x, y)
+        landings[net].append(x)
+
+    def clear(net, x):
+        for lane in lanes.get(net, []):
+            if abs(x - lane) < 0.8:
+                return lane
+        return nudge(x, [lane for other, group in lanes.items() if other != net for lane in group])
+
+    def drop(net, x, y):
+        target = clear(net, x)
+        end = track_y.get(net, yp + 3.2)
+        points = [(x, y), (target, end)] if target == x else [(x, y), (x, jog_y), (target, jog_y), (target, end)]
+        wire(cell, "Metal4", points, 0.3)
+        if net in track_y:
+            land(net, target)
+
     for net, group in lanes.items():
         for lane in group:
             top = track_y.get(net, yp + 3.2)
             box(cell, "Metal4", lane - 0.15, yj, lane + 0.15, top + 0.15)
             if net in track_y:
-                cut(cell, "Via3", lane, top)
+                land(net, lane)
             else:
                 label(cell, "Metal4", lane, top, net)
 
@@ -315,34 +348,78 @@ def capsw():
     for (row, column), (top_net, bottom_net, top_at, bottom_at) in ARRAY.items():
         x0, y0 = mim(row, column)
         device(cell, "cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
+        if row == 1:
+            # top plate in TopMetal2 over the dummy's top plate, bottom plate in Metal4 under its bottom plate
+            stack_x = lanes[top_net][0] if top_at == LANE else clear(top_net, x0 + top_at)
+            wire(cell, "TopMetal2", [(stack_x, y0 + 1.5), (stack_x, stack_y)], 2.0)
+            cut(cell, "TopVia2", stack_x, y0 + 1.5, 0.9)
+            top_stack(cell, stack_x, stack_y)
+            drop(top_net, stack_x, stack_y)
+            riser_x = clear(bottom_net, x0 + bottom_at)
+            via4_array(cell, riser_x, y0 + 0.8)
+            drop(bottom_net, riser_x, y0 + 0.8)
+            continue
 
-        # top plate: TopVia2 near the bottom edge, TopMetal2 down to a stack under the ring
-        top_x = x0 + top_at
-        via_x = top_x if 0 < top_at < UNIT else x0 + (1.5 if top_at < 0 else UNIT - 1.5)
-        stack_x = nudge(top_x if 0 < top_at < UNIT else top_x - 2.5, lane_x)
-        wire(cell, "TopMetal2", [(via_x, y0 + 1.5), (top_x, y0 + 1.5), (top_x, stack_y), (stack_x, stack_y)], 2.0)
-        cut(cell, "TopVia2", via_x, y0 + 1.5, 0.9)
-        top_stack(cell, stack_x, stack_y)
-        wire(cell, "Metal4", [(stack_x, stack_y), (stack_x, track_y[top_net])], 0.4)
+        if top_at is None:
+            # Top plates meet in Metal5 down the column gap and bottom plates in Metal4 under it, at the
+            # corners that the two halves share. The other two corners there are CS bottom plates (VCM).
+            centre, middle = x0 + RIGHT, y0 - GAP / 2
+            partner_x0, partner_y0 = x0 + PITCH, y0 - PITCH
+            high, low = y0 + 1.0, partner_y0 + UNIT - 1.0
+            box(cell, "TopMetal1", x0 + UNIT - 1.0, high - 0.82, centre - SLOT + 0.63, high + 0.82)
+            box(cell, "TopMetal1", centre + SLOT - 0.63, low - 0.82, partner_x0 + 1.0, low + 0.82)
+            for x, y in ((centre - SLOT, high), (centre + SLOT, low)):
+                cut(cell, "TopVia1", x, y, 0.42)
+            wire(cell, "Metal5", [(centre - SLOT, high), (centre - SLOT, middle), (centre + SLOT, middle),
+                                  (centre + SLOT, low)], 0.62)
+            high, low = y0 + 0.8, partner_y0 + UNIT - 0.8
+            via4_array(cell, x0 + UNIT - 0.8, high)
+            via4_array(cell, partner_x0 + 0.8, low)
+            wire(cell, "Metal4", [(x0 + UNIT - 0.8, high), (centre, high), (centre, low), (partner_x0 + 0.8, low)], 0.4)
+            continue
 
-        # bottom plate: Via4 near the bottom edge, Metal4 down to the channel
-        bottom_x = x0 + bottom_at
-        plate_x = bottom_x if 0 < bottom_at < UNIT else x0 + (0.8 if bottom_at < 0 else UNIT - 0.8)
-        riser_x = nudge(bottom_x, lane_x)
-        via4_array(cell, plate_x, y0 + 0.8)
-        wire(cell, "Metal4", [(plate_x, y0 + 0.8), (bottom_x, y0 + 0.8), (bottom_x, jog_y), (riser_x, jog_y),
-                              (riser_x, track_y[bottom_net])], 0.4)
+        # row 2: a TopMetal1 tab with TopVia1 and Via4 puts the top plate on Metal4 in the near slot
+        side = -1 if top_at < 0 else 1
+        near = x0 + top_at - side * SLOT
+        edge = x0 + (UNIT if side > 0 else 0)
+        tab_y = y0 + 1.0
+        box(cell, "TopMetal1", edge - side * 1.0, tab_y - 0.82, near + side * 0.63, tab_y + 0.82)
+        cut(cell, "TopVia1", near, tab_y, 0.42)
+        box(cell, "Metal5", near - 0.31, tab_y - 0.31, near + 0.31, tab_y + 0.31)
+        cut(cell, "Via4", near, tab_y)
+        drop(top_net, near, tab_y)
 
-        for net, x in ((top_net, stack_x), (bottom_net, riser_x)):
-            cut(cell, "Via3", x, track_y[net])
-            risers[net].append(x)
+        # the bottom plate leaves above the tab and takes the far slot
+        side = -1 if bottom_at < 0 else 1
+        far = x0 + bottom_at + side * SLOT
+        plate_x = x0 + (UNIT - 0.8 if side > 0 else 0.8)
+        via4_array(cell, plate_x, y0 + 3.0)
+        wire(cell, "Metal4", [(plate_x, y0 + 3.0), (far, y0 + 3.0)], 0.3)
+        drop(bottom_net, far, y0 + 3.0)
+
+    # GAP SHIELDS
+    # Metal3 floor, Metal4 walls and a Metal5 roof on VSSA around both slots, from the dummy row up to
+    # just under the row 2 tabs
+    shield_bottom, shield_top = mim_y - 0.6, mim(2, 0)[1] + 0.4
+    for column in SHIELDED:
+        centre = column * PITCH + UNIT + GAP / 2
+        box(cell, "Metal3", centre - 1.25, shield_bottom, centre + 1.25, shield_top)
+        box(cell, "Metal5", centre - 1.1, shield_bottom, centre + 1.1, shield_top)
+        for wall in (centre - 1.1, centre, centre + 1.1):
+            box(cell, "Metal4", wall - 0.15, shield_bottom, wall + 0.15, shield_top)
+            y = shield_bottom + 0.4
+            while y < shield_top - 0.3:
+                cut(cell, "Via3", wall, y)
+                if wall == centre:
+                    cut(cell, "Via4", wall, y)
+                y += 2.0
 
     # tracks
     for net, y in track_y.items():
-        left, right = min(risers[net]) - 0.2, max(risers[net]) + 0.2
-        box(cell, "Metal3", left, y - 0.2, right, y + 0.2)
+        left, right = min(landings[net]) - 0.3, max(landings[net]) + 0.3
+        box(cell, "Metal2", left, y - 0.15, right, y + 0.15)
         if net[0].isupper():
-            label(cell, "Metal3", left + 0.1, y, net)
+            label(cell, "Metal2", left + 0.1, y, net)
 
     # dummy ring to VSSA, down the left side to the substrate rail
     ring_x = 1.0
@@ -350,6 +427,16 @@ def capsw():
     wire(cell, "Metal4", [(ring_x, mim_y + 0.8), (ring_x, yn - 1.8)], 0.4)
     box(cell, "Metal1", ring_x - 0.2, yn - 2.15, strip_left, yn - 1.45)
     via(cell, ring_x, yn - 1.8, 1, 4, 0.4, 0.6)
+
+    # CHANNEL WALLS
+    # VSSA Metal2 between the tracks, tied to the ring riser at the left end. A floor or plane here
+    # would screen the crossings too, but adds more to x and cs_top than the walls save.
+    left, right = ring_x - 0.2, 5 * PITCH + UNIT
+    for y in walls_y:
+        box(cell, "Metal2", left, y - 0.15, right, y + 0.15)
+        cut(cell, "Via2", ring_x, y)
+        box(cell, "Metal3", ring_x - 0.15, y - 0.25, ring_x + 0.15, y + 0.25)
+        cut(cell, "Via3", ring_x, y)
     return cell
 
 

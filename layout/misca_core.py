@@ -69,7 +69,9 @@ PITCH = UNIT + GAP
 LEFT, RIGHT = -GAP / 2, UNIT + GAP / 2
 SLOT = 0.55  # riser offset from the gap centre
 LANE = "lane"  # riser straight down onto the net's own switch lane
-SHIELDED = (0, 4)  # column gaps with a VSSA floor, walls and roof
+SHIELDED = (0, 4)  # column gaps with a VSSA floor, walls and roof for the Metal4 risers
+ROOFED = (3,)  # column gaps with a VSSA roof alone
+SCREENED = (1, 2, 3)  # column gaps with a VSSA TopMetal1 strip between the top plates
 ARRAY = {  # (row, column): top plate, bottom plate, top riser x, bottom riser x
     (2, 1): ("cfa_top", "cfa_bot", LEFT, LEFT),
     (2, 2): ("G", "x", None, None),
@@ -84,7 +86,7 @@ ARRAY = {  # (row, column): top plate, bottom plate, top riser x, bottom riser x
 # CHANNEL
 # Metal2 tracks between VSSA Metal2 walls, crossed by Metal4 risers.
 TRACKS = ["VPI", "COL", "OUT", "VCM", "x", "cs_top", "cfa_bot", "cfb_bot", "cfa_top", "cfb_top"]  # bottom up
-TRACK_PITCH = 1.2
+TRACK_PITCH = 2.0
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -345,6 +347,7 @@ def capsw():
             box(cell, "TopMetal1", mid - 1.0, edge - dy * 0.5, mid + 1.0, edge + dy * 1.44)
             box(cell, "TopVia1", mid - 0.21, edge + dy * 0.6, mid + 0.21, edge + dy * 1.02)
 
+    tabs = []
     for (row, column), (top_net, bottom_net, top_at, bottom_at) in ARRAY.items():
         x0, y0 = mim(row, column)
         device(cell, "cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
@@ -361,17 +364,14 @@ def capsw():
             continue
 
         if top_at is None:
-            # Top plates meet in Metal5 down the column gap and bottom plates in Metal4 under it, at the
-            # corners that the two halves share. The other two corners there are CS bottom plates (VCM).
-            centre, middle = x0 + RIGHT, y0 - GAP / 2
+            # Top plates meet in TopMetal2 over the shield cross and bottom plates in Metal4 under it, at the
+            # corners that the two halves share. The other two corners there are CS halves.
+            centre = x0 + RIGHT
             partner_x0, partner_y0 = x0 + PITCH, y0 - PITCH
-            high, low = y0 + 1.0, partner_y0 + UNIT - 1.0
-            box(cell, "TopMetal1", x0 + UNIT - 1.0, high - 0.82, centre - SLOT + 0.63, high + 0.82)
-            box(cell, "TopMetal1", centre + SLOT - 0.63, low - 0.82, partner_x0 + 1.0, low + 0.82)
-            for x, y in ((centre - SLOT, high), (centre + SLOT, low)):
-                cut(cell, "TopVia1", x, y, 0.42)
-            wire(cell, "Metal5", [(centre - SLOT, high), (centre - SLOT, middle), (centre + SLOT, middle),
-                                  (centre + SLOT, low)], 0.62)
+            high, low = y0 + 1.5, partner_y0 + UNIT - 1.5
+            wire(cell, "TopMetal2", [(x0 + UNIT - 1.5, high), (centre, high), (centre, low), (partner_x0 + 1.5, low)], 2.0)
+            cut(cell, "TopVia2", x0 + UNIT - 1.5, high, 0.9)
+            cut(cell, "TopVia2", partner_x0 + 1.5, low, 0.9)
             high, low = y0 + 0.8, partner_y0 + UNIT - 0.8
             via4_array(cell, x0 + UNIT - 0.8, high)
             via4_array(cell, partner_x0 + 0.8, low)
@@ -382,12 +382,13 @@ def capsw():
         side = -1 if top_at < 0 else 1
         near = x0 + top_at - side * SLOT
         edge = x0 + (UNIT if side > 0 else 0)
-        tab_y = y0 + 1.0
+        tab_y = y0 + 1.2
         box(cell, "TopMetal1", edge - side * 1.0, tab_y - 0.82, near + side * 0.63, tab_y + 0.82)
         cut(cell, "TopVia1", near, tab_y, 0.42)
         box(cell, "Metal5", near - 0.31, tab_y - 0.31, near + 0.31, tab_y + 0.31)
         cut(cell, "Via4", near, tab_y)
         drop(top_net, near, tab_y)
+        tabs.append((column + min(side, 0), tab_y))
 
         # the bottom plate leaves above the tab and takes the far slot
         side = -1 if bottom_at < 0 else 1
@@ -401,10 +402,12 @@ def capsw():
     # Metal3 floor, Metal4 walls and a Metal5 roof on VSSA around both slots, from the dummy row up to
     # just under the row 2 tabs
     shield_bottom, shield_top = mim_y - 0.6, mim(2, 0)[1] + 0.4
-    for column in SHIELDED:
+    for column in SHIELDED + ROOFED:
         centre = column * PITCH + UNIT + GAP / 2
-        box(cell, "Metal3", centre - 1.25, shield_bottom, centre + 1.25, shield_top)
         box(cell, "Metal5", centre - 1.1, shield_bottom, centre + 1.1, shield_top)
+        if column in ROOFED:
+            continue
+        box(cell, "Metal3", centre - 1.25, shield_bottom, centre + 1.25, shield_top)
         for wall in (centre - 1.1, centre, centre + 1.1):
             box(cell, "Metal4", wall - 0.15, shield_bottom, wall + 0.15, shield_top)
             y = shield_bottom + 0.4
@@ -413,6 +416,31 @@ def capsw():
                 if wall == centre:
                     cut(cell, "Via4", wall, y)
                 y += 2.0
+
+    # TOP PLATE SHIELDS
+    # TopMetal1 on VSSA in the gaps between the halves, tied into the dummy top plates of rows 0 and 3.
+    # At this gap the strip clears both top plates by 1.68 um (TM1.b is 1.64 um).
+    bottom, top = mim_y + UNIT / 2, mim(3, 0)[1] + UNIT / 2
+    # The strip breaks where a row 2 top plate leaves by a tab, and ties down to a roof where there is one.
+    for column in SCREENED:
+        centre = column * PITCH + UNIT + GAP / 2
+        spans = [bottom]
+        for gap, y in sorted(tabs):
+            if gap == column:
+                spans += [y - 2.5, y + 2.5]
+        spans.append(top)
+        for low, high in zip(spans[::2], spans[1::2]):
+            box(cell, "TopMetal1", centre - 0.9, low, centre + 0.9, high)
+        for y in (bottom, top):
+            box(cell, "TopMetal1", centre - GAP / 2 - 0.5, y - 1.0, centre + GAP / 2 + 0.5, y + 1.0)
+        if column in ROOFED:
+            y = shield_bottom + 1.0
+            while y < shield_top - 0.6:
+                if not any(gap == column and abs(y - tab) < 3.2 for gap, tab in tabs):
+                    cut(cell, "TopVia1", centre, y, 0.42)
+                y += 3.0
+    middle = mim(1, 0)[1] + UNIT + GAP / 2
+    box(cell, "TopMetal1", PITCH - 0.5, middle - 0.9, 4 * PITCH + UNIT + 0.5, middle + 0.9)
 
     # tracks
     for net, y in track_y.items():

@@ -87,6 +87,10 @@ ARRAY = {  # (row, column): top plate, bottom plate, top riser x, bottom riser x
 # Metal2 tracks between VSSA Metal2 walls, crossed by Metal4 risers.
 TRACKS = ["VPI", "COL", "OUT", "VCM", "x", "cs_top", "cfa_bot", "cfb_bot", "cfa_top", "cfb_top"]  # bottom up
 TRACK_PITCH = 2.0
+SCREENED_PAIRS = [{"G", net} for net in TRACKS] + [
+    {"cs_top", "x"}, {"cs_top", "cfa_top"}, {"cs_top", "cfb_top"},
+    {"cfa_top", "cfb_bot"}, {"cfb_top", "cfa_bot"}, {"cfa_top", "cfb_top"}, {"cfa_bot", "cfb_bot"},
+]
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -285,10 +289,13 @@ def capsw():
     track_y = {net: yp + 3.9 + TRACK_PITCH * index for index, net in enumerate(TRACKS)}
     walls_y = [track_y[TRACKS[0]] + (index - 0.5) * TRACK_PITCH for index in range(len(TRACKS) + 1)]
     floor_y, ceiling_y = walls_y[0] - 0.15, walls_y[-1] + 0.15
+    # x sees VCM across the full pitch rather than a wall at 0.7 um, which would load it more
+    walls_y = [y for y in walls_y if abs(y - (track_y["VCM"] + track_y["x"]) / 2) > 0.01]
     mim_y = ceiling_y + 4.0
     jog_y = mim_y - 1.5
     stack_y = mim_y - 2.4
     landings = {net: [] for net in TRACKS}
+    verticals = []  # net, x, y from, y to
 
     def land(net, x):
         if x in landings[net]:
@@ -310,6 +317,7 @@ def capsw():
         end = track_y.get(net, yp + 3.2)
         points = [(x, y), (target, end)] if target == x else [(x, y), (x, jog_y), (target, jog_y), (target, end)]
         wire(cell, "Metal4", points, 0.3)
+        verticals.append((net, target, end, jog_y if target != x else y))
         if net in track_y:
             land(net, target)
 
@@ -317,6 +325,7 @@ def capsw():
         for lane in group:
             top = track_y.get(net, yp + 3.2)
             box(cell, "Metal4", lane - 0.15, yj, lane + 0.15, top + 0.15)
+            verticals.append((net, lane, yj, top))
             if net in track_y:
                 land(net, lane)
             else:
@@ -448,6 +457,16 @@ def capsw():
         box(cell, "Metal2", left, y - 0.15, right, y + 0.15)
         if net[0].isupper():
             label(cell, "Metal2", left + 0.1, y, net)
+
+    # Metal3 patches between the walls screen a riser from a track it crosses, for the listed pairs
+    for net, x, y1, y2 in verticals:
+        for other, y in track_y.items():
+            if {net, other} in SCREENED_PAIRS and min(y1, y2) < y < max(y1, y2) and \
+                    min(landings[other]) - 0.3 < x < max(landings[other]) + 0.3:
+                box(cell, "Metal3", x - 0.4, y - TRACK_PITCH / 2 - 0.15, x + 0.4, y + TRACK_PITCH / 2 + 0.15)
+                for wall in (y - TRACK_PITCH / 2, y + TRACK_PITCH / 2):
+                    if any(abs(wall - other_wall) < 0.01 for other_wall in walls_y):
+                        cut(cell, "Via2", x, wall)
 
     # dummy ring to VSSA, down the left side to the substrate rail
     ring_x = 1.0

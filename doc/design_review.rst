@@ -82,3 +82,107 @@ run named in the README's results table.
      - degrades margin
      - Bench pixel follower of W/L 10, and CS held between COL and VCM from AZR through DEC.
      - ``column`` bench at 0.7 V and 1x.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a whole (netlists, benches, sequencer and one whole ``signoff run``),
+and the plan was revised with each fix. A second review of the plan by reading found three more
+cases (E1 to E3), which are findings 18, 17 and 14 of the same pass. Figures in the last column
+come from the runs listed in the README's results table unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Whole-column transients stopped with "timestep too small" at clock edges, so two column
+       rows at tt were not measured.
+     - blocks the main rows
+     - A 2 ns maximum step in every transient that runs the sequencer through d_cosim. The
+       bridges keep ``in_low = in_high``.
+     - ``column`` bench at three levels and three corners, ``power`` bench.
+   * - 12
+     - The noise bench solved its operating points with G and X floating, so the OTA sat at its
+       rail and every ``.noise`` result was an open-loop figure.
+     - invalidates the headline row
+     - Noiseless 1 GOhm paths on every island (G to OUT, X and the floating plates to VCM), and
+       the operating point of each configuration printed and checked. A failed check exits
+       non-zero.
+     - ``noise`` bench prints ``op_*`` figures; test ``test_floating_island_fails`` removes the
+       paths from the INT B deck and must see the check fail (OUT at 3.3 V, G at 0.04 V).
+   * - 13
+     - The noise bench read voltages across switches and referred them with wrong weights, and
+       it left out the clear of CF in DEC and the charge that CF splits at AZC.
+     - invalidates the headline row
+     - One ``.noise`` run per switch opening, reading the voltage across the plates of the
+       capacitor that leaves its island, with the weights of the event table.
+     - ``noise`` bench; tests of one switch on 1 pF (kT/C within 5 %), of a two-capacitor split
+       (kT over the series capacitance) and of every weight of the table.
+   * - 14 (E3)
+     - The OTA's excess noise factor near 2.7 and no load on OUT during AZC put the 1x noise
+       near 650 uV.
+     - breaks the 1x noise row
+     - OTA with its sinks and mirror at low gm/Id, CS from OUT to VCM in AZC, the first cyclic
+       step on CFB's own charge from INT.
+     - ``noise`` bench at three corners, ``core_loop`` prints the excess factor (row
+       ``ota_excess_noise``).
+   * - 15
+     - The loop bench measured stand-in switches and bare capacitors, not the core.
+     - row does not measure the design
+     - The loop runs through ``misca_capsw`` itself, broken at G between the two drawn leaves.
+     - ``core_loop`` at three corners, on the extracted leaves once drawn.
+   * - 16
+     - The decision bench strobed comparator H at 20 MHz, so the kick charge became a mean
+       current into COL and the threshold read 13.3 mV at ss_cold.
+     - breaks the decision rows
+     - One strobe a clock with COL stepped between strobes, and the comparator mended for
+       what still misses.
+     - ``decision`` bench at three corners and 30 samples.
+   * - 17 (E2)
+     - A digital gain constant below one capped the 1x code near 4028, so the top of the
+       0.8 V range never converted.
+     - breaks the 12-bit range
+     - The gain is set by the references (VR a few percent above 0.4 V, the same at every
+       corner and part), and the sequencer keeps only the offset constants.
+     - Own row ``code_error_near_full_scale``: the ``column`` bench at a CDS difference near
+       0.8 V at tt.
+   * - 18 (E1)
+     - CF's top-plate parasitic moved with VP at AZC, 15 to 19 LSB at 16x over the corners.
+     - leaves no margin on a code row
+     - CF is cleared with both plates on VCM in DEC while X-OUT closes the loop, so INT and the
+       return to X after AZC move the same parasitic charge in opposite directions.
+     - ``column`` bench at 20 mV at three corners; crossing runs at the VP extremes
+       (``doc/crossings.rst``).
+   * - 19
+     - The first review's noise sums left out the OTA in AZC and the weight of the AZC error.
+     - process
+     - Every event of the noise table is budgeted as kT/C plus the OTA's share.
+     - The ``noise`` bench prints both parts for every event.
+   * - 20
+     - Nothing loaded OUT during AZR, so the OTA alone added about 99 uV to the held reset.
+     - breaks a row
+     - CF stays on OUT through AZR and TX.
+     - ``noise`` bench, event ``azr``, at three corners.
+   * - 21
+     - The event budgets left out the OTA's share at AZC, INT phase B and the CONV sample phase.
+     - degrades margin
+     - Budgets of kT/C plus the OTA's share, about 108 uV at 16x and 380 uV at 1x at 85 C.
+     - ``noise`` bench output at three corners.
+   * - 22
+     - The two halves of CF cleared in DEC each carry weight 1/(2 N g), not 1/(N g).
+     - degrades margin
+     - Two rows of the event table at 1/(2 N g).
+     - Test ``test_two_units_cleared_on_vcm_at_85c``: 49.7 uV at v0.
+   * - 23
+     - The offset bench stopped at the first residue, so it missed the AZC error that the later
+       steps add and read low.
+     - degrades margin
+     - The bench runs through the second residue with zero digits and refers (v2 - v1) to the
+       column.
+     - ``offset`` bench, 30 samples (row column_offset_sigma).

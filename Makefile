@@ -8,6 +8,7 @@ all: rtl layout
 
 -include rtl/rtl.mk
 -include layout/layout.mk
+-include flow/flow.mk
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: all setup test pytest signoff sim ci clean
 
-all: rtl layout
+all: rtl layout flow
 
 -include rtl/rtl.mk
 -include layout/layout.mk
@@ -17,7 +17,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and the target fails if any of them did.
-signoff: rtl layout
+signoff: rtl layout flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff

@@ -183,3 +183,46 @@ cases               38 of 38 ``benches/logic.sh``, Icarus 13
 failures            0        ``benches/logic.sh``, Icarus 13
 reset_unknowns      0        ``benches/logic.sh``, Icarus 13
 =================== ======== ==============================
+
+Stock flow
+----------
+
+``make flow`` takes ``misca_seq`` through the ORFS flow of the kit (``flow/config.mk``)
+into ``build/flow``, with the parameters at their defaults. Synthesis reads the RTL with
+``read_slang``. The flow repairs the slow corner (1.08 V, 125 C) and the fast corner
+(1.32 V, -40 C) together, with 0.1 ns of setup and hold margin. The constraints are in
+``flow/misca_seq.sdc``:
+
+- the 500 ns clock on CLK, with 0.2 ns of setup and 0.05 ns of hold uncertainty,
+- 5 % derates, early and late,
+- inputs driven by ``sg13g2_buf_2``, 10 fF on every output and a fanout limit of 8,
+- input delays of 0.5 to 5 ns and output delays of 0 to 5 ns, counted from the mean clock
+  arrival at the registers once the tree is built.
+
+The phase-2 lines, DP2, DZ2 and DN2 included, are timed to the falling edge because they
+are used while CLK is low. The phase-1 lines and the row outputs are timed to the rising
+edge. The port delays depend on the tree, so the SDC is read again after clock tree
+synthesis and the timing is repaired then (``flow/post_cts.tcl``). The falling-edge
+registers are clocked through inverters that the flow clones next to them.
+
+After the flow, ``flow/corner_report.tcl`` times the routed design at each corner in a
+session of its own, from the extracted SPEF and the committed SDC. At typical it also
+reports the power with the activity of the first 16x row of the testbench. That activity
+comes from the routed netlist itself, simulated in Icarus beside the testbench's RTL
+(``flow/activity.sv``) with zero delays, so every pin is annotated and glitches are not
+counted. The simulation stops if the netlist and the RTL differ at any clock edge.
+``benches/flow.sh`` only reads these reports and the routing log.
+
+================== ================== ========================================
+Figure             Result             Run
+================== ================== ========================================
+route_violations   0                  ``make flow``, then ``benches/flow.sh``
+setup_slack_ns     238.62 (slow)      same; 239.30 at fast
+hold_slack_ns      0.101 (fast)       same; 0.308 at slow
+logic_uw           17.5               same; typical corner, one 16x row at 2 MHz
+cells              665, 9270 um2      ``6_report.log``, without fill cells
+================== ================== ========================================
+
+The die is 187.6 um square at 35 % core utilization. The worst setup path is the recovery
+check of RST_N at a falling-edge register, and the worst hold path runs from the RST
+register to its output port.

@@ -43,13 +43,17 @@ writes it out; ngspice has no periodic noise analysis. The bench is named in eac
 | Column offset sigma, 30 samples | offset | at most 0.5 mV | 0.083 mV | | | met |
 | Dark noise at 16x | noise | at most 120 uVrms | 181 | 158 | 213 | open: missed |
 | Dark noise at 1x | noise | at most 450 uVrms | 727 | 661 | 851 | open: missed |
-| Analog supply power, one 16x row | power | 420 uW with logic | 241 uW | | | open: logic share needs the flow |
+| Analog supply power, one 16x row | power | 420 uW with logic | 241 uW | | | open: logic share (17.5 uW from the flow) not added |
 | Sequencer testbench failures | logic | 0 | 0 (38 cases) | | | met |
 | Outputs unknown after reset | logic | 0 | 0 | | | met |
+| Routing violations, stock flow | flow | 0 | 0 | | | met |
+| Setup slack, slow and fast, 5 % derate | flow | at least 0 | 238.6 ns | | | met |
+| Hold slack, slow and fast, 5 % derate | flow | at least 0 | 0.101 ns | | | met |
 
 The code errors are with the fixed gain and offset constants of the sequencer, which were taken
-once from the typical schematic (`doc/design_notes.rst`). The rows of the Python model and of the
-sequencer's OpenROAD flow have no bench yet. Every open row and part stands in `signoff/pending`
+once from the typical schematic (`doc/design_notes.rst`). The rows of the Python model have no bench
+yet. The flow rows come from `make flow` and `signoff sim signoff/misca.toml flow`, and the flow
+bench runs once, so its figures stand in the tt column. Every open row and part stands in `signoff/pending`
 with its reason.
 
 ## Use
@@ -62,7 +66,8 @@ make test
 ```
 
 `make setup` installs the Python packages of `requirements.txt`. `make test` builds the sequencer
-for d_cosim, runs the Python tests and then `signoff run signoff/misca.toml`. While designing, one
+for d_cosim, takes it through the stock OpenROAD flow (`make flow`, about 2.5 minutes on two
+cores), runs the Python tests and then `signoff run signoff/misca.toml`. While designing, one
 bench runs at one corner with `make sim BENCH=column CORNER=tt`.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
@@ -77,6 +82,7 @@ and with them the run ends in `SIGNOFF OPEN`.
 |---|---|
 | `circuits/` | one ngspice subcircuit a block, sizes with their reasons |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `flow/` | the ORFS configuration, constraints and reports of the sequencer |
 | `tb/` | the self-checking sequencer testbench |
 | `benches/` | ngspice decks, the noise script, the bench pixel and fixtures |
 | `signoff/` | the configuration, the locked limits and the pending list |

@@ -1,5 +1,3 @@
-# Timing of the routed sequencer at one corner, with typical power from the row activity
-
 set corner  $::env(MISCA_CORNER)
 set results $::env(FLOW_RESULTS)
 set report  $::env(FLOW_REPORTS)/7_corner_$corner.rpt

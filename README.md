@@ -71,8 +71,9 @@ cores), runs the Python tests and then `signoff run signoff/misca.toml`. While d
 bench runs at one corner with `make sim BENCH=column CORNER=tt`.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-its XSPICE d_cosim and Icarus Verilog bridge, Icarus Verilog 13, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff run` prints its verdict on its last line, and only `SIGNOFF PASS` is signed
+its XSPICE d_cosim and Icarus Verilog bridge, Icarus Verilog 13, the IHP SG13G2 kit under
+`$PDK_ROOT`, and OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`.
+`signoff run` prints its verdict on its last line, and only `SIGNOFF PASS` is signed
 off. Rows and parts that are not met or not built yet stand in `signoff/pending` with their reasons,
 and with them the run ends in `SIGNOFF OPEN`.
 

@@ -25,12 +25,6 @@ Core and column
   same 10 kOhm and 0.1 pF in front of its gate, so the kick is common mode. The threshold moved from
   wrong at every strobe to 36.8 mV at tt. A first try with 0.22 pF loaded OUT enough to slow the
   CONV amplify phase to a 0.17 mV residue, so the capacitor was halved.
-- **Gain decision threshold of 13 mV at ss_cold.** With the 50 kOhm isolation the held-DEC bench
-  reads 29.9 mV at tt and 27.7 mV at ff_hot, but at ss_cold comparator H still calls OUT above
-  COL with COL 22 mV higher. Part of it belongs to the bench, which strobes at 20 MHz so that the
-  kick charge becomes a mean current into COL through the test gate. This is open. The next steps
-  are a strobe rate that lets COL recover, and a comparator with less kick (a preamplifier, or
-  input devices of less gate charge at the same offset).
 - **No operating point for the whole column.** Twenty level-shifter latches, the phase lines and
   the comparator latches are bistable, and gmin and source stepping both failed. The column bench
   ramps its supplies in 100 ns and starts from zero (``uic``).
@@ -101,6 +95,16 @@ Comparator, shifters and phases
 
 - **Comparator stuck with 24 mV of hysteresis.** A NAND latch sat directly on the StrongARM outputs
   with a state-dependent gate load. An inverter on each output and then a NOR latch removed it.
+- **Gain decision threshold of 13 mV at ss_cold.** The decision bench strobed comparator H at
+  20 MHz, ten times a clock, so the kick charge of the input pair became a mean current into COL
+  through the test gate, and at ss_cold the comparator called OUT above COL with COL 22 mV higher.
+  In a row H strobes once in DEC and COL then has 500 ns to recover. The bench now strobes once a
+  clock, high for the second half as in DEC, and steps COL by 1 mV through the test input 200 ns
+  ahead of each strobe. The threshold reads 35.9 mV (tt), 35.7 mV (ss_cold) and 35.4 mV (ff_hot)
+  with OUT 35.6 to 35.7 mV below the reset level, and 29.1 to 41.8 mV over the 30 samples at tt
+  (sigma 3.1 mV). A copy of the bench that walks down from a held 1x decision turned within the
+  same 1 mV step at every corner, so the held state adds no hysteresis and the comparator was
+  left as it was.
 - **Up-shifter OUT lagged OUTB by 0.95 ns at ss_cold.** OUT came from the node that rises slowly
   through the weak cross-coupled PMOS. Both outputs now come from the fast pull-down node.
 - **Comparator offset sigma of 3.6 mV.** With an 18/1 pair the current-factor mismatch dominated at

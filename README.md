@@ -38,8 +38,8 @@ writes it out; ngspice has no periodic noise analysis. The bench is named in eac
 | OTA gain in the loop | core_loop | at least 72 dB | 83.7 dB | 83.9 dB | 83.0 dB | met |
 | OTA phase margin, worst configuration | core_loop | at least 60 deg | 83.2 | 80.6 | 83.6 | met |
 | Settling residue, 250 ns phases | core_settle | at most 0.1 mV | 0.036 mV | 0.033 mV | 0.044 mV | met |
-| Gain decision threshold | decision | 20 to 50 mV | 29.9 mV | 13.3 mV | 27.7 mV | open: missed at ss_cold |
-| Decision threshold, 30 mismatch samples | decision | 20 to 50 mV | 21.9 to 35.8 mV (29 samples) | | | open: one sample stops |
+| Gain decision threshold | decision | 20 to 50 mV | 35.9 mV | 35.7 mV | 35.4 mV | met |
+| Decision threshold, 30 mismatch samples | decision | 20 to 50 mV | 29.1 to 41.8 mV | | | met |
 | Column offset sigma, 30 samples | offset | at most 0.5 mV | 0.083 mV | | | met |
 | Dark noise at 16x | noise | at most 120 uVrms | 181 | 158 | 213 | open: missed |
 | Dark noise at 1x | noise | at most 450 uVrms | 727 | 661 | 851 | open: missed |
@@ -49,7 +49,9 @@ writes it out; ngspice has no periodic noise analysis. The bench is named in eac
 
 The code errors are with the fixed gain and offset constants of the sequencer, which were taken
 once from the typical schematic (`doc/design_notes.rst`). The rows of the Python model and of the
-sequencer's OpenROAD flow have no bench yet. Every open row and part stands in `signoff/pending`
+sequencer's OpenROAD flow have no bench yet. The two decision rows come from later runs of
+`signoff sim signoff/misca.toml decision` on the revision that strobes comparator H once a clock
+(each corner, and the 30 samples at tt), not from the whole run. Every open row and part stands in `signoff/pending`
 with its reason.
 
 ## Use

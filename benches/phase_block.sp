@@ -60,13 +60,13 @@ XPH clk azo1 azo2 azx1 azx2 azv1 azv2 clr1 clr2 sa1 sa2 sb1 sb2 fa1 fa2 fbx1 fbx
 + favb vddd 0 misca_phase
 
 * LOADS
-* AZO and AZX drive real up-shifters, the other lines a lumped gate load.
+* AZO and AZX drive real up-shifters into about the gate load of a line, the other lines a lumped load.
 XUPO azo azob swo swob vddd vdda 0 misca_lsup
 XUPX azx azxb swx swxb vddd vdda 0 misca_lsup
-CSWO swo 0 100f
-CSWOB swob 0 100f
-CSWX swx 0 100f
-CSWXB swxb 0 100f
+CSWO swo 0 20f
+CSWOB swob 0 20f
+CSWX swx 0 20f
+CSWXB swxb 0 20f
 CAZV azv 0 20f
 CAZVB azvb 0 20f
 CCLR clr 0 20f
@@ -139,6 +139,8 @@ meas tran swo_on when v(swo)=halfa rise=1 td=rise_edge
 meas tran swo_off when v(swo)=halfa fall=1 td=fall_edge
 meas tran swob_off when v(swob)=halfa rise=1 td=fall_edge
 meas tran swx_on when v(swx)=halfa rise=1 td=fall_edge
+meas tran swo_low when v(swo)='0.1*halfa*2' rise=1 td=rise_edge
+meas tran swo_high when v(swo)='0.9*halfa*2' rise=1 td=rise_edge
 
 * STATIC LINES
 meas tran held_min min v(azv) from=50n to=1.1u
@@ -173,6 +175,8 @@ echo "strobe_longest_ns = $&strobe_long"
 echo "switch_off_ns = $&chain_off"
 echo "switch_on_ns = $&chain_on"
 echo "switch_deadtime_ns = $&chain_dead"
+let edge = (swo_high - swo_low)*1e9
+echo "switch_edge_ns = $&edge"
 echo "phase_held_min_v = $&held_min"
 echo "phase_idle_max_v = $&idle_max"
 .endc

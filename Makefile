@@ -2,7 +2,7 @@ CONFIGS := signoff/misca.toml signoff/misca_core.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup test pytest signoff sim ci clean
+.PHONY: all setup test pytest signoff sim crossings ci clean
 
 all: rtl layout flow
 
@@ -27,6 +27,14 @@ ci: test
 # One bench at one corner while designing: make sim BENCH=column CORNER=tt
 sim: rtl layout
 	signoff sim signoff/misca.toml $(BENCH) --corner $(CORNER)
+
+# Crossings of the supply, temperature and process ranges outside CI (doc/crossings.rst)
+CROSSINGS := ff_hot_3v0,sf_cold_3v0,fs_hot_3v6,ss_cold_bcs,ff_hot_wcs
+crossings: rtl layout
+	signoff sim benches/crossings.toml core_settle core_loop decision swing noise offset \
+	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
+	signoff sim benches/crossings.toml column --corner sf_cold_3v0,fs_hot_3v6 --at dcds=0.02 \
+	  -j 2 --out build/signoff/crossings_column
 
 clean:
 	rm -rf build

@@ -66,16 +66,55 @@ Core and column
 - **Long column runs.** A print step of 2 ns capped the time step at 2 ns. The deck now asks for
   20 ns and lets the step control follow the clock edges, about 170 time points each.
 
+Row steps, offsets and switch drivers
+-------------------------------------
+
+These notes come from the revision that clears CF on VCM in DEC, loads OUT with CS during AZC and
+runs the first cyclic step on CFB's own charge. Runs are ``signoff sim`` at tt unless named.
+
+- **The column rows stopped with "timestep too small".** A 2 ns maximum time step
+  (``tran 20n 20.5u 0 2n uic``) in every transient that runs the sequencer through d_cosim ran all
+  column runs through. They now take about 17 CPU minutes each.
+- **+36 LSB of offset at 1x in the column, -0.3 mV in the offset bench.** Two causes were found
+  with copies of the offset bench. First, the comparators' reset at the end of each CONV sample
+  phase kicked OUT just as FBO opened, so CFB sampled the kick (+1.2 mV at the column in the copy).
+  The strobes now end with a second RC timer in ``misca_phase``, 55 to 75 ns after their edge
+  (``phase_block``: 63 to 65 ns at tt). That alone left the column at +36 LSB. Second, OUT of each
+  up-shifter came one inverter after OUTB. With 0.3 ns edges one half of a charge-matched gate
+  opened while the other half still conducted, and the dummies' charge of the late half was left
+  on X. Delaying ON by 0.25 ns in the vector bench moved its offset from -0.3 mV to +5.1 mV with
+  0.4 ns edges, but only to -0.7 mV with 3 ns edges. The up-shifter's output stage is now weak
+  (2.6 ns edges at every corner, lines off within 2.8 ns, dead time 8.5 ns or more).
+- **Digital gain constant removed.** The gain is set by VR (0.4034 V on the schematic core), the
+  same for every part and corner, so 0.8 V at 1x reaches the top code. The sequencer keeps only
+  the two offset constants.
+
+Drawn core
+----------
+
+- **LVS refused the estimated wire loads.** ``cparasitic`` in a drawn leaf's schematic is an ideal
+  element. The loads were taken out of ``misca_capsw`` once it was drawn; the wires between the two
+  leaves keep theirs in ``misca_core``.
+- **Couplings onto G and across CF in the first layout.** The extracted capsw had 4.1 fF from
+  cs_top and 1.8 fF from COL onto G (the frozen auto-zero island), and 8.2 fF from CFB's top plate
+  to CFA's bottom plate (a 0.8 % radix error in every cyclic step). ``core_settle`` on it showed an
+  8.7 mV step at AZC. G now drops straight onto its switch and every crossing is shielded. All
+  those couplings are under 0.2 fF, and G to OUT is 0.4 fF (inside the AZO gate).
+- **The shields loaded cs_top.** The second layout put 39 fF of wiring on the switched top plate of
+  CS, a 4.2 % gain error (``int_step_ratio`` 1.042). The cap corners move the MIM by 10 % but not the
+  extracted wiring, so the gain then moves by 0.45 %, 16 LSB at 0.7 V. The CS halves were moved next
+  to the switch strip with one short strap (see the README for the extracted figure).
+
 Noise
 -----
 
-- **Dark noise near 180 uVrms at 16x and 730 uVrms at 1x (tt).** The largest term is the OTA's
-  thermal noise held on CF when SB opens at the end of INT phase B, about 320 uV on v, which is
-  640 uV at the column for each sample. In that phase the loop crosses over above 10 MHz and the
-  load on OUT is small, so the sampled noise is several times kT/C. Narrowing the loop in INT (a
-  larger load on OUT during INT only) or a larger input-pair gm for the same settling are the
-  candidates; the settling margin at 250 ns (0.04 mV of residue against 0.1 mV) leaves room for
-  the first. This is open and listed.
+- **Dark noise near 180 uVrms at 16x and 730 uVrms at 1x (tt), first cut.** The estimate itself was
+  wrong (findings 12 and 13): four of six operating points had the OTA at its rail, and the bench
+  read voltages across switches. The bench now takes one ``.noise`` run per switch opening, reads
+  the voltage across the plates of the capacitor that leaves its island, checks each operating
+  point and weights each event to the column. With the first-cut OTA (excess factor near 2.7) it
+  read 107, 95 and 127 uVrms at 16x and 431, 374 and 504 uVrms at 1x (tt, ss_cold, ff_hot). The
+  largest terms at ff_hot were the held reset (115 uV, kT/C 70 uV) and the CONV sample (224 uV).
 
 OTA and bias
 ------------

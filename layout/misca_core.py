@@ -33,8 +33,9 @@ SWITCHES = {  # kind: main W, dummy W (half size, both sides)
 SWITCH_L = 0.45
 
 # SWITCH ORDER, LEFT TO RIGHT
-# The gates are symmetric and are turned where that keeps the x and cs_top lanes together. The G lane of
-# SAZO sits under the top plate riser of the row 1 CAZ half, so G needs no track.
+# The gates are symmetric and are turned where that keeps lanes of one net together. The G lane of SAZO
+# sits under the top plate riser of the row 1 CAZ half, and the three cs_top lanes under that of the row 1
+# CS half, so neither net needs a track.
 CAPSW = [  # instance, kind, left net, right net, ON, ONB
     ("SVPD", "sw", "VCMD", "VPI", "VPD", "VPDB"),
     ("SVPC", "sw", "VPI", "VCM", "VPC", "VPCB"),
@@ -43,8 +44,8 @@ CAPSW = [  # instance, kind, left net, right net, ON, ONB
     ("SDP", "sww", "VREFP", "cfb_bot", "DP", "DPB"),
     ("SDZ", "sww", "VCM", "cfb_bot", "DZ", "DZB"),
     ("SFBO", "sww", "cfb_bot", "OUT", "FBO", "FBOB"),
-    ("SSO", "sw", "OUT", "cs_top", "SO", "SOB"),
     ("SSA", "swd", "COL", "cs_top", "SA", "SAB"),
+    ("SSO", "sw", "cs_top", "OUT", "SO", "SOB"),
     ("SSB", "swd", "cs_top", "x", "SB", "SBB"),
     ("SAZX", "swd", "x", "COL", "AZX", "AZXB"),
     ("SAZV", "swd", "x", "VCM", "AZV", "AZVB"),
@@ -62,33 +63,35 @@ CAPSW = [  # instance, kind, left net, right net, ON, ONB
 # A row 1 half drops its plates straight down over and under the dummy below it, at the given x from its
 # left edge. A row 2 half drops both plates in Metal4 down the column gap on the given side, top plate in
 # the slot next to it and bottom plate in the far slot. The row 2 CAZ half (no riser) is joined to its
-# partner across the centre of the array instead.
+# partner across the centre of the array instead, and so is the top plate of the row 2 CS half.
 UNIT = 18.2
 GAP = 4.6
 PITCH = UNIT + GAP
 LEFT, RIGHT = -GAP / 2, UNIT + GAP / 2
 SLOT = 0.55  # riser offset from the gap centre
+BAND = 0.6  # half the offset across a 45 degree TopMetal1 band, for 1.7 um of width
 LANE = "lane"  # riser straight down onto the net's own switch lane
+BAR = "bar"  # TopMetal2 riser straight down to a Metal5 bar over the net's own switch lanes
+CENTRE = "centre"  # top plate joined to its partner across the array centre
 SHIELDED = (0, 4)  # column gaps with a VSSA floor, walls and roof for the Metal4 risers
 ROOFED = (3,)  # column gaps with a VSSA roof alone
 SCREENED = (1, 2, 3)  # column gaps with a VSSA TopMetal1 strip between the top plates
 ARRAY = {  # (row, column): top plate, bottom plate, top riser x, bottom riser x
     (2, 1): ("cfa_top", "cfa_bot", LEFT, LEFT),
     (2, 2): ("G", "x", None, None),
-    (2, 3): ("cs_top", "VCM", RIGHT, RIGHT),
+    (2, 3): ("cs_top", "VCM", CENTRE, RIGHT),
     (2, 4): ("cfb_top", "cfb_bot", RIGHT, RIGHT),
     (1, 1): ("cfb_top", "cfb_bot", 6.1, 12.1),
-    (1, 2): ("cs_top", "VCM", 12.1, 6.1),
+    (1, 2): ("cs_top", "VCM", BAR, 6.1),
     (1, 3): ("G", "x", LANE, 6.1),
     (1, 4): ("cfa_top", "cfa_bot", 6.1, 12.1),
 }
 
 # CHANNEL
 # Metal2 tracks between VSSA Metal2 walls, crossed by Metal4 risers.
-TRACKS = ["VPI", "COL", "OUT", "VCM", "x", "cs_top", "cfa_bot", "cfb_bot", "cfa_top", "cfb_top"]  # bottom up
+TRACKS = ["VPI", "COL", "OUT", "VCM", "x", "cfa_bot", "cfb_bot", "cfa_top", "cfb_top"]  # bottom up
 TRACK_PITCH = 2.0
 SCREENED_PAIRS = [{"G", net} for net in TRACKS] + [
-    {"cs_top", "x"}, {"cs_top", "cfa_top"}, {"cs_top", "cfb_top"},
     {"cfa_top", "cfb_bot"}, {"cfb_top", "cfa_bot"}, {"cfa_top", "cfb_top"}, {"cfa_bot", "cfb_bot"},
 ]
 
@@ -149,14 +152,15 @@ def via4_array(cell, x, y):
             cut(cell, "Via4", x + dx, y + dy)
 
 
-def top_stack(cell, x, y):
-    """TopMetal2 down to a Metal4 pad, centred on (x, y)."""
+def top_stack(cell, x, y, metal4=True):
+    """TopMetal2 down to a Metal4 pad, or to a Metal5 pad alone, centred on (x, y)."""
     box(cell, "TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
     cut(cell, "TopVia2", x, y, 0.9)
     box(cell, "TopMetal1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
     cut(cell, "TopVia1", x, y, 0.42)
     box(cell, "Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-    via4_array(cell, x, y)
+    if metal4:
+        via4_array(cell, x, y)
 
 
 def tie(cell, x1, x2, y, ntype):
@@ -328,8 +332,16 @@ def capsw():
             verticals.append((net, lane, yj, top))
             if net in track_y:
                 land(net, lane)
-            else:
+            elif net[0].isupper():
                 label(cell, "Metal4", lane, top, net)
+
+    # Metal5 bar over the lanes of a net without a track
+    bar_y = yp + 3.0
+    for net, group in lanes.items():
+        if net not in track_y and len(group) > 1:
+            box(cell, "Metal5", min(group) - 0.2, bar_y - 0.2, max(group) + 0.2, bar_y + 0.2)
+            for lane in group:
+                cut(cell, "Via4", lane, bar_y)
 
     # CAPACITOR ARRAY
     def mim(row, column):
@@ -356,10 +368,22 @@ def capsw():
             box(cell, "TopMetal1", mid - 1.0, edge - dy * 0.5, mid + 1.0, edge + dy * 1.44)
             box(cell, "TopVia1", mid - 0.21, edge + dy * 0.6, mid + 0.21, edge + dy * 1.02)
 
-    tabs = []
+    tabs, crossings = [], []
     for (row, column), (top_net, bottom_net, top_at, bottom_at) in ARRAY.items():
         x0, y0 = mim(row, column)
         device(cell, "cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
+        if top_at == BAR:
+            # top plate in TopMetal2 over the dummy and the channel, down onto the lane bar
+            group = lanes[top_net]
+            stack_x = nudge((min(group) + max(group)) / 2, [lane for lane in group])
+            wire(cell, "TopMetal2", [(stack_x, y0 + 1.5), (stack_x, bar_y)], 2.0)
+            cut(cell, "TopVia2", stack_x, y0 + 1.5, 0.9)
+            top_stack(cell, stack_x, bar_y, metal4=False)
+            riser_x = clear(bottom_net, x0 + bottom_at)
+            via4_array(cell, riser_x, y0 + 0.8)
+            drop(bottom_net, riser_x, y0 + 0.8)
+            continue
+
         if row == 1:
             # top plate in TopMetal2 over the dummy's top plate, bottom plate in Metal4 under its bottom plate
             stack_x = lanes[top_net][0] if top_at == LANE else clear(top_net, x0 + top_at)
@@ -387,17 +411,30 @@ def capsw():
             wire(cell, "Metal4", [(x0 + UNIT - 0.8, high), (centre, high), (centre, low), (partner_x0 + 0.8, low)], 0.4)
             continue
 
-        # row 2: a TopMetal1 tab with TopVia1 and Via4 puts the top plate on Metal4 in the near slot
-        side = -1 if top_at < 0 else 1
-        near = x0 + top_at - side * SLOT
-        edge = x0 + (UNIT if side > 0 else 0)
-        tab_y = y0 + 1.2
-        box(cell, "TopMetal1", edge - side * 1.0, tab_y - 0.82, near + side * 0.63, tab_y + 0.82)
-        cut(cell, "TopVia1", near, tab_y, 0.42)
-        box(cell, "Metal5", near - 0.31, tab_y - 0.31, near + 0.31, tab_y + 0.31)
-        cut(cell, "Via4", near, tab_y)
-        drop(top_net, near, tab_y)
-        tabs.append((column + min(side, 0), tab_y))
+        if top_at == CENTRE:
+            # A TopMetal1 band at 45 degrees runs from corner to corner under the CAZ strap. Its vertices sit
+            # on the 5 nm grid, and it clears the CAZ top plates by about 2.8 um.
+            ux, uy = (1 if 5 - column > column else -1), (1 if 3 - row > row else -1)
+            cx, cy = x0 + (UNIT + GAP / 2 if ux > 0 else -GAP / 2), y0 + (UNIT + GAP / 2 if uy > 0 else -GAP / 2)
+            ends = [(cx - 5.0 * ux, cy - 5.0 * uy), (cx + 5.0 * ux, cy + 5.0 * uy)]
+            offset = (-BAND * uy, BAND * ux)
+            points = [(x + offset[0], y + offset[1]) for x, y in ends] + \
+                     [(x - offset[0], y - offset[1]) for x, y in ends[::-1]]
+            polygon = db.DPolygon([db.DPoint(x, y) for x, y in points])
+            cell.shapes(layout.layer(*LAYERS["TopMetal1"])).insert(polygon)
+            crossings.append((cx, cy, ux * uy))
+        else:
+            # row 2: a TopMetal1 tab with TopVia1 and Via4 puts the top plate on Metal4 in the near slot
+            side = -1 if top_at < 0 else 1
+            near = x0 + top_at - side * SLOT
+            edge = x0 + (UNIT if side > 0 else 0)
+            tab_y = y0 + 1.2
+            box(cell, "TopMetal1", edge - side * 1.0, tab_y - 0.82, near + side * 0.63, tab_y + 0.82)
+            cut(cell, "TopVia1", near, tab_y, 0.42)
+            box(cell, "Metal5", near - 0.31, tab_y - 0.31, near + 0.31, tab_y + 0.31)
+            cut(cell, "Via4", near, tab_y)
+            drop(top_net, near, tab_y)
+            tabs.append((column + min(side, 0), tab_y))
 
         # the bottom plate leaves above the tab and takes the far slot
         side = -1 if bottom_at < 0 else 1
@@ -430,13 +467,16 @@ def capsw():
     # TopMetal1 on VSSA in the gaps between the halves, tied into the dummy top plates of rows 0 and 3.
     # At this gap the strip clears both top plates by 1.68 um (TM1.b is 1.64 um).
     bottom, top = mim_y + UNIT / 2, mim(3, 0)[1] + UNIT / 2
-    # The strip breaks where a row 2 top plate leaves by a tab, and ties down to a roof where there is one.
+    # The strip breaks where a row 2 top plate leaves by a tab or a band crosses, and ties down to a roof
+    # where there is one.
+    reach = 2 * BAND + 0.9 + 2.35  # from a band's centre, TM1.b of 1.64 um being 2.32 um along the diagonal
     for column in SCREENED:
         centre = column * PITCH + UNIT + GAP / 2
+        breaks = [(y - 2.5, y + 2.5) for gap, y in tabs if gap == column]
+        breaks += [(y - reach, y + reach) for x, y, _ in crossings if abs(x - centre) < 0.01]
         spans = [bottom]
-        for gap, y in sorted(tabs):
-            if gap == column:
-                spans += [y - 2.5, y + 2.5]
+        for low, high in sorted(breaks):
+            spans += [low, high]
         spans.append(top)
         for low, high in zip(spans[::2], spans[1::2]):
             box(cell, "TopMetal1", centre - 0.9, low, centre + 0.9, high)
@@ -449,7 +489,13 @@ def capsw():
                     cut(cell, "TopVia1", centre, y, 0.42)
                 y += 3.0
     middle = mim(1, 0)[1] + UNIT + GAP / 2
-    box(cell, "TopMetal1", PITCH - 0.5, middle - 0.9, 4 * PITCH + UNIT + 0.5, middle + 0.9)
+    spans = [PITCH - 0.5]
+    for x, y, _ in sorted(crossings):
+        spans += [x - reach, x + reach]
+    spans.append(4 * PITCH + UNIT + 0.5)
+    for low, high in zip(spans[::2], spans[1::2]):
+        box(cell, "TopMetal1", low, middle - 0.9, high, middle + 0.9)
+
 
     # tracks
     for net, y in track_y.items():

@@ -31,6 +31,8 @@ SWITCHES = {  # kind: main W, dummy W (half size, both sides)
     "swdw": (1.5, 0.75),
 }
 SWITCH_L = 0.45
+SPREAD = {"SSO"}  # followed by a wider space, which keeps its OUT lane off the SSB cs_top lane
+APART = 2.4  # the extra space
 
 # SWITCH ORDER, LEFT TO RIGHT
 # The gates are symmetric and are turned where that keeps lanes of one net together. The G lane of SAZO
@@ -119,6 +121,14 @@ def wire(cell, name, points, width):
     points = [point for index, point in enumerate(points) if index == 0 or point != points[index - 1]]
     path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
     cell.shapes(layout.layer(*LAYERS[name])).insert(path.polygon())
+
+
+def diagonal(cell, name, start, end, offset):
+    """Band at 45 degrees from start to end, reaching offset either side along each axis."""
+    (x1, y1), (x2, y2) = start, end
+    dx, dy = (1 if x2 > x1 else -1) * offset, (1 if y2 > y1 else -1) * offset
+    points = [(x1 - dy, y1 + dx), (x2 - dy, y2 + dx), (x2 + dy, y2 - dx), (x1 + dy, y1 - dx)]
+    cell.shapes(layout.layer(*LAYERS[name])).insert(db.DPolygon([db.DPoint(x, y) for x, y in points]))
 
 
 def label(cell, name, x, y, text):
@@ -267,7 +277,7 @@ def capsw():
         lanes.setdefault(net_right, []).append(lane_b)
         lines.setdefault(on, []).append(line_on)
         lines.setdefault(onb, []).append(line_onb)
-        x = lane_b + 1.2
+        x = lane_b + 1.2 + (APART if name in SPREAD else 0)
     strip_right = x - 1.2 + 1.0
 
     # control pins, with Metal2 joins under the strip for the lines that two switches share
@@ -397,18 +407,18 @@ def capsw():
             continue
 
         if top_at is None:
-            # Top plates meet in TopMetal2 over the shield cross and bottom plates in Metal4 under it, at the
-            # corners that the two halves share. The other two corners there are CS halves.
-            centre = x0 + RIGHT
+            # Top plates meet in a TopMetal2 band and bottom plates in a Metal4 band under it, straight across
+            # the corners that the two halves share. The CS band crosses both at right angles.
             partner_x0, partner_y0 = x0 + PITCH, y0 - PITCH
-            high, low = y0 + 1.5, partner_y0 + UNIT - 1.5
-            wire(cell, "TopMetal2", [(x0 + UNIT - 1.5, high), (centre, high), (centre, low), (partner_x0 + 1.5, low)], 2.0)
-            cut(cell, "TopVia2", x0 + UNIT - 1.5, high, 0.9)
-            cut(cell, "TopVia2", partner_x0 + 1.5, low, 0.9)
-            high, low = y0 + 0.8, partner_y0 + UNIT - 0.8
-            via4_array(cell, x0 + UNIT - 0.8, high)
-            via4_array(cell, partner_x0 + 0.8, low)
-            wire(cell, "Metal4", [(x0 + UNIT - 0.8, high), (centre, high), (centre, low), (partner_x0 + 0.8, low)], 0.4)
+            start, end = (x0 + UNIT - 1.5, y0 + 1.5), (partner_x0 + 1.5, partner_y0 + UNIT - 1.5)
+            for x, y in (start, end):
+                box(cell, "TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+                cut(cell, "TopVia2", x, y, 0.9)
+            diagonal(cell, "TopMetal2", start, end, 0.75)
+            start, end = (x0 + UNIT - 0.8, y0 + 0.8), (partner_x0 + 0.8, partner_y0 + UNIT - 0.8)
+            for x, y in (start, end):
+                via4_array(cell, x, y)
+            diagonal(cell, "Metal4", start, end, 0.15)
             continue
 
         if top_at == CENTRE:
@@ -416,12 +426,7 @@ def capsw():
             # on the 5 nm grid, and it clears the CAZ top plates by about 2.8 um.
             ux, uy = (1 if 5 - column > column else -1), (1 if 3 - row > row else -1)
             cx, cy = x0 + (UNIT + GAP / 2 if ux > 0 else -GAP / 2), y0 + (UNIT + GAP / 2 if uy > 0 else -GAP / 2)
-            ends = [(cx - 5.0 * ux, cy - 5.0 * uy), (cx + 5.0 * ux, cy + 5.0 * uy)]
-            offset = (-BAND * uy, BAND * ux)
-            points = [(x + offset[0], y + offset[1]) for x, y in ends] + \
-                     [(x - offset[0], y - offset[1]) for x, y in ends[::-1]]
-            polygon = db.DPolygon([db.DPoint(x, y) for x, y in points])
-            cell.shapes(layout.layer(*LAYERS["TopMetal1"])).insert(polygon)
+            diagonal(cell, "TopMetal1", (cx - 5.0 * ux, cy - 5.0 * uy), (cx + 5.0 * ux, cy + 5.0 * uy), BAND)
             crossings.append((cx, cy, ux * uy))
         else:
             # row 2: a TopMetal1 tab with TopVia1 and Via4 puts the top plate on Metal4 in the near slot

@@ -385,7 +385,7 @@ def capsw():
         if top_at == BAR:
             # top plate in TopMetal2 over the dummy and the channel, down onto the lane bar
             group = lanes[top_net]
-            stack_x = nudge((min(group) + max(group)) / 2, [lane for lane in group])
+            stack_x = round((min(group) + max(group)) / 2, 3)
             wire(cell, "TopMetal2", [(stack_x, y0 + 1.5), (stack_x, bar_y)], 2.0)
             cut(cell, "TopVia2", stack_x, y0 + 1.5, 0.9)
             top_stack(cell, stack_x, bar_y, metal4=False)
@@ -474,7 +474,7 @@ def capsw():
     bottom, top = mim_y + UNIT / 2, mim(3, 0)[1] + UNIT / 2
     # The strip breaks where a row 2 top plate leaves by a tab or a band crosses, and ties down to a roof
     # where there is one.
-    reach = 2 * BAND + 0.9 + 2.35  # from a band's centre, TM1.b of 1.64 um being 2.32 um along the diagonal
+    reach = 2 * BAND + 0.9 + 2.35  # from a band's centre, as TM1.b across a 45 degree edge is 2.32 um on an axis
     for column in SCREENED:
         centre = column * PITCH + UNIT + GAP / 2
         breaks = [(y - 2.5, y + 2.5) for gap, y in tabs if gap == column]
@@ -528,7 +528,7 @@ def capsw():
 
     # CHANNEL WALLS
     # VSSA Metal2 between the tracks, tied to the ring riser at the left end. A floor or plane here
-    # would screen the crossings too, but adds more to x and cs_top than the walls save.
+    # would screen the crossings too, but adds more to x than the walls save.
     left, right = ring_x - 0.2, 5 * PITCH + UNIT
     for y in walls_y:
         box(cell, "Metal2", left, y - 0.15, right, y + 0.15)

@@ -1,153 +1,205 @@
-* OTA loop gain in the integrator feedback configurations
+MISCA OTA loop gain through the core's switches and capacitors, broken at G
 .include ../circuits/misca_ota.sp
+.include ../circuits/misca_capsw.sp
 .include ../circuits/misca_bias.sp
 .include ../circuits/misca_cmp.sp
+.include misca_pixel.sp
 
-* SWITCH AND UNIT CAPACITOR
-* On-state transmission gate standing in for the core's switches
-.subckt loop_sw A B VDDA VSSA
-XN A VDDA B VSSA sg13_hv_nmos w=2u l=0.45u
-XP A VSSA B VDDA sg13_hv_pmos w=4u l=0.45u
-.ends loop_sw
+* CORE WITH THE LOOP OPEN AT G
+* The leaves are joined as in misca_core, except that the OTA gate is GA and the capacitor leaf's
+* G is GN. Each switch line is held at VDDA (parameter 1) or 0; the complement follows.
+.subckt loop_core OUT GA GN VPI VDDA VSSA
++ azo=0 azx=0 azv=0 clr=0 sa=0 sb=0 so=0 fa=0 fav=0 fbx=0 fbv=0 fbo=0 dp=0 dz=0 dn=0 vpc=0 vpd=0
 
-.subckt loop_unit TOP BOT
-XC TOP BOT cap_cmim w=25.8u l=25.8u
-.ends loop_unit
+* REFERENCES AND COLUMN
+VCMS vcm_s VSSA 1.5
+RCM vcm_s vcm 50
+CCM vcm VSSA 100p
+VCMDS vcmd_s VSSA 1.465
+RCMD vcmd_s vcmd 50
+CCMD vcmd VSSA 100p
+VRPS vrefp_s VSSA 1.9034
+RRP vrefp_s vrefp 50
+CRP vrefp VSSA 100p
+VRNS vrefn_s VSSA 1.0966
+RRN vrefn_s vrefn 50
+CRN vrefn VSSA 100p
+VCOL pix VSSA 1.5
+XLINE pix col misca_colline
 
-* OTA WITH ITS OWN BIAS, REFERENCE AND OUTPUT LOAD
-.subckt loop_ota VPI G OUT VDDA VSSA
+* BIAS
 IREF VDDA iref 5u
-RREF VDDA iref 100meg
-CREF iref VSSA 1p
-XB iref vbnl vbp vbpc vbnc vbn VDDA VSSA misca_bias
-XO VPI G OUT vbp vbpc vbnc vbn VDDA VSSA misca_ota
-* comparators H and L in reset, their other inputs on a quiet node
-XCH OUT VSSA VSSA qh qhb VDDA VSSA misca_cmp
-XCL OUT VSSA VSSA ql qlb VDDA VSSA misca_cmp
-XW OUT VSSA cparasitic c=50f
-.ends loop_ota
+RIREF VDDA iref 20meg
+XBIAS iref vbnl vbp vbpc vbnc vbn VDDA VSSA misca_bias
 
-* SUPPLY AND REFERENCES
+* SWITCH LINES
+VAZO azol VSSA {azo * vdd}
+VAZOB azob VSSA {(1 - azo) * vdd}
+VAZX azxl VSSA {azx * vdd}
+VAZXB azxb VSSA {(1 - azx) * vdd}
+VAZV azvl VSSA {azv * vdd}
+VAZVB azvb VSSA {(1 - azv) * vdd}
+VCLR clrl VSSA {clr * vdd}
+VCLRB clrb VSSA {(1 - clr) * vdd}
+VSA sal VSSA {sa * vdd}
+VSAB sab VSSA {(1 - sa) * vdd}
+VSB sbl VSSA {sb * vdd}
+VSBB sbb VSSA {(1 - sb) * vdd}
+VSO sol VSSA {so * vdd}
+VSOB sob VSSA {(1 - so) * vdd}
+VFA fal VSSA {fa * vdd}
+VFAB fab VSSA {(1 - fa) * vdd}
+VFAV favl VSSA {fav * vdd}
+VFAVB favb VSSA {(1 - fav) * vdd}
+VFBX fbxl VSSA {fbx * vdd}
+VFBXB fbxb VSSA {(1 - fbx) * vdd}
+VFBV fbvl VSSA {fbv * vdd}
+VFBVB fbvb VSSA {(1 - fbv) * vdd}
+VFBO fbol VSSA {fbo * vdd}
+VFBOB fbob VSSA {(1 - fbo) * vdd}
+VDP dpl VSSA {dp * vdd}
+VDPB dpb VSSA {(1 - dp) * vdd}
+VDZ dzl VSSA {dz * vdd}
+VDZB dzb VSSA {(1 - dz) * vdd}
+VDN dnl VSSA {dn * vdd}
+VDNB dnb VSSA {(1 - dn) * vdd}
+VVPC vpcl VSSA {vpc * vdd}
+VVPCB vpcb VSSA {(1 - vpc) * vdd}
+VVPD vpdl VSSA {vpd * vdd}
+VVPDB vpdb VSSA {(1 - vpd) * vdd}
+
+* LEAF CELLS
+XOTA VPI GA OUT vbp vbpc vbnc vbn VDDA VSSA misca_ota
+XCAPSW col OUT GN VPI vcm vcmd vrefp vrefn azol azob azxl azxb azvl azvb clrl clrb sal sab sbl sbb
++ sol sob fal fab favl favb fbxl fbxb fbvl fbvb fbol fbob dpl dpb dzl dzb dnl dnb vpcl vpcb vpdl vpdb
++ VDDA VSSA misca_capsw
+
+* WIRE ESTIMATES
+* misca_core's three, and the column's 20 fF on OUT
+XPOUT OUT VSSA cparasitic c=30f
+XPG GA VSSA cparasitic c=3f
+XPVPI VPI VSSA cparasitic c=2f
+XPW OUT VSSA cparasitic c=20f
+
+* COMPARATORS H AND L IN RESET
+XCMPH OUT VSSA VSSA qh qhb VDDA VSSA misca_cmp
+XCMPL OUT VSSA VSSA ql qlb VDDA VSSA misca_cmp
+.ends loop_core
+
 VDD vdda 0 {vdd}
-VCMS vcms 0 1.5
-RCM vcms vcm 200
-CCM vcm 0 10p
-VCMDS vcmds 0 1.465
-RCMD vcmds vcmd 200
-CCMD vcmd 0 10p
-VRNS vrns 0 1.1
-RRN vrns vrefn 200
-CRN vrefn 0 10p
+VXS xs 0 1.5
 
-* Each loop is broken at the OTA's inverting gate: VINJ* in series for voltage
-* injection, IINJ* into the gate for current injection. DC servos (LS*, LX*) are
-* open at every analysed frequency and set the levels that auto-zero would leave.
+* CONFIGURATIONS
+* VINJ* carries the voltage injection and IINJ* the current injection at the break. Where G or X
+* is an island, a 1e12 H servo sets the level that the row leaves there and is open at every
+* analysed frequency. INT holds OUT at the top of its swing (2.05 V) and CONV amplify at the
+* bottom (1.05 V).
 
-* AZ: OUT shorted to G, X held at VCM, OUT near 1.5 V
-XAZ vpi_az ga_az out_az vdda 0 loop_ota
-XAZP vcm vpi_az vdda 0 loop_sw
-XAZO out_az gn_az vdda 0 loop_sw
-XAZV x_az vcm vdda 0 loop_sw
-XAZC gn_az x_az loop_unit
-VINJAZ ga_az gn_az dc 0 ac 0
-IINJAZ 0 ga_az dc 0 ac 0
+* AZR: OUT on G, X on COL, CF from X to OUT
+XAZR out_azr ga_azr gn_azr vpi_azr vdda 0 loop_core azo=1 azx=1 sa=1 fa=1 fbx=1 fbo=1 vpc=1
+VINJAZR ga_azr gn_azr dc 0 ac 0
+IINJAZR 0 ga_azr dc 0 ac 0
 
-* DEC: X shorted to OUT, CF cleared across it, VPI on VCMD, OUT near 1.465 V
-XDE vpi_de ga_de out_de vdda 0 loop_ota
-XDEP vcmd vpi_de vdda 0 loop_sw
-XDER x_de out_de vdda 0 loop_sw
-XDEAT x_de fat_de vdda 0 loop_sw
-XDEA fat_de fab_de loop_unit
-XDEAB fab_de out_de vdda 0 loop_sw
-XDEBT x_de fbt_de vdda 0 loop_sw
-XDEB fbt_de fbb_de loop_unit
-XDEBB fbb_de out_de vdda 0 loop_sw
-XDEC gn_de x_de loop_unit
-LSDE out_de gn_de 1e12
-VINJDE ga_de gn_de dc 0 ac 0
-IINJDE 0 ga_de dc 0 ac 0
+* AZC: OUT on G, X on VCM, CS on OUT
+XAZC out_azc ga_azc gn_azc vpi_azc vdda 0 loop_core azo=1 azv=1 so=1 vpc=1
+VINJAZC ga_azc gn_azc dc 0 ac 0
+IINJAZC 0 ga_azc dc 0 ac 0
 
-* INT: phase B, CF = 2 units X to OUT, CS from X to VCM, OUT near 1.9 V
-XIN vpi_in ga_in out_in vdda 0 loop_ota
-XINP vcm vpi_in vdda 0 loop_sw
-XINAT x_in fat_in vdda 0 loop_sw
-XINA fat_in fab_in loop_unit
-XINAB fab_in out_in vdda 0 loop_sw
-XINBT x_in fbt_in vdda 0 loop_sw
-XINB fbt_in fbb_in loop_unit
-XINBB fbb_in out_in vdda 0 loop_sw
-XINS x_in cst_in vdda 0 loop_sw
-XINCS cst_in vcm loop_unit
-XINC gn_in x_in loop_unit
-LSIN out_in srv_in 1e12
-VSIN srv_in gn_in 0.4
-LXIN x_in vcms 1e12
-VINJIN ga_in gn_in dc 0 ac 0
-IINJIN 0 ga_in dc 0 ac 0
+* DEC: X on OUT, CFA and CFB cleared on VCM, VPI on VCMD
+XDEC out_dec ga_dec gn_dec vpi_dec vdda 0 loop_core clr=1 sa=1 fav=1 fbv=1 dz=1 vpd=1
+VINJDEC ga_dec gn_dec dc 0 ac 0
+IINJDEC 0 ga_dec dc 0 ac 0
+LSDEC out_dec gn_dec 1e12
 
-* INTA: phase A, CF = 2 units X to OUT, CS away from X, OUT near 1.9 V
-XIA vpi_ia ga_ia out_ia vdda 0 loop_ota
-XIAP vcm vpi_ia vdda 0 loop_sw
-XIAAT x_ia fat_ia vdda 0 loop_sw
-XIAA fat_ia fab_ia loop_unit
-XIAAB fab_ia out_ia vdda 0 loop_sw
-XIABT x_ia fbt_ia vdda 0 loop_sw
-XIAB fbt_ia fbb_ia loop_unit
-XIABB fbb_ia out_ia vdda 0 loop_sw
-XIAC gn_ia x_ia loop_unit
-LSIA out_ia srv_ia 1e12
-VSIA srv_ia gn_ia 0.4
-LXIA x_ia vcms 1e12
-VINJIA ga_ia gn_ia dc 0 ac 0
-IINJIA 0 ga_ia dc 0 ac 0
+* INT PHASE A: CF in feedback, CS on COL
+XINTA out_inta ga_inta gn_inta vpi_inta vdda 0 loop_core sa=1 fa=1 fbx=1 fbo=1 vpc=1
+VINJINTA ga_inta gn_inta dc 0 ac 0
+IINJINTA 0 ga_inta dc 0 ac 0
+LSINTA out_inta srv_inta 1e12
+VSINTA srv_inta gn_inta 0.55
+LXINTA xinta.xcapsw.x xs 1e12
 
-* CONV: amplify phase, CFA X to OUT, CFB X to VREFN, OUT near 1.1 V
-XCV vpi_cv ga_cv out_cv vdda 0 loop_ota
-XCVP vcm vpi_cv vdda 0 loop_sw
-XCVAT x_cv fat_cv vdda 0 loop_sw
-XCVA fat_cv fab_cv loop_unit
-XCVAB fab_cv out_cv vdda 0 loop_sw
-XCVBT x_cv fbt_cv vdda 0 loop_sw
-XCVB fbt_cv fbb_cv loop_unit
-XCVBB fbb_cv vrefn vdda 0 loop_sw
-XCVC gn_cv x_cv loop_unit
-LSCV out_cv srv_cv 1e12
-VSCV srv_cv gn_cv -0.4
-LXCV x_cv vcms 1e12
-VINJCV ga_cv gn_cv dc 0 ac 0
-IINJCV 0 ga_cv dc 0 ac 0
+* INT PHASE B: CF in feedback, CS on X
+XINTB out_intb ga_intb gn_intb vpi_intb vdda 0 loop_core sb=1 fa=1 fbx=1 fbo=1 vpc=1
+VINJINTB ga_intb gn_intb dc 0 ac 0
+IINJINTB 0 ga_intb dc 0 ac 0
+LSINTB out_intb srv_intb 1e12
+VSINTB srv_intb gn_intb 0.55
+LXINTB xintb.xcapsw.x xs 1e12
+
+* CONV AMPLIFY: CFA in feedback, CFB from X to the DAC at VCM
+XAMP out_amp ga_amp gn_amp vpi_amp vdda 0 loop_core sa=1 fa=1 fbx=1 dz=1 vpc=1
+VINJAMP ga_amp gn_amp dc 0 ac 0
+IINJAMP 0 ga_amp dc 0 ac 0
+LSAMP out_amp srv_amp 1e12
+VSAMP srv_amp gn_amp -0.45
+LXAMP xamp.xcapsw.x xs 1e12
+
+* CONV SAMPLE: CFA in feedback, CFB from OUT to VCM
+XSAMP out_samp ga_samp gn_samp vpi_samp vdda 0 loop_core sa=1 fa=1 fbv=1 fbo=1 vpc=1
+VINJSAMP ga_samp gn_samp dc 0 ac 0
+IINJSAMP 0 ga_samp dc 0 ac 0
+LSSAMP out_samp srv_samp 1e12
+VSSAMP srv_samp gn_samp 0.55
+LXSAMP xsamp.xcapsw.x xs 1e12
+
+* EXCESS NOISE FACTOR
+* A separate OTA with its own bias, every port at AC ground through 1 F. A unit excitation on VPI
+* and then on VBN moves the current into the PMOS mirror, which is read at its gate (mir). The first
+* gives gm(pair) / gm(mirror) with the tail's own move taken out, the second gm(sink) / gm(mirror),
+* so no device needs to be named.
+IREFN vdda irefn 5u
+RIREFN vdda irefn 20meg
+XBIASN irefn vbnln vbpn vbpcn vbncn vbnn vdda 0 misca_bias
+VNFN vbnn_o vbnn dc 0 ac 0
+XOTAN vpin gn outn vbpn vbpcn vbncn vbnn_o vdda 0 misca_ota
+VNFP vpin 0 dc 1.5 ac 0
+LNF outn gn 1e12
+CNFG gn 0 1
+CNFO outn 0 1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save v(out_az) v(out_de) v(out_in) v(out_ia) v(out_cv)
-+ v(ga_az) v(gn_az) v(vpi_az) i(vinjaz) v(ga_de) v(gn_de) v(vpi_de) i(vinjde)
-+ v(ga_in) v(gn_in) v(vpi_in) i(vinjin) v(ga_ia) v(gn_ia) v(vpi_ia) i(vinjia)
-+ v(ga_cv) v(gn_cv) v(vpi_cv) i(vinjcv)
+save v(out_azr) v(out_azc) v(out_dec) v(out_inta) v(out_intb) v(out_amp) v(out_samp)
++ v(ga_azr) v(gn_azr) v(vpi_azr) i(vinjazr) v(ga_azc) v(gn_azc) v(vpi_azc) i(vinjazc)
++ v(ga_dec) v(gn_dec) v(vpi_dec) i(vinjdec) v(ga_inta) v(gn_inta) v(vpi_inta) i(vinjinta)
++ v(ga_intb) v(gn_intb) v(vpi_intb) i(vinjintb) v(ga_amp) v(gn_amp) v(vpi_amp) i(vinjamp)
++ v(ga_samp) v(gn_samp) v(vpi_samp) i(vinjsamp)
++ v(xinta.xcapsw.x) v(xintb.xcapsw.x) v(xamp.xcapsw.x) v(xsamp.xcapsw.x) v(xotan.mir) v(xotan.tail)
 
 * OPERATING POINT
 op
+print v(out_azr) v(out_azc) v(out_dec) v(out_inta) v(out_intb) v(out_amp) v(out_samp)
+print v(xinta.xcapsw.x) v(xintb.xcapsw.x) v(xamp.xcapsw.x) v(xsamp.xcapsw.x)
 set opfail = 0
-if v(out_az) < 0.9 or v(out_az) > 2.3 or v(out_de) < 0.9 or v(out_de) > 2.3
+foreach c azr azc dec
+  if v(out_$c) lt 1.4 or v(out_$c) gt 1.6
+    set opfail = 1
+  end
+end
+foreach c inta intb samp
+  if abs(v(out_$c) - 2.05) gt 0.02
+    set opfail = 1
+  end
+end
+if abs(v(out_amp) - 1.05) gt 0.02
   set opfail = 1
 end
-if v(out_in) < 0.9 or v(out_in) > 2.3 or v(out_ia) < 0.9 or v(out_ia) > 2.3
+if abs(v(xinta.xcapsw.x) - 1.5) gt 0.01 or abs(v(xintb.xcapsw.x) - 1.5) gt 0.01
   set opfail = 1
 end
-if v(out_cv) < 0.9 or v(out_cv) > 2.3
+if abs(v(xamp.xcapsw.x) - 1.5) gt 0.01 or abs(v(xsamp.xcapsw.x) - 1.5) gt 0.01
   set opfail = 1
 end
-print v(out_az) v(out_de) v(out_in) v(out_ia) v(out_cv)
 
 * VOLTAGE INJECTION
-foreach c az de in ia cv
+foreach c azr azc dec inta intb amp samp
   alter vinj$c acmag = 1
 end
 ac dec 40 10 1g
-setplot ac1
 
 * CURRENT INJECTION
-foreach c az de in ia cv
+foreach c azr azc dec inta intb amp samp
   alter vinj$c acmag = 0
   alter iinj$c acmag = 1
 end
@@ -155,7 +207,7 @@ ac dec 40 10 1g
 
 * LOOP GAIN
 * Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
-foreach c az de in ia cv
+foreach c azr azc dec inta intb amp samp
   let tv = -ac1.v(gn_$c) / ac1.v(ga_$c)
   let ti = i(vinj$c) / (1 - i(vinj$c))
   let t_$c = (tv * ti - 1) / (tv + ti + 2)
@@ -166,72 +218,71 @@ end
 
 * MEASURES
 * A failed meas keeps its old value, so each starts from an impossible one.
-foreach c az de in ia cv
+set measfail = 0
+let gain_db = 1e3
+let phase_margin_deg = 1e3
+foreach c azr azc dec inta intb amp samp
   let a_$c = -1
   let fc_$c = -1
   let ph_$c = 1e3
   meas ac a_$c find adb_$c at=100
   meas ac fc_$c when tdb_$c=0 cross=1
   meas ac ph_$c find tph_$c when tdb_$c=0 cross=1
-end
-
-let a = vector(5)
-let fc = vector(5)
-let ph = vector(5)
-let a[0] = a_az
-let a[1] = a_de
-let a[2] = a_in
-let a[3] = a_ia
-let a[4] = a_cv
-let fc[0] = fc_az
-let fc[1] = fc_de
-let fc[2] = fc_in
-let fc[3] = fc_ia
-let fc[4] = fc_cv
-let ph[0] = ph_az
-let ph[1] = ph_de
-let ph[2] = ph_in
-let ph[3] = ph_ia
-let ph[4] = ph_cv
-let pm = 180 + ph
-set measfail = 0
-if minimum(a) < 0 or minimum(fc) < 0 or maximum(ph) > 360
-  set measfail = 1
+  if a_$c lt 0 or fc_$c lt 0 or ph_$c gt 360
+    set measfail = 1
+  end
+  let pm_$c = 180 + ph_$c
+  let fm_$c = fc_$c / 1e6
+  if a_$c lt gain_db
+    let gain_db = a_$c
+  end
+  if pm_$c lt phase_margin_deg
+    let phase_margin_deg = pm_$c
+  end
 end
 
 * FIGURES
 if $opfail = 0 and $measfail = 0
-  echo "gain_az_db = $&a_az"
-  echo "gain_dec_db = $&a_de"
-  echo "gain_int_db = $&a_in"
-  echo "gain_inta_db = $&a_ia"
-  echo "gain_conv_db = $&a_cv"
-  let pm_az = 180 + ph_az
-  echo "pm_az_deg = $&pm_az"
-  let pm_de = 180 + ph_de
-  echo "pm_dec_deg = $&pm_de"
-  let pm_in = 180 + ph_in
-  echo "pm_int_deg = $&pm_in"
-  let pm_ia = 180 + ph_ia
-  echo "pm_inta_deg = $&pm_ia"
-  let pm_cv = 180 + ph_cv
-  echo "pm_conv_deg = $&pm_cv"
-  let fm_az = fc_az / 1e6
-  echo "fc_az_mhz = $&fm_az"
-  let fm_de = fc_de / 1e6
-  echo "fc_dec_mhz = $&fm_de"
-  let fm_in = fc_in / 1e6
-  echo "fc_int_mhz = $&fm_in"
-  let fm_ia = fc_ia / 1e6
-  echo "fc_inta_mhz = $&fm_ia"
-  let fm_cv = fc_cv / 1e6
-  echo "fc_conv_mhz = $&fm_cv"
-  let gain_db = minimum(a)
-  let phase_margin_deg = minimum(pm)
+  foreach c azr azc dec inta intb amp samp
+    let figure = a_$c
+    echo "gain_db_$c = $&figure"
+    let figure = pm_$c
+    echo "pm_deg_$c = $&figure"
+    let figure = fm_$c
+    echo "fc_mhz_$c = $&figure"
+  end
   echo "gain_db = $&gain_db"
   echo "phase_margin_deg = $&phase_margin_deg"
 else
   echo "core_loop failed: operating point flag $opfail, measure flag $measfail"
+end
+
+* EXCESS NOISE FACTOR
+alter vnfp acmag = 1
+ac lin 1 100 100
+alter vnfp acmag = 0
+alter vnfn acmag = 1
+ac lin 1 100 100
+alter vnfn acmag = 0
+let vp_mir = real(ac3.v(xotan.mir))
+let vp_tail = real(ac3.v(xotan.tail))
+let vn_mir = real(v(xotan.mir))
+set nffail = 0
+if vp_mir gt 0 or vn_mir gt 0 or vp_tail lt 0 or vp_tail gt 1
+  set nffail = 1
+end
+let pair_to_mirror = -vp_mir / (1 - vp_tail)
+let sink_to_mirror = -vn_mir
+let excess_noise_factor = 1 + (sink_to_mirror + 1) / pair_to_mirror
+let sink_to_pair = sink_to_mirror / pair_to_mirror
+let mirror_to_pair = 1 / pair_to_mirror
+
+if $opfail = 0 and $nffail = 0
+  echo "sink_to_pair = $&sink_to_pair"
+  echo "mirror_to_pair = $&mirror_to_pair"
+  echo "excess_noise_factor = $&excess_noise_factor"
+else
+  echo "core_loop failed: excess noise factor flag $nffail"
 end
 .endc
 .end

@@ -152,11 +152,22 @@ IREFN vdda irefn 5u
 RIREFN vdda irefn 20meg
 XBIASN irefn vbnln vbpn vbpcn vbncn vbnn vdda 0 misca_bias
 VNFN vbnn_o vbnn dc 0 ac 0
-XOTAN vpin gn outn vbpn vbpcn vbncn vbnn_o vdda 0 misca_ota
+VDDN vddn 0 {vdd}
+XOTAN vpin gnf outn vbpn vbpcn vbncn vbnn_o vddn 0 misca_ota
 VNFP vpin 0 dc 1.5 ac 0
-LNF outn gn 1e12
-CNFG gn 0 1
+LNF outn gnf 1e12
+CNFG gnf 0 1
 CNFO outn 0 1
+
+* STARTING LEVELS
+* At ff_hot the operating point of the seven loops needs more than the default 100 Newton
+* iterations; without them ngspice fell back to a transient op, which the servos never let settle.
+.option itl1=1000
+.nodeset v(out_azr)=1.5 v(ga_azr)=1.5 v(gn_azr)=1.5 v(out_azc)=1.5 v(ga_azc)=1.5 v(gn_azc)=1.5
+.nodeset v(out_dec)=1.465 v(ga_dec)=1.465 v(gn_dec)=1.465
+.nodeset v(out_inta)=2.05 v(ga_inta)=1.5 v(gn_inta)=1.5 v(out_intb)=2.05 v(ga_intb)=1.5 v(gn_intb)=1.5
+.nodeset v(out_amp)=1.05 v(ga_amp)=1.5 v(gn_amp)=1.5 v(out_samp)=2.05 v(ga_samp)=1.5 v(gn_samp)=1.5
+.nodeset v(outn)=1.5 v(gnf)=1.5
 
 .control
 set num_threads=1
@@ -164,11 +175,12 @@ save v(out_azr) v(out_azc) v(out_dec) v(out_inta) v(out_intb) v(out_amp) v(out_s
 + v(ga_azr) v(gn_azr) v(vpi_azr) i(vinjazr) v(ga_azc) v(gn_azc) v(vpi_azc) i(vinjazc)
 + v(ga_dec) v(gn_dec) v(vpi_dec) i(vinjdec) v(ga_inta) v(gn_inta) v(vpi_inta) i(vinjinta)
 + v(ga_intb) v(gn_intb) v(vpi_intb) i(vinjintb) v(ga_amp) v(gn_amp) v(vpi_amp) i(vinjamp)
-+ v(ga_samp) v(gn_samp) v(vpi_samp) i(vinjsamp)
++ v(ga_samp) v(gn_samp) v(vpi_samp) i(vinjsamp) i(vddn)
 + v(xinta.xcapsw.x) v(xintb.xcapsw.x) v(xamp.xcapsw.x) v(xsamp.xcapsw.x) v(xotan.mir) v(xotan.tail)
 
 * OPERATING POINT
 op
+let ota_supply_ua = -1e6 * i(vddn)
 print v(out_azr) v(out_azc) v(out_dec) v(out_inta) v(out_intb) v(out_amp) v(out_samp)
 print v(xinta.xcapsw.x) v(xintb.xcapsw.x) v(xamp.xcapsw.x) v(xsamp.xcapsw.x)
 set opfail = 0
@@ -278,6 +290,7 @@ let sink_to_pair = sink_to_mirror / pair_to_mirror
 let mirror_to_pair = 1 / pair_to_mirror
 
 if $opfail = 0 and $nffail = 0
+  echo "ota_supply_ua = $&op1.ota_supply_ua"
   echo "sink_to_pair = $&sink_to_pair"
   echo "mirror_to_pair = $&mirror_to_pair"
   echo "excess_noise_factor = $&excess_noise_factor"

@@ -95,6 +95,27 @@ OTA and bias
   point with VBN near -4.5e17 V. An always-on hv NMOS replaced it.
 - **Failed measures kept old values** and vectors made after ``op`` vanished once ``ac`` opened a
   new plot. Each measure now starts from an impossible value and is checked.
+- **Excess noise factor of 2.73.** The first-cut sinks ran at gm/Id 5 and the mirror at 6.9, so
+  together they had 1.7 times the gm of the 60/2 input pair (gm/Id 10). The pair is now 100/0.6 at
+  15 uA (gm/Id 17), the sinks 4.2/6 at 22.5 uA and the mirror 1/1 at 7.6 uA, both below gm/Id 3,
+  which gives 1.31 at every corner. The short pair gate also cuts the G capacitance from 0.35 pF to
+  0.14 pF, which the CAZ divider would otherwise add to the noise.
+- **Reading the noise factor.** Device names do not survive extraction, so ``@m...[gm]`` cannot
+  be used in a signoff run. The loop bench drives a spare OTA at VPI and then at VBN and reads the
+  AC voltage at the mirror gate, which gives the pair's and the sinks' gm relative to the mirror's.
+  On the first-cut OTA it read 2.732 against 2.733 from the device gm at tt.
+- **29 degrees of margin in DEC.** With twice the input gm, DEC and INT phase A crossed near
+  80 MHz, and a 16/2 NMOS cascode put its gate capacitance on the fold nodes. A 10/1.5 cascode, a
+  1/1 mirror and 0.8 pF on OUT give at least 68 degrees (DEC at ss_cold, where the CLR gate in
+  series with CAZ adds a pole of its own).
+- **Loop bench without an operating point at ff_hot.** The seven loops needed more than 100 Newton
+  iterations, and the transient op that ngspice then ran left OUT 0.6 V from its level, because the
+  1e12 H servos never settle. The bench sets ``itl1=1000`` and checks every level after ``op``.
+- **Gain of 76 dB at OUT = 1.05 V at ff_hot.** Sinks at gm/Id near 2.3 need 0.64 V, so the fold nodes
+  sit close to the sinks' saturation and the NMOS cascode has little room at the bottom of the
+  swing. The OTA alone on a DC servo read 69 dB there. A lower VBNC (XN3 at 0.5/18) and a 1.5 um
+  cascode bring the loop bench to 76 dB in CONV amplify. The middle of the swing reads 84 dB at
+  ff_hot, and tt and ss_cold read 80 and 83 dB at 1.05 V.
 
 Comparator, shifters and phases
 -------------------------------

@@ -148,7 +148,7 @@ LXSAMP xsamp.xcapsw.x xs 1e12
 * A separate OTA with its own bias, every port at AC ground through 1 F. A unit excitation on VPI
 * and then on VBN moves the current into the PMOS mirror, which is read at its gate (mir). The first
 * gives gm(pair) / gm(mirror) with the tail's own move taken out, the second gm(sink) / gm(mirror),
-* so no device needs to be named.
+* so no device needs to be named. The drawn OTA must keep mir and tail as labelled nets.
 IREFN vdda irefn 5u
 RIREFN vdda irefn 20meg
 XBIASN irefn vbnln vbpn vbpcn vbncn vbnn vdda 0 misca_bias

@@ -116,11 +116,14 @@ def core_capacitors(text):
     if not body:
         raise ValueError("no .subckt misca_capsw in the netlist")
     found = dict.fromkeys(PLATES, 0.0)
-    unit = re.compile(r"(?im)^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+.*?\bw=([\d.eE+-]+)u?\b.*?\bl=([\d.eE+-]+)u?\b")
-    for top, bottom, width, length in unit.findall(body[1]):
+    for top, bottom, parameters in re.findall(r"(?im)^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", body[1]):
+        size = dict(re.findall(r"(?i)\b([wl])\s*=\s*([\d.eE+-]+)u\b", parameters))
+        size = {key.lower(): float(value) for key, value in size.items()}
+        if set(size) != {"w", "l"}:
+            raise ValueError(f"cap_cmim {top} {bottom} has no w and l in um: {parameters.strip()!r}")
         for name, (plate_top, plate_bottom) in PLATES.items():
             if (top.lower(), bottom.lower()) == (plate_top, plate_bottom):
-                found[name] += cmim_farads(float(width), float(length))
+                found[name] += cmim_farads(size["w"], size["l"])
     if missing := [name for name, farads in found.items() if farads == 0.0]:
         raise ValueError(f"misca_capsw has no capacitor on the plates of {', '.join(missing)}")
     return found

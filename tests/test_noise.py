@@ -56,6 +56,16 @@ def test_half_units_make_one_picofarad():
     assert caps["CS"] / (caps["CFA"] + caps["CFB"]) == pytest.approx(0.5)
 
 
+def test_extracted_order_of_parameters():
+    extracted = CAPSW.replace("w=18.2u l=18.2u", "l=18.2u w=18.2u").replace("XCAZ1", "X5")
+    assert noise.core_capacitors(extracted) == pytest.approx(noise.core_capacitors(CAPSW))
+
+
+def test_capacitor_without_size_fails():
+    with pytest.raises(ValueError, match="no w and l"):
+        noise.core_capacitors(CAPSW.replace("XCS2 cs_top VCM cap_cmim w=18.2u l=18.2u", "XCS2 cs_top VCM cap_cmim"))
+
+
 def test_capacitor_found_by_its_plates():
     with pytest.raises(ValueError, match="CFB"):
         noise.core_capacitors(CAPSW.replace("cfb_bot", "cfb_other"))

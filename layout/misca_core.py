@@ -9,19 +9,19 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # OTA SIZES
 OTA = {  # device: W (um, all fingers), L (um), fingers
-    "MT": (40, 1, 4),
-    "M1": (60, 2, 6),
-    "M2": (60, 2, 6),
-    "M3": (28, 8, 4),
-    "M4": (28, 8, 4),
-    "M5": (12, 1, 2),
-    "M6": (12, 1, 2),
-    "M7": (8, 0.7, 2),
-    "M8": (8, 0.7, 2),
-    "M9": (16, 0.5, 2),
-    "M10": (16, 0.5, 2),
+    "MT": (48, 1, 4),
+    "M1": (100, 0.6, 10),
+    "M2": (100, 0.6, 10),
+    "M3": (4.2, 6, 1),
+    "M4": (4.2, 6, 1),
+    "M5": (10, 1.5, 2),
+    "M6": (10, 1.5, 2),
+    "M7": (1, 1, 1),
+    "M8": (1, 1, 1),
+    "M9": (16, 1, 2),
+    "M10": (16, 1, 2),
 }
-CC = 8.2  # output capacitor side (um)
+CC = 23  # output capacitor side (um)
 
 # SWITCH SIZES (um)
 SWITCHES = {  # kind: main W, dummy W (half size, both sides)
@@ -567,7 +567,7 @@ def interleave(devices):
     return order
 
 
-def finger_row(cell, devices, y, kind):
+def finger_row(cell, devices, y, kind, gates_above=False):
     """Single-finger devices centred on x = 0, sharing diffusion where neighbours share a net."""
     assert len({(OTA[name][0] / OTA[name][2], OTA[name][1]) for name in devices}) == 1, "one finger size a row"
     length = OTA[devices[0]][1]
@@ -592,6 +592,7 @@ def finger_row(cell, devices, y, kind):
         device(cell, f"{kind}HV", x, y, w=f"{width:g}u", l=f"{length:g}u")
         gate = OTA_NETS[finger["name"]][1]
         below = finger["name"] == devices[0] or gate == OTA_NETS[devices[0]][1]  # the pair's second gate is above
+        below = below != gates_above
         edge = y if below else y + width
         sign = -1 if below else 1
         box(cell, "GatPoly", x + 0.34, edge, x + 0.34 + length, edge + sign * 0.6)
@@ -602,7 +603,7 @@ def finger_row(cell, devices, y, kind):
     return {"left": -half, "right": half, "bottom": y, "top": y + width, "fingers": fingers}
 
 
-def row_wiring(cell, row, lines):
+def row_wiring(cell, row, lines, rail=None):
     """Metal2 buses over the row for sources and drains, Metal1 gate buses; Metal3 lines land where listed."""
     nets = []
     for finger in row["fingers"]:
@@ -610,19 +611,22 @@ def row_wiring(cell, row, lines):
             if finger[terminal][1] not in nets:
                 nets.append(finger[terminal][1])
     height = row["top"] - row["bottom"]
-    assert height >= 0.8 * len(nets) + 0.2, "fingers too narrow for the source and drain buses"
-    first = row["bottom"] + (height - 0.8 * (len(nets) - 1)) / 2
-    bus_y = {net: first + 0.8 * index for index, net in enumerate(nets)}
-    for net, y in bus_y.items():
-        xs = [row["left"], row["right"]] + ([lines[net]] if net in lines else [])
-        box(cell, "Metal2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
-        if net in lines:
-            cut(cell, "Via2", lines[net], y)
-    for finger in row["fingers"]:
-        for terminal in ("left", "right"):
-            x, net = finger[terminal]
-            box(cell, "Metal1", x - 0.15, bus_y[net] - 0.2, x + 0.15, bus_y[net] + 0.2)
-            cut(cell, "Via1", x, bus_y[net])
+    if rail:
+        bus_y = strip_wiring(cell, row, lines, rail)
+    else:
+        assert height >= 0.8 * len(nets) + 0.2, "fingers too narrow for the source and drain buses"
+        first = row["bottom"] + (height - 0.8 * (len(nets) - 1)) / 2
+        bus_y = {net: first + 0.8 * index for index, net in enumerate(nets)}
+        for net, y in bus_y.items():
+            xs = [row["left"], row["right"]] + ([lines[net]] if net in lines else [])
+            box(cell, "Metal2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+            if net in lines:
+                cut(cell, "Via2", lines[net], y)
+        for finger in row["fingers"]:
+            for terminal in ("left", "right"):
+                x, net = finger[terminal]
+                box(cell, "Metal1", x - 0.15, bus_y[net] - 0.2, x + 0.15, bus_y[net] + 0.2)
+                cut(cell, "Via1", x, bus_y[net])
     gates = {}
     for finger in row["fingers"]:
         net, below = finger["gate"]
@@ -635,16 +639,39 @@ def row_wiring(cell, row, lines):
     return bus_y, gates
 
 
+def strip_wiring(cell, row, lines, rail):
+    """A row too narrow for buses: the rail net drops in Metal1 onto its tie below, and every other strip
+    takes a Metal2 stub sideways to its line."""
+    rail_net, rail_y = rail
+    middle = (row["bottom"] + row["top"]) / 2
+    bus_y = {}
+    for finger in row["fingers"]:
+        for terminal in ("left", "right"):
+            x, net = finger[terminal]
+            if net == rail_net:
+                box(cell, "Metal1", x - 0.15, rail_y, x + 0.15, row["bottom"] + 0.5)
+                continue
+            assert net not in bus_y, "one strip a net in a narrow row"
+            box(cell, "Metal1", x - 0.15, middle - 0.2, x + 0.15, middle + 0.2)
+            cut(cell, "Via1", x, middle)
+            box(cell, "Metal2", min(x, lines[net]) - 0.2, middle - 0.2, max(x, lines[net]) + 0.2, middle + 0.2)
+            cut(cell, "Via2", lines[net], middle)
+            bus_y[net] = middle
+    return bus_y
+
+
 def ota():
     cell = layout.create_cell("misca_ota")
     lines = dict(OTA_LINES)
 
     # ROWS, BOTTOM TO TOP
     # mirror and cascodes in the VDDA well, the folding nmos, the pair in its own well, the tail
+    # The 1 um mirror fingers have no room for buses, so their gates go above and the VDDA strip drops
+    # straight onto the tie below.
     rows = {}
     tie_bottom = 0.62
-    rows["mirror"] = finger_row(cell, ["M7", "M8"], tie_bottom + 1.65, "pmos")
-    rows["pcascode"] = finger_row(cell, ["M9", "M10"], rows["mirror"]["top"] + 1.0, "pmos")
+    rows["mirror"] = finger_row(cell, ["M7", "M8"], tie_bottom + 1.65, "pmos", gates_above=True)
+    rows["pcascode"] = finger_row(cell, ["M9", "M10"], rows["mirror"]["top"] + 1.7, "pmos")
     well_top = rows["pcascode"]["top"] + 0.62
     rows["ncascode"] = finger_row(cell, ["M5", "M6"], well_top + 0.62, "nmos")
     tie_middle = rows["ncascode"]["top"] + 1.0
@@ -657,8 +684,9 @@ def ota():
     tie_top = rows["tail"]["top"] + 0.45
 
     # output capacitor right of the lower rows, its plates on the OUT and VSSA lines
+    # It sits on the bottom tie's level, so its top edge stays below the sinks and well clear of the G bus.
     lower = max(rows[name]["right"] for name in ("mirror", "pcascode", "ncascode"))
-    cc_x, cc_y = lower + 3.0, rows["mirror"]["bottom"]
+    cc_x, cc_y = lower + 3.0, tie_bottom + 0.6
     lines["OUT"] = cc_x - 1.39
     lines["VSSA"] = cc_x + 1.0
     device(cell, "cmim", cc_x, cc_y, w=f"{CC}u", l=f"{CC}u")
@@ -671,7 +699,8 @@ def ota():
     via(cell, lines["VSSA"], cc_y + 1.0, 3, 5, 0.4, 0.6)
 
     # WIRING
-    buses = {name: row_wiring(cell, row, lines) for name, row in rows.items()}
+    rails = {"mirror": ("VDDA", tie_bottom + 0.4)}
+    buses = {name: row_wiring(cell, row, lines, rails.get(name)) for name, row in rows.items()}
     span = {}
     for name, (bus_y, gates) in buses.items():
         for net, y in list(bus_y.items()) + list(gates.items()):
@@ -703,7 +732,7 @@ def ota():
         box(cell, "Metal3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
 
     # PINS
-    for net in ("OUT", "VDDA", "VSSA"):
+    for net in ("OUT", "VDDA", "VSSA", "mir", "tail"):
         label(cell, "Metal3", lines[net], max(span[net]), net)
     for name, (_, gates) in buses.items():
         for net, y in gates.items():

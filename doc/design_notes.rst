@@ -104,6 +104,11 @@ Drawn core
   CS, a 4.2 % gain error (``int_step_ratio`` 1.042). The cap corners move the MIM by 10 % but not the
   extracted wiring, so the gain then moves by 0.45 %, 16 LSB at 0.7 V. The CS halves were moved next
   to the switch strip with one short strap (see the README for the extracted figure).
+- **OTA redrawn for the resized devices.** The 1 um mirror fingers leave no room for buses over
+  the diffusion, so their gates are contacted above the row and the shared VDDA strip drops onto the
+  tie below. The 0.8 pF capacitor sits beside the cascodes with its top edge below the sinks. The
+  extracted wiring on G is 14.3 fF (21.9 fF in the previous drawing), of which 9.0 fF is to tail, the
+  pair's own source and well. G to OUT is under 0.01 fF.
 
 Noise
 -----

@@ -8,10 +8,10 @@ CCM vcm 0 100p
 VCMDS vcmd_s 0 1.465
 RCMD vcmd_s vcmd 50
 CCMD vcmd 0 100p
-VRPS vrefp_s 0 1.9034
+VRPS vrefp_s 0 1.91066
 RRP vrefp_s vrefp 50
 CRP vrefp 0 100p
-VRNS vrefn_s 0 1.0966
+VRNS vrefn_s 0 1.08934
 RRN vrefn_s vrefn 50
 CRN vrefn 0 100p
 VRHS vrefh_s 0 1.6

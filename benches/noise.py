@@ -21,7 +21,7 @@ BOLTZMANN = 1.380649e-23
 CMIM_AREA_F_PER_UM2 = 1.5e-15
 CMIM_EDGE_F_PER_UM = 40e-18
 VCM = 1.5
-VR = 0.4034
+VR = 0.41066
 F_LOW = 1.0 / (2 * math.pi * 19e-6)  # reset to last sample of a 16x row
 F_HIGH = 10e9
 

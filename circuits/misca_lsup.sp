@@ -13,13 +13,10 @@ XM5 C B VDDA VDDA sg13_hv_pmos w=1.5u l=0.45u        ; small, so the extra stage
 XM6 C B VSSA VSSA sg13_hv_nmos w=0.75u l=0.45u       ; half the PMOS width for a centred threshold
 
 * SWITCH DRIVER
-* Weak on purpose: the gates of a line swing in about 2.5 ns. OUT comes one inverter after OUTB,
-* and with sharp edges that skew let one half of a charge-matched gate open while the other still
-* conducted, which left its dummies' charge on X (about 3 mV at v0 in every row).
-XM7 OUT C VDDA VDDA sg13_hv_pmos w=0.6u l=2u         ; about 20 uA into 20 fF of gates
-XM8 OUT C VSSA VSSA sg13_hv_nmos w=0.3u l=2u         ; as XM7
-XM9 OUTB B VDDA VDDA sg13_hv_pmos w=0.6u l=2u        ; as XM7
-XM10 OUTB B VSSA VSSA sg13_hv_nmos w=0.3u l=2u       ; as XM7
+XM7 OUT C VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=2   ; charges 100 fF of switch gates in about 0.3 ns
+XM8 OUT C VSSA VSSA sg13_hv_nmos w=2u l=0.45u        ; discharges 100 fF in about 0.2 ns
+XM9 OUTB B VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=2  ; as XM7
+XM10 OUTB B VSSA VSSA sg13_hv_nmos w=2u l=0.45u      ; as XM8
 
 * WIRE LOADS (ESTIMATES)
 XPA A VSSA cparasitic c=2f

@@ -113,7 +113,7 @@ def test_two_units_cleared_on_vcm_at_85c():
 
 
 def test_quantization_at_1x():
-    assert math.sqrt(quantization_at(1, 0.5)) * 1e6 == pytest.approx(56.9, abs=0.1)
+    assert math.sqrt(quantization_at(1, 0.5)) * 1e6 == pytest.approx(57.9, abs=0.1)
 
 
 # PARSING

@@ -13,14 +13,19 @@ XM5 C B VDDA VDDA sg13_hv_pmos w=1.5u l=0.45u        ; small, so the extra stage
 XM6 C B VSSA VSSA sg13_hv_nmos w=0.75u l=0.45u       ; half the PMOS width for a centred threshold
 
 * SWITCH DRIVER
+* OUT comes one inverter (XM5, XM6) after B. An always-on gate of about the same delay puts OUTB's
+* driver the same distance behind B, so both halves of a charge-matched switch open together.
 XM7 OUT C VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=2   ; charges 100 fF of switch gates in about 0.3 ns
 XM8 OUT C VSSA VSSA sg13_hv_nmos w=2u l=0.45u        ; discharges 100 fF in about 0.2 ns
-XM9 OUTB B VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=2  ; as XM7
-XM10 OUTB B VSSA VSSA sg13_hv_nmos w=2u l=0.45u      ; as XM8
+XM11 B VDDA D VSSA sg13_hv_nmos w=0.4u l=0.45u       ; always on, its delay matches XM5 and XM6 within 30 ps
+XM12 B VSSA D VDDA sg13_hv_pmos w=0.8u l=0.45u       ; as XM11
+XM9 OUTB D VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=2  ; as XM7
+XM10 OUTB D VSSA VSSA sg13_hv_nmos w=2u l=0.45u      ; as XM8
 
 * WIRE LOADS (ESTIMATES)
 XPA A VSSA cparasitic c=2f
 XPB B VSSA cparasitic c=2f
 XPC C VSSA cparasitic c=2f
+XPD D VSSA cparasitic c=2f
 
 .ends misca_lsup

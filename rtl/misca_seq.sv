@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 
 module misca_seq #(
-  parameter int OFFSET_1X  = 0,  // code offset at 1x, in LSB
-  parameter int OFFSET_16X = 0   // code offset at 16x, in LSB
+  parameter int OFFSET_1X  = 14, // code offset at 1x, in LSB
+  parameter int OFFSET_16X = 85  // code offset at 16x, in LSB
 ) (
   input  logic               CLK,
   input  logic               RST_N,

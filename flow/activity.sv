@@ -32,8 +32,12 @@ module misca_seq_activity;
 
   misca_seq_routed routed (.*);
 
+  // The testbench's own instance runs without the offset constants, so the routed netlist is
+  // compared with an RTL instance of its own, which has the product's.
+  misca_seq reference (.CLK, .RST_N, .CMPH, .CMPL, .TEST, .FORCE_GAIN, .START);
+
   wire [60:0] routed_lines = `MISCA_SEQ_OUTPUTS();
-  wire [60:0] model_lines  = `MISCA_SEQ_OUTPUTS(misca_seq_tb.dut.);
+  wire [60:0] model_lines  = `MISCA_SEQ_OUTPUTS(reference.);
 
   // COMPARISON
   bit in_row = 0;

@@ -83,8 +83,17 @@ runs the first cyclic step on CFB's own charge. Runs are ``signoff sim`` at tt u
   up-shifter came one inverter after OUTB. With 0.3 ns edges one half of a charge-matched gate
   opened while the other half still conducted, and the dummies' charge of the late half was left
   on X. Delaying ON by 0.25 ns in the vector bench moved its offset from -0.3 mV to +5.1 mV with
-  0.4 ns edges, but only to -0.7 mV with 3 ns edges. The up-shifter's output stage is now weak
-  (2.6 ns edges at every corner, lines off within 2.8 ns, dead time 8.5 ns or more).
+  0.4 ns edges, but only to -0.7 mV with 3 ns edges.
+- **Slow switch drivers stopped the ss_cold column.** A first mend made the up-shifter's output
+  stage weak (2.6 ns edges). The 1x offset fell from 37 to 20 LSB, but the 16x offset rose from 80
+  to 95 LSB at tt, and the 20 mV column at ss_cold stopped with "timestep too small" at 18 us. It
+  was taken back.
+- **Up-shifter skew matched instead.** OUTB's driver now sits behind an always-on transmission
+  gate (0.4/0.45 and 0.8/0.45) whose delay matches the extra inverter in front of OUT's driver.
+  ``phase_block`` with 20 fF per line gives an OUT-to-OUTB skew at switch-off of 0.13, 0.17 and
+  0.12 ns before (tt, ss_cold, ff_hot) and within 0.03 ns after. On the drawn core the column
+  offsets at tt fell from 30 to 14 LSB at 1x and from 129 to 85 LSB at 16x, and all column runs
+  went through.
 - **Digital gain constant removed.** The gain is set by VR (0.4034 V on the schematic core), the
   same for every part and corner, so 0.8 V at 1x reaches the top code. The sequencer keeps only
   the two offset constants.
@@ -109,6 +118,16 @@ Drawn core
   tie below. The 0.8 pF capacitor sits beside the cascodes with its top edge below the sinks. The
   extracted wiring on G is 14.3 fF (21.9 fF in the previous drawing), of which 9.0 fF is to tail, the
   pair's own source and well. G to OUT is under 0.01 fF.
+
+- **Settling residue of 0.11 to 0.125 mV on the extracted core.** ``core_settle`` compares OUT at
+  the end of each 250 ns phase with its value 1.7 us later. With the drawn OTA, OUT keeps creeping
+  by about 0.08 mV/us long after the loop has settled, at every corner alike, so the row reads 0.123,
+  0.112 and 0.125 mV (tt, ss_cold, ff_hot) against 0.1. X rises with OUT while G stays put. With the
+  schematic OTA the creep is about a third as fast and the row reads 0.049 mV at tt. Tighter tolerances
+  (reltol 1e-5, vntol 0.1 uV) gave the same creep, and neither the extracted wiring capacitance,
+  the junction areas nor ``pre_layout`` of the extracted devices changed it. The open-loop AC
+  response of the two OTAs agrees within 0.05 dB from 10 Hz to 10 MHz and the gate current at G
+  is 1e-17 A. The cause is not found yet, and the row is listed.
 
 Noise
 -----
@@ -201,10 +220,9 @@ Sequencer
 Fixed code constants
 --------------------
 
-The sequencer removes a fixed gain and offset from every code (parameters of ``misca_seq``). They
-were taken once from the typical schematic, with the sequencer built without constants, from the
-``column`` bench at tt (``signoff sim``, dcds of 20 mV, 0.3 V and 0.7 V, this configuration's
-cells and options), and they are the same at every corner:
+The gain is set by the references and the sequencer removes a fixed offset from every code. Both
+were taken once from the typical extracted core (both leaves drawn) and are the same at every
+corner:
 
 .. list-table::
    :header-rows: 1
@@ -212,31 +230,20 @@ cells and options), and they are the same at every corner:
    * - Constant
      - Value
      - From
-   * - ``GAIN_TRIM``
-     - 31 (0.76 %)
-     - slope of the 1x codes: 1497 at 283.18 mV (ideal 1449.9) and 3427 at 657.28 mV (ideal 3365.3)
+   * - VR (VREFP - VCM = VCM - VREFN)
+     - 0.41066 V
+     - ``core_settle`` at tt on the extracted core: ``int_step_ratio`` = 1.02666, the INT step
+       over (CS/CF) D, so VR = 0.4 V times that ratio
    * - ``OFFSET_1X``
-     - 36 LSB
-     - intercept of the same two 1x codes
+     - 14 LSB
+     - ``column`` at tt, dcds = 0.3 V, sequencer without constants: code 1465 against 1451.2
    * - ``OFFSET_16X``
-     - 82 LSB
-     - 20 mV at 16x: code 1730 at 19.96 mV (ideal 1635.4), less the gain part
+     - 85 LSB
+     - ``column`` at tt, dcds = 20 mV, same build: code 1721 against 1635.6
 
-Where the 16x code error stands at 20 mV and tt, before the constants: 94.6 LSB in all, of which
-12.4 LSB is the gain part (0.76 % of 1635) and 82 LSB the offset part. From the node voltages of
-the 0.3 V run at tt, the offset splits into three parts:
-
-- the reference: opening AZO leaves about 0.36 mV on the CAZ island, which every sample integrates,
-  so 16 x 0.5 x 0.36 mV = 2.9 mV on v0 (30 LSB) at 16x and 0.18 mV (2 LSB) at 1x;
-- the AZC step and the cyclic steps: about 1.4 mV at AZC and 0.5 mV referred to v0 from the CFB
-  gates, together near 34 LSB at either gain;
-- the charge injection of the CS gates, about 1 LSB a sample, near 18 LSB at 16x.
-
-The gain part is the CS top-plate parasitic (gates, dummies and strap, about 7 fF, 0.7 %), which
-``core_settle`` also prints as ``int_step_ratio`` (1.0066 to 1.0073 over the corners).
-
-With the constants, the whole signoff run of this revision gives 1.8 LSB (20 mV) and 2.9 LSB
-(0.7 V) at tt, 14.8, 5.2 and 6.1 LSB at ss_cold and 18.9 and 12.4 LSB at ff_hot. The 16x rows are
-the tightest at the corners, because the AZ injection on the CAZ island and the CS injection
-scale with the overdrive of the gates. The 0.3 V runs at tt and ff_hot stop in ngspice, see the
-note on "timestep too small" above.
+The same build gave 1573 against 1499.2 at ss_cold and 1898 against 1796.2 at ff_hot at 20 mV
+(16x), so with the constants the 16x code sits 11.2 LSB low at ss_cold and 16.9 LSB high at
+ff_hot. The 16x offset is mostly the charge that the CS gates leave on X in every sample, which
+moves with the gates' overdrive over the corners. The gain part of the first cut (CS top-plate
+wiring) is larger on the drawn core, 2.7 % at tt, because the common-centroid array puts 22.7 fF
+of wiring on the CS top plate.

@@ -112,5 +112,6 @@ What the crossings showed
   At 0.7 V and 1x that is up to 12 LSB of code error on top of the offset.
 - Swing, decision threshold, noise and the offset stay well inside their limits everywhere.
 
-The two column runs at the reset-level extremes (sf_cold_3v0 and fs_hot_3v6 at 20 mV) are given
-in the README once they finish.
+- **The column at the reset-level extremes** (20 mV, 16x, with the offset constants of the
+  typical core) decides 16x in both runs and codes within 12.3 LSB at sf_cold_3v0 and 16.8 LSB at
+  fs_hot_3v6 of the CDS difference times 16, inside the 20 LSB of the corner row.

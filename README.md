@@ -37,7 +37,7 @@ with the averaging by `benches/noise.py`, because ngspice has no periodic noise 
 | Gain decision at 20 mV, 0.3 V, 0.7 V | column | correct | correct | correct | correct | met |
 | Code error, typical (20 mV, 0.3 V, 0.7 V) | column | 8 LSB | 0.45, 0.23, 0.47 | | | met |
 | Code error, every corner (20 mV, 0.3 V, 0.7 V) | column | 20 LSB | 0.45, 0.23, 0.47 | 11.2, 3.9, 5.8 | 16.9, 7.6, 9.6 | met |
-| Code error near full scale (own row, 0.797 V at 1x) | column | 8 LSB | NFS | | | NFSS |
+| Code error near full scale (own row, 0.797 V at 1x) | column | 8 LSB | 2.2 (code 4078) | | | met |
 | Column swing | swing | at least 1.0 V | 1.40 V | 1.34 V | 1.45 V | met |
 | OTA gain in the loop, worst configuration | core_loop | at least 72 dB | 80.1 dB | 82.8 dB | 76.4 dB | met |
 | OTA phase margin, worst configuration | core_loop | at least 60 deg | 69.4 | 66.6 | 70.0 | met |
@@ -49,7 +49,7 @@ with the averaging by `benches/noise.py`, because ngspice has no periodic noise 
 | Gain decision threshold | decision | 20 to 50 mV | 34.9 mV | 35.8 mV | 34.4 mV | met |
 | Decision threshold, 30 mismatch samples | decision | 20 to 50 mV | 27.1 to 40.7 mV | | | met |
 | Column offset sigma, 30 samples | offset | at most 0.5 mV | 0.107 mV (mean 0.57) | | | met |
-| Column power, 16x row | power | at most 420 uW | PWR | | | PWRS |
+| Column power, 16x row (analog, phase generator, sequencer) | power | at most 420 uW | 250.3 uW (224.3 + 9.2 + 16.8) | | | met |
 | Sequencer testbench failures | logic | 0 | 0 (38 cases) | | | met |
 | Outputs unknown after reset | logic | 0 | 0 | | | met |
 | Routing violations, stock flow | flow | 0 | 0 | | | met |

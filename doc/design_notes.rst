@@ -129,6 +129,12 @@ Drawn core
   response of the two OTAs agrees within 0.05 dB from 10 Hz to 10 MHz and the gate current at G
   is 1e-17 A. The cause is not found yet, and the row is listed.
 
+- **The planted VPI fault caught nothing once the core was drawn.** It swapped the gates of the
+  two reference switches in the schematic of ``misca_capsw``, but the benches now simulate the
+  extracted layout, so the copy ran unchanged. The circuit fault now swaps the input resistors of
+  ``misca_cmp``, which is still simulated from its schematic: the decision threshold then reads
+  4.6 mV at ss_cold.
+
 Noise
 -----
 

@@ -18,7 +18,7 @@ START               in     a row starts at a rising edge with START high in IDLE
 TEST                in     test row: pixel deselected, test switch closed
 FORCE_GAIN[1:0]     in     00 and 11 automatic, 01 forces 1x, 10 forces 16x
 CMPH, CMPL          in     comparator H and L decisions, held by their latches
-L1, L2 (19 lines)   out    enables of each switch line for phase 1 and phase 2
+L1, L2 (21 lines)   out    enables of each switch line for phase 1 and phase 2
 TST                 out    test switch, static for the row
 RST, TX, SEL        out    pixel reset, transfer and select
 CODE[12:0]          out    signed two's complement code
@@ -26,9 +26,10 @@ GAIN16              out    1 when the row was integrated 16 times
 VALID               out    CODE and GAIN16 belong to the last row
 =================== ====== ==========================================================
 
-The 19 lines are, in order: AZO, AZX, AZV, CLR, SA, SB, FA, FBX, FBV, FBO, DP, DZ, DN,
-VPC, VPD, HCOL, HREF, CKH, CKL. Each line is driven as ``CLK ? L1 : L2`` by
-``misca_phase``.
+The 21 lines are: AZO, AZX, AZV, CLR, SA, SB, SO (CS top plate to OUT), FA, FAV (both
+plates of CFA to VCM), FBX, FBV, FBO, DP, DZ, DN, VPC, VPD, HCOL, HREF, CKH, CKL. Each
+line is driven as ``CLK ? L1 : L2`` by ``misca_phase``, and the strobes CKH and CKL fall
+again about 65 ns after their edge.
 
 Row sequence
 ------------
@@ -36,8 +37,8 @@ Row sequence
 The state and the phase-2 enables change at the rising edge. The phase-1 enables are loaded
 with the next clock's values at the falling edge before it, because they are used only while
 CLK is high. At either edge the phase generator therefore switches between two settled
-enables, and a line that stays on across an edge (FA and FBO from AZC into CONV 0) does not
-open for the dead time.
+enables, and a line that stays on across an edge (FA from AZC into CONV 0) does not open
+for the dead time.
 
 ========= ======= ========================================== ==========================================
 State     Clocks  Phase 1                                    Phase 2
@@ -45,10 +46,11 @@ State     Clocks  Phase 1                                    Phase 2
 IDLE      --      AZO AZX SA FA FBX FBO VPC HCOL             same
 AZR       4       AZO AZX SA FA FBX FBO VPC HCOL             same
 TX        3       SA FA FBX FBO VPC HCOL                     same
-DEC       1       CLR SA FA FBX FBO VPD HCOL                 CLR SA FA FBX FBO VPC HCOL CKH
+DEC       1       CLR SA FAV FBV DZ VPD HCOL                 CLR SA FAV FBV DZ VPC HCOL CKH
 INT       1 or 16 SA FA FBX FBO VPC HCOL                     SB FA FBX FBO VPC HCOL
-AZC       1       AZO AZV SA VPC HREF                        SA FA FBX FBO VPC HREF
-CONV 0-11 12      SA FA FBV FBO VPC HREF CKH CKL             SA FA FBX VPC HREF and one of DP DZ DN
+AZC       1       AZO AZV SO VPC HREF                        SA FA VPC HREF
+CONV 0    1       SA FA VPC HREF CKH CKL                     SA FA FBX VPC HREF and one of DP DZ DN
+CONV 1-11 11      SA FA FBV FBO VPC HREF CKH CKL             SA FA FBX VPC HREF and one of DP DZ DN
 CONV 12   1       SA FA FBV FBO VPC HREF CKH CKL             SA FA FBV FBO VPC HREF
 ========= ======= ========================================== ==========================================
 
@@ -57,14 +59,18 @@ A row takes 23 clocks at 1x and 38 at 16x (11.5 us or 19 us).
 - RST is high in AZR clocks 0 and 1, so it falls two clocks before AZR ends.
 - TX is high in the first TX clock.
 - SEL is high from the START edge to the end of CONV 12.
-- Comparator H is strobed at the falling edge in DEC. VPI returns to VCM behind the strobe
-  while CLR still shorts CF, so the 35 mV step of X is not integrated on the parasitic of X.
+- In DEC both halves of CF are cleared with both plates on VCM while CLR closes the loop.
+  Comparator H is strobed at the falling edge, and VPI returns to VCM behind the strobe while
+  CF is still off X, so the 35 mV step of X reaches no capacitor that integrates.
+- In AZC, CFA and CFB float with v0 while the OTA re-zeroes with CS on OUT. CFA returns in
+  phase 2, and CONV 0 amplifies with the charge that CFB kept, so it has no sample phase.
 - GAIN16 is the inverse of CMPH sampled at the
   edge that ends DEC, unless FORCE_GAIN forces it. The same edge sets the INT length.
 - The comparators are strobed at the rising edge that starts each CONV step. The digit
   of a step is sampled at the rising edge that ends it.
 - DP2, DZ2 and DN2 are the only combinational outputs. They follow the comparator latches
   during the CONV 0-11 amplify phases, so the DAC level tracks the decision of the same step.
+  DZ2 is also on in DEC phase 2, for the clear of CFB's bottom plate.
 
 Code formation
 --------------
@@ -74,13 +80,14 @@ adds D_k 2^(11-k) for k = 0 to 11 and then 1 when the final comparison (D_12) is
 fixed constants of the next paragraph are applied, the result is saturated to the 13-bit
 range and loaded into CODE with VALID at the edge that ends CONV 12.
 
-Three parameters hold fixed constants, the same at every corner: ``OFFSET_1X`` and
-``OFFSET_16X`` are subtracted from the digit sum in LSB, and the result is then scaled by
-(1 - ``GAIN_TRIM`` / 4096) with rounding. The values in use are taken once from the typical
-schematic and are given, with the run that gave them, in ``doc/design_notes.rst``. VALID stays high until the next START edge. CODE holds until the next row ends,
+Two parameters hold fixed constants, the same at every corner: ``OFFSET_1X`` and
+``OFFSET_16X`` are subtracted from the digit sum in LSB. The gain is set by VR in the
+references, so that 0.8 V at 1x still reaches 4095. The values in use are taken once from the
+typical extracted core and are given, with the run that gave them, in
+``doc/design_notes.rst``. VALID stays high until the next START edge. CODE holds until the next row ends,
 but GAIN16 changes at the next DEC, so both must be read while VALID is high.
 
-With VR = 0.4 V the code is CODE = G D / LSB with LSB = 0.8 V / 4096 at the column. Note
+With VR matched to the integrator gain the code is CODE = G D / LSB with LSB = 0.8 V / 4096 at the column. Note
 these two properties of the digit sum:
 
 - Without constants, the lowest code reached is -4095 (every digit -1). Only the upper saturation at 4095
@@ -118,8 +125,8 @@ Co-simulation
 ``build/rtl/misca_seq_cosim.vvp``. The Icarus shim of d_cosim maps the first node of a
 port to its most significant bit and carries at most 32 bits per port (a 33-bit output
 hangs ngspice 45). The outputs are therefore split into ``dout_high[31:0]`` and
-``dout_low[24:0]``. Listed one after the other in the instance, they form a single list
-of 57 nodes.
+``dout_low[28:0]``. Listed one after the other in the instance, they form a single list
+of 61 nodes.
 
 ===== ============== ===========
 Node  Wrapper bit    Signal
@@ -137,15 +144,15 @@ Node  Wrapper bit    Signal
 ======= ================= ================================================
 Nodes   Wrapper bits      Signals
 ======= ================= ================================================
-0-31    dout_high[31:0]   AZO1 AZO2 AZX1 AZX2 ... HCOL1 HCOL2 (lines 0 to 15)
-32-37   dout_low[24:19]   HREF1 HREF2 CKH1 CKH2 CKL1 CKL2
-38-41   dout_low[18:15]   TST RST TX SEL
-42-43   dout_low[14:13]   GAIN16 VALID
-44-56   dout_low[12:0]    CODE[12] down to CODE[0]
+0-31    dout_high[31:0]   AZO1 AZO2 AZX1 ... VPC1 VPC2, in the order of the line list
+32-41   dout_low[28:19]   VPD1 VPD2 HCOL1 HCOL2 HREF1 HREF2 CKH1 CKH2 CKL1 CKL2
+42-45   dout_low[18:15]   TST RST TX SEL
+46-47   dout_low[14:13]   GAIN16 VALID
+48-60   dout_low[12:0]    CODE[12] down to CODE[0]
 ======= ================= ================================================
 
-The output order follows the enable pins of ``misca_phase``, so the same node names can be
-used on both. These model lines ran a 1x and a 16x row in ngspice 45 with the comparators
+The output order is that of ``benches/column_fixture.sp``, which names the same lines on
+``misca_column``. These model lines ran a 1x and a 16x row in ngspice 45 with the comparators
 tied, from the project root:
 
 .. code-block:: spice
@@ -166,13 +173,14 @@ drives the sequencer from a behavioural column model in real arithmetic: integra
 v0 = G (CS/CF) D with CS/CF = 1/2, cyclic residue v(k+1) = 2 v(k) - D_k VR with
 VR = 0.4 V, comparators at +-VR/4, and comparator H against COL in DEC (CMPH = 1 above
 35 mV). The model reacts to the lines as ``misca_phase`` would drive them, and it flags
-any charge transfer, sample or amplify phase with a wrong switch set. Its column reset
+any charge transfer, sample or amplify phase with a wrong switch set, a DEC that does not
+clear CF on VCM, and an AZC with CF in the loop or CS off OUT. Its column reset
 level is 1.62 V against VCM = 1.50 V, so a missed re-zero at AZC changes the code.
 
 The bench checks codes and gain at 0, +-0.8 V, beyond +-VR, +-0.3 V, 20 mV at 16x and
 0.4 LSB, the gain decision at 20 mV, 0.3 V and 0.7 V under each FORCE_GAIN, a test row,
 START during a row, reset during a row, the RST order, the VALID window, the strobe counts
-(14 on CKH, 13 on CKL), the fixed constants on a copy built with non-zero values, and the conflicting pairs SA/SB, FBX/FBV, FBO/DP/DZ/DN, VPC/VPD,
+(14 on CKH, 13 on CKL), the fixed constants on a copy built with non-zero values, and the conflicting sets SA/SB/SO, FA/FAV, FBX/FBV, FBO/DP/DZ/DN, VPC/VPD,
 HCOL/HREF and AZX/AZV/CLR in every phase. The reset test holds every input unknown
 through reset and counts unknown output bits.
 

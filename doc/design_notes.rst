@@ -123,11 +123,15 @@ Drawn core
   the end of each 250 ns phase with its value 1.7 us later. With the drawn OTA, OUT keeps creeping
   by about 0.08 mV/us long after the loop has settled, at every corner alike, so the row reads 0.123,
   0.112 and 0.125 mV (tt, ss_cold, ff_hot) against 0.1. X rises with OUT while G stays put. With the
-  schematic OTA the creep is about a third as fast and the row reads 0.049 mV at tt. Tighter tolerances
-  (reltol 1e-5, vntol 0.1 uV) gave the same creep, and neither the extracted wiring capacitance,
-  the junction areas nor ``pre_layout`` of the extracted devices changed it. The open-loop AC
-  response of the two OTAs agrees within 0.05 dB from 10 Hz to 10 MHz and the gate current at G
-  is 1e-17 A. The cause is not found yet, and the row is listed.
+  schematic OTA the creep is about a third as fast and the row reads 0.049 mV at tt. Tighter
+  tolerances (reltol 1e-5, vntol 0.1 uV), the extracted wiring capacitance, the junction areas and
+  ``pre_layout`` of the extracted devices changed nothing, and the DC gate current at G is 1e-17 A.
+  The cause is ``rshunt=1e12`` in the ``[spice]`` options. ngspice puts it on every node, also on
+  the inner gate node of each device, and the extracted input pair has 20 finger devices where
+  the schematic has two. With G floating on 1 pF, the extracted OTA lost 107 uV in 7 us and the
+  schematic OTA 19 uV; without rshunt neither moved. With ``rshunt=1e15`` ``core_settle`` reads
+  0.003 mV at tt on the extracted core. The same leak acts on the G island through a whole row,
+  so it is part of the fixed offsets, and the option changes only together with new constants.
 
 - **The planted VPI fault caught nothing once the core was drawn.** It swapped the gates of the
   two reference switches in the schematic of ``misca_capsw``, but the benches now simulate the

@@ -42,7 +42,7 @@ with the averaging by `benches/noise.py`, because ngspice has no periodic noise 
 | OTA gain in the loop, worst configuration | core_loop | at least 72 dB | 80.1 dB | 82.8 dB | 76.4 dB | met |
 | OTA phase margin, worst configuration | core_loop | at least 60 deg | 69.4 | 66.6 | 70.0 | met |
 | OTA excess noise factor (own row) | core_loop | at most 1.5 | 1.314 | 1.316 | 1.311 | met |
-| Settling residue, 250 ns phases | core_settle | at most 0.1 mV | 0.123 mV | 0.111 mV | 0.125 mV | open: the rshunt option drains the G island (0.003 mV at tt without it) |
+| Settling residue, 250 ns phases | core_settle | at most 0.1 mV | 0.123 mV | 0.111 mV | 0.125 mV | open: rshunt=1e12 drains the G island (0.003 mV at tt with rshunt=1e15) |
 | Dark noise at 16x | noise | at most 120 uVrms | 82.0 | 72.6 | 99.7 | met |
 | Dark noise at 1x | noise | at most 450 uVrms | 318 | 284 | 366 | met |
 | Dark noise at 16x, stretch | noise | at most 60 uVrms | 82.0 | 72.6 | 99.7 | printed, unmet |

@@ -26,7 +26,7 @@ which runs inside the column benches through d_cosim on Icarus Verilog.
 
 The figures below come from one whole `signoff run signoff/misca.toml` and `signoff run
 signoff/misca_core.toml` in the working tree of this revision (8 cores), outside the clean-clone
-CI run, whose wall time `.ci/run` prints. The integrator core's two leaves, `misca_ota` and
+CI run. That clean-clone `.ci/run` (8 cores, env -i, empty HOME, CI=true) exited 0 with SIGNOFF OPEN on both configurations in 3722 s, near 62 minutes, above the 30-minute aim because each column run takes about 20 CPU minutes. The integrator core's two leaves, `misca_ota` and
 `misca_capsw`, are drawn (`layout/misca_core.py`) and simulated extracted (capacitance only). Every
 other block is simulated from its schematic with estimated wire loads. Noise figures are .noise
 estimates of each switch opening with kT/C from the extracted capacitances, combined over the row

@@ -139,6 +139,10 @@ Drawn core
   ``misca_cmp``, which is still simulated from its schematic: the decision threshold then reads
   4.6 mV at ss_cold.
 
+- **The noise bench found no capacitors in the extracted capsw.** The extraction writes ``l=``
+  before ``w=`` on each cap_cmim, and the bench read them in one order only. It now reads both
+  sizes in any order and fails on a unit with neither; a test covers the extracted order.
+
 Noise
 -----
 

@@ -2,7 +2,7 @@ CONFIGS := signoff/misca.toml signoff/misca_core.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup test pytest signoff sim crossings ci clean
+.PHONY: all setup test pytest signoff sim crossings plots ci clean
 
 all: rtl layout flow
 
@@ -35,6 +35,12 @@ crossings: rtl layout
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
 	signoff sim benches/crossings.toml column --corner sf_cold_3v0,fs_hot_3v6 --at dcds=0.02 \
 	  -j 2 --out build/signoff/crossings_column
+
+# Datasheet plots from a whole run: make plots RUN=build/signoff/misca PLOTS="noise settling"
+RUN ?= build/signoff/misca
+PLOTS ?= noise settling transfer
+plots:
+	$(PYTHON) doc/plots.py $(RUN) doc --only $(PLOTS)
 
 clean:
 	rm -rf build

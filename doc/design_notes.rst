@@ -131,7 +131,9 @@ Drawn core
   the schematic has two. With G floating on 1 pF, the extracted OTA lost 107 uV in 7 us and the
   schematic OTA 19 uV; without rshunt neither moved. With ``rshunt=1e15`` ``core_settle`` reads
   0.003 mV at tt on the extracted core. The same leak acts on the G island through a whole row,
-  so it is part of the fixed offsets, and the option changes only together with new constants.
+  so it is part of the fixed offsets. The option is now 1e15 in both configurations, the offsets
+  were taken again from two column runs at tt (below), and ``core_settle`` reads 0.003, 0.008
+  and 0.024 mV at tt, ss_cold and ff_hot, and 0.001 to 0.022 mV at the five crossings.
 
 - **The planted VPI fault caught nothing once the core was drawn.** It swapped the gates of the
   two reference switches in the schematic of ``misca_capsw``, but the benches now simulate the
@@ -250,14 +252,17 @@ corner:
        over (CS/CF) D, so VR = 0.4 V times that ratio
    * - ``OFFSET_1X``
      - 14 LSB
-     - ``column`` at tt, dcds = 0.3 V, sequencer without constants: code 1465 against 1451.2
+     - ``column`` at tt, dcds = 0.3 V, rshunt 1e15, with the constants 14 and 85 in place: code
+       1449 against 1449.15, so the digit sum is 1463 and the offset stays 14
    * - ``OFFSET_16X``
-     - 85 LSB
-     - ``column`` at tt, dcds = 20 mV, same build: code 1721 against 1635.6
+     - 74 LSB
+     - ``column`` at tt, dcds = 20 mV, same build: code 1537 against 1548.5, so the digit sum is
+       1622 and the offset 73.5, taken as 74
 
-The same build gave 1573 against 1499.2 at ss_cold and 1898 against 1796.2 at ff_hot at 20 mV
-(16x), so with the constants the 16x code sits 11.2 LSB low at ss_cold and 16.9 LSB high at
-ff_hot. The 16x offset is mostly the charge that the CS gates leave on X in every sample, which
+With rshunt at 1e12 the same runs had given 85 LSB at 16x, and a build without constants gave
+1573 against 1499.2 at ss_cold and 1898 against 1796.2 at ff_hot at 20 mV (16x), a spread of
+about 28 LSB around tt. The 1 TOhm on the floating diffusion and on G had drooped the samples
+and the held reset level, which is why the 16x offset fell by 11.5 LSB with the option. The 16x offset is mostly the charge that the CS gates leave on X in every sample, which
 moves with the gates' overdrive over the corners. The gain part of the first cut (CS top-plate
 wiring) is larger on the drawn core, 2.7 % at tt, because the common-centroid array puts 22.7 fF
 of wiring on the CS top plate.

@@ -171,7 +171,7 @@ XPOUT out 0 cparasitic c=20f
 .control
 set num_threads=1
 op
-print v(out) v({CORE}.g) v({vpi})
+print v(out) v({CORE}.g) v({vpi}) v(col)
 {analysis}
 .endc
 .end
@@ -179,20 +179,24 @@ print v(out) v({CORE}.g) v({vpi})
 
 
 def operating_point(text, vdd):
-    """Checks the op that a run printed: in a dark row OUT is within 0.1 V of VPI, G within 10 mV."""
+    """Checks the op that a run printed: in a dark row OUT is within 0.1 V of VPI, G within 10 mV,
+    and the selected pixel holds COL at a reset level between 1.0 and 2.0 V."""
     values = {}
-    for name in ("out", f"{CORE}.g", "vcm", "vcmd"):
+    for name in ("out", f"{CORE}.g", "vcm", "vcmd", "col"):
         match = re.search(rf"(?m)^v\({re.escape(name)}\)\s*=\s*([-+0-9.eE]+)\s*$", text)
         if match:
             values[name] = float(match[1])
     vpi = values.get("vcmd", values.get("vcm"))
-    if "out" not in values or f"{CORE}.g" not in values or vpi is None:
-        raise RuntimeError("the run printed no operating point of OUT, G and VPI")
+    if "out" not in values or f"{CORE}.g" not in values or "col" not in values or vpi is None:
+        raise RuntimeError("the run printed no operating point of OUT, G, VPI and COL")
     out, gate = values["out"], values[f"{CORE}.g"]
     if not 0.45 <= out <= vdd - 0.45 or abs(out - vpi) > 0.1:
         raise RuntimeError(f"OUT at {out:.3f} V is away from VPI in a dark row: a floating island or a wrong configuration")
     if abs(gate - vpi) > 0.010:
         raise RuntimeError(f"G at {gate:.4f} V is {1000 * (gate - vpi):.1f} mV from VPI: the OTA is not in its loop")
+    # a pixel whose floating diffusion has leaked away leaves COL on the load and hides its noise
+    if not 1.0 <= values["col"] <= 2.0:
+        raise RuntimeError(f"COL at {values['col']:.3f} V is not a reset level: the pixel is not driving the column")
     return out, gate
 
 

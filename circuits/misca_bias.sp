@@ -19,5 +19,8 @@ XN3 VBNC VBNC VSSA VSSA sg13_hv_nmos w=0.5u l=18u ; 0.5/18: VGS 1.6 V puts the f
 
 * COLUMN LOAD BIAS
 XP4 VBNL VBP VDDA VDDA sg13_hv_pmos w=1.8u l=1u ; 1.8/1: 1.2 uA
-XN4 VBNL VBNL VSSA VSSA sg13_hv_nmos w=36u l=4u ng=4 ; 36/4: 1:6.7 to misca_load for 8 uA
+XN4 VBNL VBNL VSSA VSSA sg13_hv_nmos w=1.8u l=8u ; 1.8/8: 1:6.7 to misca_load for 8 uA
+* The mirror multiplies the noise of XP4 and XN4 by 6.7 into COL, so VBNL is held down to about
+* 300 kHz by the capacitor and the diode's 1/gm.
+XCBL VBNL VSSA cap_cmim w=36u l=36u ; 2 pF
 .ends misca_bias

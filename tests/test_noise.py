@@ -128,15 +128,18 @@ def test_garbled_noise_fails(text):
 
 
 def test_operating_point_read():
-    text = "v(out) = 1.56e+00\nv(xcore.g) = 1.502e+00\nv(vcm) = 1.5e+00\n"
+    text = "v(out) = 1.56e+00\nv(xcore.g) = 1.502e+00\nv(vcm) = 1.5e+00\nv(col) = 1.505e+00\n"
     assert noise.operating_point(text, 3.3) == pytest.approx((1.56, 1.502))
 
 
 @pytest.mark.parametrize("text", [
-    "v(out) = 3.29e+00\nv(xcore.g) = 1.5e+00\nv(vcm) = 1.5e+00\n",
-    "v(out) = 1.18e+00\nv(xcore.g) = 1.5e+00\nv(vcm) = 1.5e+00\n",
-    "v(out) = 1.5e+00\nv(xcore.g) = 1.52e+00\nv(vcm) = 1.5e+00\n",
-    "v(out) = 1.5e+00\nv(vcm) = 1.5e+00\n",
+    "v(out) = 3.29e+00\nv(xcore.g) = 1.5e+00\nv(vcm) = 1.5e+00\nv(col) = 1.5e+00\n",
+    "v(out) = 1.18e+00\nv(xcore.g) = 1.5e+00\nv(vcm) = 1.5e+00\nv(col) = 1.5e+00\n",
+    "v(out) = 1.5e+00\nv(xcore.g) = 1.52e+00\nv(vcm) = 1.5e+00\nv(col) = 1.5e+00\n",
+    "v(out) = 1.5e+00\nv(vcm) = 1.5e+00\nv(col) = 1.5e+00\n",
+    "v(out) = 1.5e+00\nv(xcore.g) = 1.5e+00\nv(vcm) = 1.5e+00\nv(col) = 1.339e-02\n",
+    "v(out) = 1.5e+00\nv(xcore.g) = 1.5e+00\nv(vcm) = 1.5e+00\nv(col) = 2.6e+00\n",
+    "v(out) = 1.5e+00\nv(xcore.g) = 1.5e+00\nv(vcm) = 1.5e+00\n",
 ])
 def test_bad_operating_point_fails(text):
     with pytest.raises(RuntimeError):
@@ -196,7 +199,7 @@ def test_floating_island_fails(kit_folder):
 .lib {KIT}/cornerMOShv.lib mos_tt
 .lib {KIT}/cornerRES.lib res_typ
 .lib {KIT}/cornerCAP.lib cap_typ
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e15
 .temp 27
 .param vdd=3.3
 .param vddd=1.2

@@ -30,10 +30,14 @@ WHITE_BAND = (1e6, 10e6)        # Hz, where the OTA's input noise is flat
 FLICKER_HZ = 10e3
 
 # STEP BENCH
-ROWS = ((0.62, 1, True), (0.13, 1, True), (0.30, 2, True))  # CDS difference (V), samples, converted
+# Each row converts through three later steps only: the digits are set ahead, so an error of the core
+# doubles in every step, and a CFB a few percent off must still leave OUT in its range.
+ROWS = ((0.70, 1), (0.45, 1), (0.13, 1), (0.30, 2), (-0.12, 1))  # CDS difference (V), samples
+RESET = 0.5                     # us, AZR
+TRANSFER = 0.5                  # us, TX with COL stepping down
 PHASE = 0.25                    # us, a phase of the row
-HELD = 1.0                      # us, a converter phase held until OUT settles
-LATER_STEPS = 8
+HELD = 0.75                     # us, a converter phase held until OUT settles
+LATER_STEPS = 3
 AMPLIFY = {1: "SA FA FBX DP VPC", 0: "SA FA FBX DZ VPC", -1: "SA FA FBX DN VPC"}
 
 
@@ -238,14 +242,15 @@ def schedule(rows=ROWS):
     """Switch table, COL corners and sample times (us) of the step bench."""
     switching, column, plan = [], [(0.0, VCM)], []
     start = 0.0
-    for index, (cds, samples, converted) in enumerate(rows):
-        row = {"cds": cds, "samples": samples, "reset": start + 1.0, "signal": [], "phases": []}
+    for index, (cds, samples) in enumerate(rows):
+        row = {"cds": cds, "samples": samples, "reset": start + RESET, "signal": [], "phases": []}
         if index:
-            column += [(start + 0.1, VCM - rows[index - 1][0]), (start + 0.2, VCM)]
-        column += [(start + 1.2, VCM), (start + 1.3, VCM - cds)]
-        switching += [(start, vectors.AZR), (start + 1.0, vectors.HOLD), (start + 2.0, vectors.DEC),
-                      (start + 2.25, vectors.DEC_2)]
-        time = start + 2.5
+            column += [(start + 0.05, VCM - rows[index - 1][0]), (start + 0.1, VCM)]
+        column += [(start + RESET + 0.1, VCM), (start + RESET + 0.2, VCM - cds)]
+        time = start + RESET + TRANSFER
+        switching += [(start, vectors.AZR), (start + RESET, vectors.HOLD), (time, vectors.DEC),
+                      (time + PHASE, vectors.DEC_2)]
+        time += 2 * PHASE
         for _ in range(samples):
             switching += [(time, vectors.HOLD), (time + PHASE, vectors.INT_B)]
             row["signal"].append(time + PHASE)
@@ -255,15 +260,17 @@ def schedule(rows=ROWS):
         time += PHASE
         row["phases"].append(("azc", 0, time))
         time += HELD
-        if converted:
-            for step, digit in enumerate(digits(cds, samples)):
-                if step:
-                    switching.append((time, vectors.SAMPLE))
-                    row["phases"].append(("sample", 0, time))
-                    time += HELD
-                switching.append((time, AMPLIFY[digit]))
-                row["phases"].append(("amplify", digit, time))
+        for step, digit in enumerate(digits(cds, samples)):
+            if step:
+                switching.append((time, vectors.SAMPLE))
+                row["phases"].append(("sample", 0, time))
                 time += HELD
+            switching.append((time, AMPLIFY[digit]))
+            row["phases"].append(("amplify", digit, time))
+            time += HELD
+        switching.append((time, vectors.SAMPLE))
+        row["phases"].append(("sample", 0, time))
+        time += HELD
         plan.append(row)
         start = time
     return switching, column, plan, start
@@ -314,7 +321,8 @@ def conversion(plan, waves):
     """Finite gain, CFB/CFA, DAC step, offsets and residues of the held cyclic steps.
 
     Each phase is read where it has settled: v = OUT - VCM, x = X - VCM and c = OUT - X across CFA.
-    - X follows OUT as x = e - v/A within a row, so A and the AZC offset e come from that line.
+    - X follows OUT as x = e - v/A within a row, so A and the AZC offset e of each row come from those
+      lines, and e against the row's CDS difference gives the AZC offset and its slope.
     - Each amplify conserves the charge on X: c_a - c_s = rho (v_s + x_a - D VR) + q, where s is the
       sample phase before it and a its own end (for the first, CFB's voltage is c at the end of INT).
     - The gates that an amplify opens move c once more before the next sample; with q this gives the
@@ -332,7 +340,7 @@ def conversion(plan, waves):
                          "early": at("v(out)", start + PHASE) - at("v(vcm)", start + PHASE) - (out - vcm)})
             lines.append((index, out - vcm, x - vcm))
         held = at("v(out)", row["int_end"]) - at("v(xcore.xcapsw.x)", row["int_end"])
-        reads.append((held, read[0]["c"]))
+        reads.append((held, read[0]["c"], difference(at, row)))
         for step, (kind, digit, start) in enumerate(phases):
             now, before = read[step], read[step - 1]
             if kind == "amplify":
@@ -353,6 +361,9 @@ def conversion(plan, waves):
     (inverse, *shifts), *_ = np.linalg.lstsq(matrix, np.array([x for *_, x in lines]), rcond=None)
     if not inverse > 0:
         raise RuntimeError(f"X does not fall as OUT rises in the cyclic steps (slope {-inverse:.3g})")
+    differences = np.array([cds for *_, cds in reads])
+    slope, offset = np.polyfit(differences, shifts, 1)
+    scatter = float(np.max(np.abs(offset + slope * differences - shifts)))
 
     # c_a - c_s = rho (v_s + x_a) - rho VR D + q over the later steps
     matrix = np.array([[sampled, -digit, 1.0] for _, sampled, digit in later])
@@ -367,9 +378,10 @@ def conversion(plan, waves):
 
     return {
         "ota_gain": float(1 / inverse),
-        "azc_offset": float(np.mean(shifts)),
-        "azc_spread": float(np.ptp(shifts)),
-        "return_offset": float(np.mean([start - held for held, start in reads])),
+        "azc_offset": float(offset),
+        "azc_slope": float(slope),
+        "azc_scatter": scatter,
+        "return_offset": float(np.mean([start - held for held, start, _ in reads])),
         "ratio": float(rho),
         "vr": float(dac / rho),
         "first_step_offset": float(first_charge - charge),
@@ -383,14 +395,19 @@ def conversion(plan, waves):
     }
 
 
+def difference(at, row):
+    """CDS difference of a row: COL as AZR ends less COL at the end of each phase A."""
+    reset = at("v(col)", row["reset"])
+    return float(np.mean([reset - at("v(col)", time) for time in row["signal"]]))
+
+
 def integration(plan, waves, ota_gain, nominal_ratio):
     """CS/CF of INT and the offsets across CF at its start and per sample, from the INT rows."""
     at = sampler(waves)
     leak = 1 + nominal_ratio / (ota_gain + 1)
     matrix, target = [], []
     for row in plan:
-        reset = at("v(col)", row["reset"])
-        cds = float(np.mean([reset - at("v(col)", time) for time in row["signal"]]))
+        cds = difference(at, row)
         samples = row["samples"]
         summed = sum(leak ** -index for index in range(1, samples + 1))
         matrix.append([leak ** -samples, cds * summed, summed])
@@ -447,7 +464,7 @@ def parameters(header, netlist, folder, temp_c):
         c_out=block["ota_out"] + wiring(text, "OUT"), c_x=wiring(text, "x"),
         c_g=block["ota_gate"] + wiring(text, "G"), c_line=LINE_FARADS,
         gain_error=rows["ratio"] / nominal - 1, int_offset=rows["int_offset"], sample_offset=rows["sample_offset"],
-        ratio=steps["ratio"], ota_gain=steps["ota_gain"], azc_offset=steps["azc_offset"],
+        ratio=steps["ratio"], ota_gain=steps["ota_gain"], azc_offset=steps["azc_offset"], azc_slope=steps["azc_slope"],
         return_offset=steps["return_offset"], first_step_offset=steps["first_step_offset"],
         step_offset_down=steps["step_offset_down"], step_offset_zero=steps["step_offset_zero"],
         step_offset_up=steps["step_offset_up"],
@@ -455,7 +472,7 @@ def parameters(header, netlist, folder, temp_c):
         temp_c=temp_c, ota_gm=block["ota_gm"], ota_density=block["ota_density"], ota_corner=block["ota_corner"],
         column_noise_reset=columns["reset"], column_noise_sample=columns["sample"],
     )
-    return found, {"ota_open_loop": block["open_loop"], "azc_spread_uv": steps["azc_spread"] * 1e6,
+    return found, {"ota_open_loop": block["open_loop"], "azc_scatter_uv": steps["azc_scatter"] * 1e6,
                    "step_fit_error_uv": steps["fit_error"] * 1e6, "step_residue_mv": steps["residue"] * 1e3}
 
 

@@ -42,6 +42,7 @@ class Parameters:
     ratio: float                # CFB/CFA as the cyclic steps see it
     ota_gain: float             # gain from X to OUT in CONV, with the feedthrough onto the G island
     azc_offset: float           # V, X above VCM after AZC
+    azc_slope: float            # V of that offset per V of CDS difference
     return_offset: float        # V across CFA added as it returns after AZC
     first_step_offset: float    # V across CFA added by the first amplify beyond a later one
     step_offset_down: float     # V across CFA added by an amplify with D = -1 and its opening gates
@@ -113,6 +114,7 @@ class Parameters:
             ratio=0.99843,                    # cyclic steps, charge on X
             ota_gain=1914.0,                  # cyclic steps, X against OUT (open loop 1.84e4)
             azc_offset=0.335e-3,              # cyclic steps, mean of three rows (117 uV apart)
+            azc_slope=0.0,                    # cyclic steps
             return_offset=0.126e-3,           # cyclic steps
             first_step_offset=0.361e-3,       # cyclic steps
             step_offset_down=-0.341e-3,       # cyclic steps
@@ -138,7 +140,7 @@ class Parameters:
             vr=0.4, threshold=0.1, offset_1x=0, offset_16x=0,
             cs=1e-12, cfa=1e-12, cfb=1e-12, caz=1e-12, c_out=1e-12, c_x=0.0, c_g=0.0, c_line=2e-12,
             gain_error=0.0, int_offset=0.0, sample_offset=0.0,
-            ratio=1.0, ota_gain=1e30, azc_offset=0.0, return_offset=0.0, first_step_offset=0.0,
+            ratio=1.0, ota_gain=1e30, azc_offset=0.0, azc_slope=0.0, return_offset=0.0, first_step_offset=0.0,
             step_offset_down=0.0, step_offset_zero=0.0, step_offset_up=0.0,
             settle_sample=0.0, settle_amplify=0.0, comparator_sigma=0.0,
             cmim_sigma=0.01, half_area_um2=18.2 * 18.2,
@@ -320,7 +322,7 @@ class Column:
         # The state is the voltage across CFA. CFA returns from AZC with the charge of INT and X sits at
         # VCM + e (the AZC offset and noise). The first amplify takes CFB's own charge from INT, every
         # later one a sample of OUT - VCM. The gates that an amplify opens leave an offset by digit.
-        shift = p.azc_offset + noise["azc"][0]
+        shift = p.azc_offset + p.azc_slope * cds + noise["azc"][0]
         offsets = {-1: p.step_offset_down, 0: p.step_offset_zero, 1: p.step_offset_up}
         sampled = charge
         charge = charge + p.return_offset

@@ -310,7 +310,7 @@ def test_noise_table_missing_garbled_or_short_fails(tmp_path):
 
 
 # BENCH FITS ON A KNOWN CORE
-TRUTH = {"rho": 0.9984, "gain": 1900.0, "vr": 0.41050, "shifts": (4.0e-4, 2.8e-4, 3.2e-4), "return": 1.3e-4,
+TRUTH = {"rho": 0.9984, "gain": 1900.0, "vr": 0.41050, "azc": 2.5e-4, "slope": 2.4e-4, "scatter": (1e-6, -1e-6, 0, 0, 0), "return": 1.3e-4,
          "charge": -3.0e-4, "first": 6e-5, "opening": {-1: -4e-5, 0: 2e-5, 1: -9e-5},
          "ratio": 0.5135, "int_offset": -7e-4, "sample_offset": 6e-4, "amplify": 2e-4, "sample": -3e-4}
 
@@ -322,8 +322,9 @@ def known_core():
     rho, vr = TRUTH["rho"], TRUTH["vr"]
     leak = 1 + 0.5 / (TRUTH["gain"] + 1)
     points = {}  # time: (out, col, x)
-    for row, shift in zip(plan, TRUTH["shifts"]):
+    for row, scatter in zip(plan, TRUTH["scatter"]):
         cds = row["cds"] + 0.001
+        shift = TRUTH["azc"] + TRUTH["slope"] * cds + scatter
         points[row["reset"]] = (1.5, 1.5, 1.5)
         for time in row["signal"]:
             points[time] = (1.5, 1.5 - cds, 1.5)
@@ -364,8 +365,9 @@ def test_steps_give_back_a_known_core():
     plan, waves = known_core()
     steps = bench.conversion(plan, waves)
     assert steps["ota_gain"] == pytest.approx(TRUTH["gain"], rel=1e-6)
-    assert steps["azc_offset"] == pytest.approx(np.mean(TRUTH["shifts"]), abs=1e-9)
-    assert steps["azc_spread"] == pytest.approx(1.2e-4, abs=1e-9)
+    assert steps["azc_offset"] == pytest.approx(TRUTH["azc"], abs=1e-6)
+    assert steps["azc_slope"] == pytest.approx(TRUTH["slope"], abs=5e-6)
+    assert 0.5e-6 < steps["azc_scatter"] < 2e-6
     assert steps["return_offset"] == pytest.approx(TRUTH["return"], abs=1e-9)
     assert steps["ratio"] == pytest.approx(TRUTH["rho"], abs=1e-9)
     assert steps["vr"] == pytest.approx(TRUTH["vr"], abs=1e-9)
@@ -392,7 +394,8 @@ def test_model_follows_the_known_core():
     at = bench.sampler(waves)
     offsets = {-1: steps["step_offset_down"], 0: steps["step_offset_zero"], 1: steps["step_offset_up"]}
     gain = steps["ota_gain"]
-    for row, shift in zip(plan, TRUTH["shifts"]):
+    for row, scatter in zip(plan, TRUTH["scatter"]):
+        shift = TRUTH["azc"] + TRUTH["slope"] * (row["cds"] + 0.001) + scatter
         phases = row["phases"]
         for index in range(3, len(phases) - 1, 2):
             before = at("v(out)", phases[index - 1][2] + bench.HELD) - 1.5
@@ -413,7 +416,7 @@ def test_too_few_steps_fail():
 
 def test_schedule_digits_keep_the_residue_in_range():
     seen = set()
-    for cds, samples, _ in bench.ROWS:
+    for cds, samples in bench.ROWS:
         v = samples * 0.5 * bench.VR / 0.4 * cds
         for step, digit in enumerate(bench.digits(cds, samples)):
             v = 2 * v - digit * bench.VR

@@ -102,4 +102,5 @@ and with them the run ends in `SIGNOFF OPEN`.
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |
 | `tools/` | the code decoder used by the tests |
+| `model/` | the Python model of the column (`model.column`), whose parameters `benches/model.py` takes from block simulations |
 | `doc/` | design notes, the design review table, the crossings, the sequencer notes and layout plots |

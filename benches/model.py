@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+# The project's root goes first, because this file has the name of the model package.
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 

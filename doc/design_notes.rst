@@ -261,3 +261,43 @@ ff_hot. The 16x offset is mostly the charge that the CS gates leave on X in ever
 moves with the gates' overdrive over the corners. The gain part of the first cut (CS top-plate
 wiring) is larger on the drawn core, 2.7 % at tt, because the common-centroid array puts 22.7 fF
 of wiring on the CS top plate.
+
+Model
+-----
+
+The model (``model/column.py``) takes its parameters from block simulations that
+``benches/model.py`` runs at each corner on the extracted core: INT rows and held cyclic steps
+through the core's own switches, the OTA with its bias and VPI gate, and the column (pixel, line,
+load and its bias) with .noise. These notes come from ``signoff sim`` of that bench.
+
+- **X follows OUT ten times more than the OTA's gain allows.** In the held cyclic steps X falls by
+  0.54 mV for each volt of OUT, a gain from X to OUT of 1849 at tt (2059 at ss_cold, 1661 at
+  ff_hot), while the OTA block with G driven reads 18400 at tt. The G and X island floats in CONV, and
+  the path that moves its charge with OUT was not isolated. It gives a radix error near 0.04 % in
+  every step. The model takes its gain from the steps, not from the OTA block.
+- **The DAC step depends on the digit.** The gates that an amplify opens move CFA's voltage by
+  -0.34, -0.27 and -0.39 mV for D = -1, 0 and +1 at tt, and the step that CFB takes from the
+  references is 0.41048 V against VREFP - VCM = 0.41066 V. The model keeps one offset a digit.
+- **The AZC offset follows the CDS difference.** X settles 0.25 mV above VCM, plus 0.24 mV for
+  each volt of CDS difference, within 4 uV over the five rows at tt. At v0 this is a gain error near
+  0.07 % and adds no INL.
+- **CFB/CFA is 0.9985 at every corner.** With the finite gain the model INL without mismatch is
+  0.74, 0.74 and 0.81 mV (tt, ss_cold, ff_hot). The fixed-seed draw moves CFB/CFA by +0.06 % and
+  gives 0.58, 0.58 and 0.66 mV. The plan's budget had 0.2 mV for the finite gain and 1.0 mV for
+  mismatch at 2.5 sigma (0.14 %).
+- **The 1x code stops at 4082.** The digits and the last comparison add up to 4096 at most, and the
+  sequencer takes OFFSET_1X = 14 from that, so a 1x row never reads above 4082 however far COL
+  falls. The model's INL therefore runs over the transition levels that lie inside 0 to 0.8 V.
+- **Model noise is 8 % above the transistor estimate at 16x** (119.2 against 110.4 uV at tt, 105.8
+  against 97.4 at ss_cold, 135.8 against 126.1 at ff_hot). Event by event at tt: held reset 111.7
+  against 103.5 uV, INT phase A 117.0 against 108.6, INT phase B 89.6 against 81.2, AZC 94.1
+  against 82.0, CONV sample 108.4 against 118.0. The column block gives its noise at COL (86 uV with
+  CS, CAZ and CF on it, 105 uV with CS alone), and the model adds it whole, while the AZX and SA
+  gates filter part of it before it reaches CAZ and CS. The device contributions of the AZR .noise
+  run at tt put about 60 uV of the held reset's 104 uV in the load's bias (XN4, XP4 and XP1 of
+  ``misca_bias``).
+- **A step bench that ran away.** The first bench held eight later steps a row with the digits set
+  ahead of time. With the planted CFB fault (CFB halves 18.5 um square) OUT left its range, because
+  an error doubles in every step, and the fit read a gain of 5. The rows now stop after three later
+  steps, and the fault reads CFB/CFA = 1.031 and a model INL of 7.1 mV at tt and ff_hot.
+

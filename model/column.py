@@ -96,11 +96,11 @@ class Parameters:
     def typical(cls):
         """The tt corner: the model bench on the extracted core (misca_ota and misca_capsw drawn)."""
         return cls(
-            vr=0.410505,                      # cyclic steps, VREFP - VCM = 0.41066 V less the DAC gates' charge
+            vr=0.410484,                      # cyclic steps; VREFP - VCM is 0.41066 V
             threshold=0.1,                    # benches/core_fixture.sp, VREFH - VCM
             offset_1x=14,                     # rtl/misca_seq.sv
             offset_16x=85,                    # rtl/misca_seq.sv
-            cs=0.999544e-12,                  # netlist, two 18.2 um halves at the corner's 1.5 fF/um2
+            cs=0.999544e-12,                  # netlist, two 18.2 um halves at the corner's area capacitance
             cfa=0.999544e-12,                 # netlist
             cfb=0.999544e-12,                 # netlist
             caz=0.999544e-12,                 # netlist
@@ -108,20 +108,20 @@ class Parameters:
             c_x=0.0377e-12,                   # extracted wiring of x
             c_g=0.107e-12,                    # OTA block at 1 MHz, and the extracted G wiring
             c_line=2e-12,                     # benches/misca_pixel.sp, misca_colline
-            gain_error=0.0270,                # INT rows, CS top-plate wiring
-            int_offset=-0.729e-3,             # INT rows
-            sample_offset=0.597e-3,           # INT rows
-            ratio=0.99843,                    # cyclic steps, charge on X
-            ota_gain=1914.0,                  # cyclic steps, X against OUT (open loop 1.84e4)
-            azc_offset=0.335e-3,              # cyclic steps, mean of three rows (117 uV apart)
-            azc_slope=0.0,                    # cyclic steps
-            return_offset=0.126e-3,           # cyclic steps
-            first_step_offset=0.361e-3,       # cyclic steps
-            step_offset_down=-0.341e-3,       # cyclic steps
-            step_offset_zero=-0.282e-3,       # cyclic steps
-            step_offset_up=-0.395e-3,         # cyclic steps
-            settle_sample=-1.8e-7,            # cyclic steps, 250 ns against 1 us
-            settle_amplify=-8.1e-7,           # cyclic steps, 250 ns against 1 us
+            gain_error=0.0273,                # INT rows
+            int_offset=-0.787e-3,             # INT rows
+            sample_offset=0.588e-3,           # INT rows
+            ratio=0.99852,                    # cyclic steps, charge on X
+            ota_gain=1849.0,                  # cyclic steps, X against OUT (OTA block open loop 1.84e4)
+            azc_offset=0.247e-3,              # cyclic steps, five rows
+            azc_slope=0.243e-3,               # cyclic steps, five rows
+            return_offset=0.170e-3,           # cyclic steps
+            first_step_offset=0.354e-3,       # cyclic steps
+            step_offset_down=-0.336e-3,       # cyclic steps
+            step_offset_zero=-0.273e-3,       # cyclic steps
+            step_offset_up=-0.393e-3,         # cyclic steps
+            settle_sample=-2.5e-7,            # cyclic steps, 250 ns against 750 ns
+            settle_amplify=-3.7e-7,           # cyclic steps, 250 ns against 750 ns
             comparator_sigma=3.1e-3,          # decision bench, 30 samples at tt
             cmim_sigma=0.01,                  # capacitors_mod_mismatch.lib, agauss(1, 0.01)
             half_area_um2=18.2 * 18.2,        # circuits/misca_capsw.sp

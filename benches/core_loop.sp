@@ -164,6 +164,10 @@ CNFO outn 0 1
 * At ff_hot the operating point of the seven loops needs more than the default 100 Newton
 * iterations. Without them ngspice fell back to a transient op, which the servos never let settle.
 .option itl1=1000
+* The seven copies leave plates and inner gate nodes that only capacitors reach, and without a path
+* to ground the operating point fails at ss_cold and never finishes at tt. 1 TOhm on every node gives
+* them one; the servos hold G and X against its leak, and at the analysed frequencies it is open.
+.option rshunt=1e12
 .nodeset v(out_azr)=1.5 v(ga_azr)=1.5 v(gn_azr)=1.5 v(out_azc)=1.5 v(ga_azc)=1.5 v(gn_azc)=1.5
 .nodeset v(out_dec)=1.465 v(ga_dec)=1.465 v(gn_dec)=1.465
 .nodeset v(out_inta)=2.05 v(ga_inta)=1.5 v(gn_inta)=1.5 v(out_intb)=2.05 v(ga_intb)=1.5 v(gn_intb)=1.5

@@ -155,6 +155,21 @@ Noise
   point and weights each event to the column. With the first-cut OTA (excess factor near 2.7) it
   read 107, 95 and 127 uVrms at 16x and 431, 374 and 504 uVrms at 1x (tt, ss_cold, ff_hot). The
   largest terms at ff_hot were the held reset (115 uV, kT/C 70 uV) and the CONV sample (224 uV).
+- **The noise bench ran with the pixel off.** Its pixel is held at the reset level by a noiseless
+  1 TOhm from FD to VRD, and with ``rshunt=1e12`` ngspice put a second 1 TOhm from FD to ground, so
+  FD sat at 0.63 V, the follower was off and COL lay on the load at 13 mV. The op check read only
+  OUT and G, so the row's 82.0, 72.6 and 99.7 uVrms at 16x left out the column's own noise. With
+  ``rshunt=1e15`` FD holds 2.496 V and the same bench read 110.4 uVrms at tt and about 126 uVrms at
+  ff_hot against 120. The check now also fails a COL outside 1.0 to 2.0 V.
+- **The column load's bias set the held reset.** With the pixel and load replaced by an ideal
+  source the held reset read 75.1 uV at tt, against 103.5 uV with them and 76.5 uV with only the
+  load replaced. The 240/4 load ran in weak inversion (gm near 240 uS at 8 uA, above the follower's
+  100 uS), and the 1:6.7 mirror from ``misca_bias`` multiplied the noise of XN4, XP4 and the tail
+  bias by 6.7 into COL. The load is now 12/8 at an overdrive near 0.3 V, and VBNL carries 2 pF with
+  the mirror diode, so it is filtered above about 300 kHz. The held reset fell to 87.5 uV and the
+  16x row to 94.0, 82.9 and 107.9 uVrms (tt, ss_cold, ff_hot). The column swing dropped to 1.27,
+  1.22 and 1.31 V against 1.0. A 5 pF filter or a 6/8 load gave 82 to 84 uV at tt, for an area or
+  a swing that we did not want to spend.
 
 OTA and bias
 ------------

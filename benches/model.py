@@ -402,6 +402,14 @@ def difference(at, row):
     return float(np.mean([reset - at("v(col)", time) for time in row["signal"]]))
 
 
+def sequencer_offsets(text):
+    """OFFSET_1X and OFFSET_16X as the sequencer's parameters set them."""
+    found = dict(re.findall(r"parameter\s+int\s+(OFFSET_1X|OFFSET_16X)\s*=\s*(-?\d+)", text))
+    if set(found) != {"OFFSET_1X", "OFFSET_16X"}:
+        raise RuntimeError("the sequencer sets no OFFSET_1X and OFFSET_16X")
+    return int(found["OFFSET_1X"]), int(found["OFFSET_16X"])
+
+
 def integration(plan, waves, ota_gain, nominal_ratio):
     """CS/CF of INT and the offsets across CF at its start and per sample, from the INT rows."""
     at = sampler(waves)
@@ -458,9 +466,10 @@ def parameters(header, netlist, folder, temp_c):
     nominal = units["CS"] / (units["CFA"] + units["CFB"])
     rows = integration(plan, waves, steps["ota_gain"], nominal)
 
+    offset_1x, offset_16x = sequencer_offsets((ROOT / "rtl" / "misca_seq.sv").read_text())
     found = replace(
         Parameters.typical(),
-        vr=steps["vr"], threshold=THRESHOLD,
+        vr=steps["vr"], threshold=THRESHOLD, offset_1x=offset_1x, offset_16x=offset_16x,
         cs=units["CS"], cfa=units["CFA"], cfb=units["CFB"], caz=units["CAZ"],
         c_out=block["ota_out"] + wiring(text, "OUT"), c_x=wiring(text, "x"),
         c_g=block["ota_gate"] + wiring(text, "G"), c_line=LINE_FARADS,

@@ -54,6 +54,7 @@ class Parameters:
 
     # MISMATCH
     cmim_sigma: float           # relative sigma of a 1 um2 cap_cmim
+    offset_sigma: float         # V, column-referred sigma of the offset that a column holds
     half_area_um2: float        # um2, one half of a unit
 
     # NOISE
@@ -99,7 +100,7 @@ class Parameters:
             vr=0.410484,                      # cyclic steps; VREFP - VCM is 0.41066 V
             threshold=0.1,                    # benches/core_fixture.sp, VREFH - VCM
             offset_1x=14,                     # rtl/misca_seq.sv
-            offset_16x=85,                    # rtl/misca_seq.sv
+            offset_16x=74,                    # rtl/misca_seq.sv
             cs=0.999544e-12,                  # netlist, two 18.2 um halves at the corner's area capacitance
             cfa=0.999544e-12,                 # netlist
             cfb=0.999544e-12,                 # netlist
@@ -108,29 +109,30 @@ class Parameters:
             c_x=0.0377e-12,                   # extracted wiring of x
             c_g=0.107e-12,                    # OTA block at 1 MHz, and the extracted G wiring
             c_line=2e-12,                     # benches/misca_pixel.sp, misca_colline
-            gain_error=0.0273,                # INT rows
-            int_offset=-0.787e-3,             # INT rows
-            sample_offset=0.588e-3,           # INT rows
-            ratio=0.99852,                    # cyclic steps, charge on X
-            ota_gain=1849.0,                  # cyclic steps, X against OUT (OTA block open loop 1.84e4)
-            azc_offset=0.247e-3,              # cyclic steps, five rows
-            azc_slope=0.243e-3,               # cyclic steps, five rows
-            return_offset=0.170e-3,           # cyclic steps
-            first_step_offset=0.354e-3,       # cyclic steps
-            step_offset_down=-0.336e-3,       # cyclic steps
-            step_offset_zero=-0.273e-3,       # cyclic steps
-            step_offset_up=-0.393e-3,         # cyclic steps
-            settle_sample=-2.5e-7,            # cyclic steps, 250 ns against 750 ns
-            settle_amplify=-3.7e-7,           # cyclic steps, 250 ns against 750 ns
+            gain_error=0.0273077,                # INT rows
+            int_offset=-0.000787323,             # INT rows
+            sample_offset=0.000587699,           # INT rows
+            ratio=0.998521,                    # cyclic steps, charge on X
+            ota_gain=1849.03,                  # cyclic steps, X against OUT (OTA block open loop 1.84e4)
+            azc_offset=0.000246701,              # cyclic steps, five rows
+            azc_slope=0.000242763,               # cyclic steps, five rows
+            return_offset=0.000170189,           # cyclic steps
+            first_step_offset=0.00035372,       # cyclic steps
+            step_offset_down=-0.000336112,       # cyclic steps
+            step_offset_zero=-0.000272925,       # cyclic steps
+            step_offset_up=-0.000393324,         # cyclic steps
+            settle_sample=-2.43757e-07,            # cyclic steps, 250 ns against 750 ns
+            settle_amplify=-3.66095e-07,           # cyclic steps, 250 ns against 750 ns
             comparator_sigma=3.1e-3,          # decision bench, 30 samples at tt
             cmim_sigma=0.01,                  # capacitors_mod_mismatch.lib, agauss(1, 0.01)
+            offset_sigma=0.107e-3,            # offset bench, 30 samples at tt, through the test input
             half_area_um2=18.2 * 18.2,        # circuits/misca_capsw.sp
             temp_c=27.0,                      # tt corner
-            ota_gm=250.0e-6,                  # OTA block at 1 MHz
+            ota_gm=0.000250012,                  # OTA block at 1 MHz
             ota_density=2.373e-16,            # OTA block, 1 to 10 MHz (15.4 nV/rtHz)
-            ota_corner=75.9e3,                # OTA block at 10 kHz
-            column_noise_reset=86.1e-6,       # column block with 4 pF on COL
-            column_noise_sample=104.5e-6,     # column block with 1 pF on COL
+            ota_corner=75863.5,                # OTA block at 10 kHz
+            column_noise_reset=5.98925e-05,       # column block with 4 pF on COL
+            column_noise_sample=7.53735e-05,     # column block with 1 pF on COL
         )
 
     @classmethod
@@ -142,7 +144,7 @@ class Parameters:
             gain_error=0.0, int_offset=0.0, sample_offset=0.0,
             ratio=1.0, ota_gain=1e30, azc_offset=0.0, azc_slope=0.0, return_offset=0.0, first_step_offset=0.0,
             step_offset_down=0.0, step_offset_zero=0.0, step_offset_up=0.0,
-            settle_sample=0.0, settle_amplify=0.0, comparator_sigma=0.0,
+            settle_sample=0.0, settle_amplify=0.0, comparator_sigma=0.0, offset_sigma=0.0,
             cmim_sigma=0.01, half_area_um2=18.2 * 18.2,
             temp_c=27.0, ota_gm=252e-6, ota_density=2.36e-16, ota_corner=60e3,
             column_noise_reset=0.0, column_noise_sample=0.0,
@@ -277,10 +279,12 @@ class Column:
         p = self.parameters = parameters
         units = dict.fromkeys(("cs", "cfa", "cfb"), 1.0)
         offsets = (0.0, 0.0)
+        self.offset = 0.0
         if rng is not None:
             sigma = p.cmim_sigma / math.sqrt(p.half_area_um2)
             units = {name: float(np.mean(rng.normal(1.0, sigma, HALVES))) for name in units}
             offsets = rng.normal(0.0, p.comparator_sigma, 2)
+            self.offset = float(rng.normal(0.0, p.offset_sigma))
         self.ratio = p.ratio * units["cfb"] / units["cfa"]
         feedback = p.cfa * units["cfa"] + p.cfb * units["cfb"]
         self.gain_ratio = p.cs * units["cs"] / feedback * (1 + p.gain_error)
@@ -310,7 +314,7 @@ class Column:
         gain_ota, rho, g = p.ota_gain, self.ratio, self.gain_ratio
 
         # HELD RESET AND CLEARED CF
-        reset = cds + noise["azr"][0]
+        reset = cds + self.offset + noise["azr"][0]
         charge = p.int_offset + (p.cfa * noise["dec_cfa"][0] + p.cfb * noise["dec_cfb"][0]) / (p.cfa + p.cfb)
 
         # INTEGRATION

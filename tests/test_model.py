@@ -423,3 +423,22 @@ def test_schedule_digits_keep_the_residue_in_range():
             assert abs(v) <= bench.VR
             seen.add(digit) if step else None
     assert seen == {-1, 0, 1}
+
+
+# SEQUENCER CONSTANTS
+def test_sequencer_offsets_are_read_in_their_order():
+    text = "  parameter int OFFSET_1X  = 14, // 1x\n  parameter int OFFSET_16X = 74  // 16x\n"
+    assert bench.sequencer_offsets(text) == (14, 74)
+    swapped = "  parameter int OFFSET_16X = -3,\n  parameter int OFFSET_1X = 9\n"
+    assert bench.sequencer_offsets(swapped) == (9, -3)
+
+
+@pytest.mark.parametrize("text", ["", "parameter int OFFSET_1X = 14\n", "parameter int OFFSET_1X = x, OFFSET_16X = 2\n"])
+def test_sequencer_without_offsets_fails(text):
+    with pytest.raises(RuntimeError):
+        bench.sequencer_offsets(text)
+
+
+def test_sequencer_offsets_of_the_project():
+    assert bench.sequencer_offsets((ROOT / "rtl" / "misca_seq.sv").read_text()) == (
+        Parameters.typical().offset_1x, Parameters.typical().offset_16x)

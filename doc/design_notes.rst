@@ -267,14 +267,17 @@ corner:
        over (CS/CF) D, so VR = 0.4 V times that ratio
    * - ``OFFSET_1X``
      - 14 LSB
-     - ``column`` at tt, dcds = 0.3 V, rshunt 1e15, with the constants 14 and 85 in place: code
-       1449 against 1449.15, so the digit sum is 1463 and the offset stays 14
+     - ``column`` at tt, dcds = 0.3 V, rshunt 1e15, 12/8 column load, with the constants 14 and
+       74 in place: code 1471 against 1470.23, so the digit sum is 1485 and the offset 14.8,
+       left at 14
    * - ``OFFSET_16X``
-     - 74 LSB
-     - ``column`` at tt, dcds = 20 mV, same build: code 1537 against 1548.5, so the digit sum is
-       1622 and the offset 73.5, taken as 74
+     - 90 LSB
+     - ``column`` at tt, dcds = 20 mV, same build: code 1873 against 1856.99, so the digit sum is
+       1947 and the offset 90.0
 
-With rshunt at 1e12 the same runs had given 85 LSB at 16x, and a build without constants gave
+With rshunt at 1e15 and the 240/4 load the same runs had given 14 and 73.5 LSB, so the new load
+moved the 16x offset by 16.5 LSB and the 1x offset by less than one. With rshunt at 1e12 the same
+runs had given 85 LSB at 16x, and a build without constants gave
 1573 against 1499.2 at ss_cold and 1898 against 1796.2 at ff_hot at 20 mV (16x), a spread of
 about 28 LSB around tt. The 1 TOhm on the floating diffusion and on G had drooped the samples
 and the held reset level, which is why the 16x offset fell by 11.5 LSB with the option. The 16x offset is mostly the charge that the CS gates leave on X in every sample, which

@@ -28,6 +28,10 @@ core leaves drawn and extracted and every other block on the schematic.
 Results
 -------
 
+The figures come from one ``signoff sim benches/crossings.toml`` run of the short benches on this
+revision (rshunt 1e15, 12/8 column load), except the loop gain at ff_hot_3v0, which is explained
+below.
+
 .. list-table::
    :header-rows: 1
 
@@ -38,80 +42,83 @@ Results
      - ss_cold_bcs
      - ff_hot_wcs
    * - swing, column swing in V (at least 1.0)
-     - 1.443
-     - 1.372
-     - 1.425
-     - 1.342
-     - 1.454
+     - 1.300
+     - 1.247
+     - 1.279
+     - 1.216
+     - 1.310
    * - decision, threshold in mV (20 to 50)
-     - 34.1
-     - 35.5
+     - 34.0
+     - 35.4
      - 34.3
-     - 34.9
+     - 34.7
      - 35.4
    * - core_loop, gain in dB (at least 72)
-     - no result
+     - 71.93 (see below)
      - 82.8
      - 75.9
      - 82.8
      - 76.4
    * - core_loop, phase margin in degrees (at least 60)
-     - no result
+     - 66.4 (see below)
      - 68.2
      - 69.1
      - 64.0
      - 72.5
    * - core_loop, OTA excess noise factor (at most 1.5)
-     - no result
+     - 1.313 (see below)
      - 1.320
      - 1.307
      - 1.316
      - 1.311
    * - core_settle, residue in mV (at most 0.1)
-     - 0.131
-     - 0.111
-     - 0.128
-     - 0.138
-     - 0.102
+     - 0.022
+     - 0.001
+     - 0.021
+     - 0.001
+     - 0.018
    * - core_settle, INT step over (CS/CF) D
-     - 1.0295
-     - 1.0243
-     - 1.0296
-     - 1.0304
-     - 1.0237
+     - 1.0292
+     - 1.0240
+     - 1.0293
+     - 1.0300
+     - 1.0234
    * - noise, 16x in uVrms (at most 120)
-     - 100.1
-     - 72.0
-     - 96.9
-     - 80.5
-     - 90.9
+     - 108.0
+     - 82.6
+     - 108.2
+     - 91.0
+     - 98.3
    * - noise, 1x in uVrms (at most 450)
-     - 371
-     - 282
-     - 366
-     - 313
-     - 332
+     - 376
+     - 288
+     - 373
+     - 320
+     - 337
    * - offset, one sample in mV
-     - 1.35
+     - 1.15
+     - 1.02
+     - -0.96
      - 1.18
-     - -0.75
-     - 1.39
-     - -0.46
+     - -0.62
 
 What the crossings showed
 -------------------------
 
-- **The loop bench found no operating point at ff_hot_3v0.** Gmin and source stepping failed and
-  the transient operating point had not finished after 20 CPU minutes, so the run was stopped and
-  gives no figure. The same bench needs ``itl1=1000`` at ff_hot already. This is a fault of the
-  bench's DC servos, not a finding on the OTA, but it stays open until the bench converges there.
-- **The settling residue misses at every crossing, as at the corners.** It is the slow creep of
-  the extracted OTA described in ``design_notes.rst``, and it is in ``signoff/pending``.
-- **The INT gain moves by 0.7 % between the crossings** (1.0237 at ff_hot_wcs to 1.0304 at
+- **The OTA gain misses by 0.07 dB at ff_hot_3v0.** With rshunt 1e15 and no option of its own
+  the loop bench found its operating point there and read 71.93 dB in INT and in the CONV sample
+  phase, where OUT sits at 2.05 V, 0.95 V below a 3.0 V supply (phase margin 66.4 degrees, excess
+  factor 1.313). The bench now keeps 1 TOhm on every node, which it needs at tt and ss_cold, and
+  with it the operating point at ff_hot_3v0 did not finish in 30 minutes. The miss stays listed in
+  ``signoff/pending``. The PMOS cascodes of the OTA lose their margin at the top of OUT's swing
+  when fast devices meet the lowest supply, so a cascode bias that follows the supply is the next
+  step.
+- **The INT gain moves by 0.7 % between the crossings** (1.0234 at ff_hot_wcs to 1.0300 at
   ss_cold_bcs), because the extracted wiring on the CS top plate does not follow the MIM corner.
   At 0.7 V and 1x that is up to 12 LSB of code error on top of the offset.
-- Swing, decision threshold, noise and the offset stay well inside their limits everywhere.
+- The settling residue, swing, decision threshold, noise and the offset stay inside their limits
+  everywhere. The noise is highest where the devices are fast and hot (108 uVrms at 16x).
 
 - **The column at the reset-level extremes** (20 mV, 16x, with the offset constants of the
-  typical core) decides 16x in both runs and codes within 12.3 LSB at sf_cold_3v0 and 16.8 LSB at
-  fs_hot_3v6 of the CDS difference times 16, inside the 20 LSB of the corner row.
+  typical core) is run with ``make crossings`` as well. Its figures are given in the README's run
+  notes for the revision that made them.

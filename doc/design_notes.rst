@@ -170,6 +170,12 @@ Noise
   16x row to 94.0, 82.9 and 107.9 uVrms (tt, ss_cold, ff_hot). The column swing dropped to 1.27,
   1.22 and 1.31 V against 1.0. A 5 pF filter or a 6/8 load gave 82 to 84 uV at tt, for an area or
   a swing that we did not want to spend.
+- **The first row came before the load's bias had settled.** With the 2 pF filter, XP4's 1.2 uA
+  takes near 2 us after power-up to charge VBNL at ss_cold, and the column benches started their
+  row at 0.75 us. The column level was still falling while AZR held the reset level, so the
+  reset on CAZ lagged COL, and at 16x the code at ss_cold read 20.4 LSB high against 20 (4.4 at
+  ff_hot). The column and power benches now start the row at 2.75 us, and the datasheet gives the
+  bias 2 us after power-up.
 
 OTA and bias
 ------------
@@ -284,6 +290,17 @@ and the held reset level, which is why the 16x offset fell by 11.5 LSB with the 
 moves with the gates' overdrive over the corners. The gain part of the first cut (CS top-plate
 wiring) is larger on the drawn core, 2.7 % at tt, because the common-centroid array puts 22.7 fF
 of wiring on the CS top plate.
+
+The 1x offset caps the top of the range. The column reads 14 LSB high at 1x, and the digits and
+the final comparison add up to 4096 at most, so with OFFSET_1X taken off after the converter a 1x
+row never reads above 4082 (the model bench found it first). A CDS difference above 0.7973 V
+reads 4082 where 4095 is due. The own row at 0.797 V (code 4078 against 4080.2) does not see it.
+A digital constant cannot mend this, because v0 above VR overflows the cyclic steps. The offset
+must instead be negative ahead of the converter: with VPI on VCMD through INT at 1x, X sits 35 mV
+below the reset level while CS transfers, v0 falls by (CS/CF) 35 mV = 17.5 mV (about 175 LSB), and
+OFFSET_1X becomes about -161, which adds the pedestal back and lets 0.8 V reach 4095. It changes
+the sequencer, its testbench model and the model bench's rows, and needs both constants taken
+again, which did not fit in this revision. It stays in ``signoff/pending``.
 
 Model
 -----

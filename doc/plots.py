@@ -368,15 +368,19 @@ def read_transfer_csv(text, source):
         raise PlotError(f"{source}: the header is not {','.join(TRANSFER_HEADER)}")
     table = []
     for number, row in enumerate(rows[1:], 2):
+        # INL is left empty outside the levels that the model bench fits
         try:
-            values = [float(field) for field in row]
-        except ValueError:
+            values = [float(field) for field in row[:2]] + ([math.nan] if row[2:] == [""] else [float(row[2])])
+        except (ValueError, IndexError):
             values = []
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+        if len(row) != 3 or len(values) != 3 or not all(math.isfinite(value) for value in values[:2]) \
+                or math.isinf(values[2]):
             raise PlotError(f"{source}:{number}: unparsed line {','.join(row)!r}")
         table.append(values)
     if len(table) < 2:
         raise PlotError(f"{source}: {len(table)} rows, fewer than two")
+    if not any(math.isfinite(values[2]) for values in table):
+        raise PlotError(f"{source}: no row carries an INL")
     table = np.array(table)
     return table[np.argsort(table[:, 0])]
 
@@ -399,7 +403,8 @@ def draw_transfer(transfer, run, path):
 
     for index, (corner, table) in enumerate(transfer["corners"].items()):
         code_axis.plot(table[:, 0], table[:, 1], color=f"C{index}", linewidth=1, label=corner)
-        inl_axis.plot(table[:, 1], table[:, 2], color=f"C{index}", linewidth=1, label=corner)
+        fitted = np.isfinite(table[:, 2])
+        inl_axis.plot(table[fitted, 1], table[fitted, 2], color=f"C{index}", linewidth=1, label=corner)
     code_axis.set_xlabel("input (mV)")
     code_axis.set_ylabel("code")
     code_axis.legend(fontsize=8, loc="upper left")
@@ -408,7 +413,7 @@ def draw_transfer(transfer, run, path):
         inl_axis.axhline(limit, color="red", linestyle="dashed", linewidth=1)
     inl_axis.text(0.01, INL_LIMIT_MV, f" limit ±{INL_LIMIT_MV:g} mV", color="red", fontsize=8, va="bottom",
                   transform=inl_axis.get_yaxis_transform())
-    largest = max(np.max(np.abs(table[:, 2])) for table in transfer["corners"].values())
+    largest = max(np.nanmax(np.abs(table[:, 2])) for table in transfer["corners"].values())
     inl_axis.set_ylim(-1.3 * max(largest, INL_LIMIT_MV), 1.3 * max(largest, INL_LIMIT_MV))
     inl_axis.set_xlabel("code")
     inl_axis.set_ylabel("INL (mV)")

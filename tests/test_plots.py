@@ -210,6 +210,22 @@ def test_transfer_known_answer():
     assert table[:, 2].tolist() == [-0.12, 0.05, 0.31, -0.4]
 
 
+def test_transfer_without_inl_outside_the_fit():
+    text = "input_mv,code,inl_mv\n-12.5,-76,\n0.0,0,0.05\n400.0,2047,-0.3\n812.5,4082,\n"
+    table = plots.read_transfer_csv(text, "csv")
+    assert table[:, 1].tolist() == [-76, 0, 2047, 4082]
+    assert np.isnan(table[0, 2]) and np.isnan(table[3, 2])
+    assert table[2, 2] == -0.3
+
+
+@pytest.mark.parametrize("text", ["input_mv,code,inl_mv\n-12.5,-76,\n812.5,4082,\n",
+                                  "input_mv,code,inl_mv\n-12.5,,0.1\n812.5,4082,0.2\n",
+                                  "input_mv,code,inl_mv\n-12.5,-76\n812.5,4082,0.2\n"])
+def test_transfer_without_inl_or_code_fails(text):
+    with pytest.raises(PlotError):
+        plots.read_transfer_csv(text, "csv")
+
+
 def test_garbled_transfer_fails():
     with pytest.raises(PlotError, match="csv:3: unparsed line"):
         plots.read_transfer_csv((CASES / "plots_transfer_garbled.csv").read_text(), "csv")

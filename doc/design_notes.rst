@@ -174,7 +174,7 @@ Noise
   takes near 2 us after power-up to charge VBNL at ss_cold, and the column benches started their
   row at 0.75 us. The column level was still falling while AZR held the reset level, so the
   reset on CAZ lagged COL, and at 16x the code at ss_cold read 20.4 LSB high against 20 (4.4 at
-  ff_hot). The column and power benches now start the row at 2.75 us, and the datasheet gives the
+  ff_hot). The column and power benches now start the row at 3.25 us (at 2.75 us the 20 mV run at tt stopped with a time step too small at 13.56 us, twice), and the datasheet gives the
   bias 2 us after power-up.
 
 OTA and bias
@@ -273,16 +273,17 @@ corner:
        over (CS/CF) D, so VR = 0.4 V times that ratio
    * - ``OFFSET_1X``
      - 14 LSB
-     - ``column`` at tt, dcds = 0.3 V, rshunt 1e15, 12/8 column load, with the constants 14 and
-       74 in place: code 1471 against 1470.23, so the digit sum is 1485 and the offset 14.8,
-       left at 14
+     - ``column`` at tt, dcds = 0.3 V, rshunt 1e15, 12/8 column load, row at 2.75 us: code 1450
+       against 1451.12 with 14 in place, so the offset stays 14
    * - ``OFFSET_16X``
-     - 90 LSB
-     - ``column`` at tt, dcds = 20 mV, same build: code 1873 against 1856.99, so the digit sum is
-       1947 and the offset 90.0
+     - 74 LSB
+     - ``column`` at tt, dcds = 20 mV, rshunt 1e15, 12/8 column load, row at 3.25 us: code 1549
+       against 1549.65 with 74 in place
 
-With rshunt at 1e15 and the 240/4 load the same runs had given 14 and 73.5 LSB, so the new load
-moved the 16x offset by 16.5 LSB and the 1x offset by less than one. With rshunt at 1e12 the same
+With rshunt at 1e15 and the 240/4 load the same runs had given 14 and 73.5 LSB. With the new load
+and the row at 0.75 us the 16x offset read 90 LSB, because the bias had not settled (see
+Noise), and a constant of 90 put ss_cold 27.5 LSB low once the row waited for the bias. With 74
+the same runs give -11.5 LSB at ss_cold and +14 LSB at ff_hot at 20 mV. With rshunt at 1e12 the same
 runs had given 85 LSB at 16x, and a build without constants gave
 1573 against 1499.2 at ss_cold and 1898 against 1796.2 at ff_hot at 20 mV (16x), a spread of
 about 28 LSB around tt. The 1 TOhm on the floating diffusion and on G had drooped the samples

@@ -100,7 +100,7 @@ class Parameters:
             vr=0.410484,                      # cyclic steps; VREFP - VCM is 0.41066 V
             threshold=0.1,                    # benches/core_fixture.sp, VREFH - VCM
             offset_1x=14,                     # rtl/misca_seq.sv
-            offset_16x=90,                    # rtl/misca_seq.sv
+            offset_16x=74,                    # rtl/misca_seq.sv
             cs=0.999544e-12,                  # netlist, two 18.2 um halves at the corner's area capacitance
             cfa=0.999544e-12,                 # netlist
             cfb=0.999544e-12,                 # netlist

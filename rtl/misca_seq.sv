@@ -3,7 +3,7 @@
 
 module misca_seq #(
   parameter int OFFSET_1X  = 14, // code offset at 1x, in LSB
-  parameter int OFFSET_16X = 90  // code offset at 16x, in LSB
+  parameter int OFFSET_16X = 74  // code offset at 16x, in LSB
 ) (
   input  logic               CLK,
   input  logic               RST_N,

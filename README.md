@@ -59,7 +59,7 @@ with the averaging by `benches/noise.py`, because ngspice has no periodic noise 
 | Settling residue on the drawn core alone (misca_core.toml) | core_settle | at most 0.1 mV | 0.123 mV | 0.111 mV | 0.125 mV | open: as above |
 
 The code is corrected by fixed constants taken once from the typical extracted core: VR =
-0.41066 V in the bench references and offsets of 14 LSB (1x) and 90 LSB (16x) in the sequencer
+0.41066 V in the bench references and offsets of 14 LSB (1x) and 74 LSB (16x) in the sequencer
 (`doc/design_notes.rst`). The flow bench runs once, so its figures stand in the tt column. The
 crossings of the supply, temperature and process ranges are in `doc/crossings.rst`, and every open
 row and part stands in `signoff/pending` with its reason.

@@ -23,6 +23,7 @@ SEED = 1                        # capacitor and comparator mismatch of the model
 VCM = 1.5
 VR = noise.VR
 THRESHOLD = 0.1                 # V, VREFH - VCM in benches/core_fixture.sp
+PEDESTAL = 0.035                # V, VCM - VCMD in benches/core_fixture.sp
 LINE_FARADS = 2e-12             # misca_colline of benches/misca_pixel.sp
 UNIT = (18.2, 18.2)             # um, one half of a core unit
 PROBE_HZ = 1e6
@@ -469,7 +470,7 @@ def parameters(header, netlist, folder, temp_c):
     offset_1x, offset_16x = sequencer_offsets((ROOT / "rtl" / "misca_seq.sv").read_text())
     found = replace(
         Parameters.typical(),
-        vr=steps["vr"], threshold=THRESHOLD, offset_1x=offset_1x, offset_16x=offset_16x,
+        vr=steps["vr"], threshold=THRESHOLD, offset_1x=offset_1x, offset_16x=offset_16x, pedestal=PEDESTAL,
         cs=units["CS"], cfa=units["CFA"], cfb=units["CFB"], caz=units["CAZ"],
         c_out=block["ota_out"] + wiring(text, "OUT"), c_x=wiring(text, "x"),
         c_g=block["ota_gate"] + wiring(text, "G"), c_line=LINE_FARADS,

@@ -272,9 +272,10 @@ corner:
      - ``core_settle`` at tt on the extracted core: ``int_step_ratio`` = 1.02666, the INT step
        over (CS/CF) D, so VR = 0.4 V times that ratio
    * - ``OFFSET_1X``
-     - 14 LSB
-     - ``column`` at tt, dcds = 0.3 V, rshunt 1e15, 12/8 column load, row at 2.75 us: code 1450
-       against 1451.12 with 14 in place, so the offset stays 14
+     - -190 LSB
+     - ``column`` at tt with the 1x pedestal, dcds = 0.3, 0.7 and 0.85 V, rshunt 1e15, 12/8
+       column load, row at 3.25 us: codes 1427, 3346 and 4055 against 1451.89, 3370.63 and
+       4080.8 with -165 in place, so the constant became -190
    * - ``OFFSET_16X``
      - 74 LSB
      - ``column`` at tt, dcds = 20 mV, rshunt 1e15, 12/8 column load, row at 3.25 us: code 1549
@@ -292,16 +293,21 @@ moves with the gates' overdrive over the corners. The gain part of the first cut
 wiring) is larger on the drawn core, 2.7 % at tt, because the common-centroid array puts 22.7 fF
 of wiring on the CS top plate.
 
-The 1x offset caps the top of the range. The column reads 14 LSB high at 1x, and the digits and
+The 1x offset capped the top of the range. The column read 14 LSB high at 1x, and the digits and
 the final comparison add up to 4096 at most, so with OFFSET_1X taken off after the converter a 1x
-row never reads above 4082 (the model bench found it first). A CDS difference above 0.7973 V
-reads 4082 where 4095 is due. The own row at 0.797 V (code 4078 against 4080.2) does not see it.
-A digital constant cannot mend this, because v0 above VR overflows the cyclic steps. The offset
-must instead be negative ahead of the converter: with VPI on VCMD through INT at 1x, X sits 35 mV
-below the reset level while CS transfers, v0 falls by (CS/CF) 35 mV = 17.5 mV (about 175 LSB), and
-OFFSET_1X becomes about -161, which adds the pedestal back and lets 0.8 V reach 4095. It changes
-the sequencer, its testbench model and the model bench's rows, and needs both constants taken
-again, which did not fit in this revision. It stays in ``signoff/pending``.
+row never read above 4082 (the model bench found it first). A CDS difference above 0.7973 V read
+4082 where 4095 was due, and the own row at 0.797 V (code 4078 against 4080.2) did not see it. A
+digital constant cannot mend this, because v0 above VR overflows the cyclic steps. The offset
+now goes negative ahead of the converter. In a 1x row the sequencer puts VPI on VCMD for INT
+phase B, the one charge transfer, so X and G sit 35 mV below the held reset while CS transfers.
+v0 falls by (CS/CF) 35 mV = 17.5 mV and by the charge of the island's own parasitics, (C_X +
+C_G)/CF 35 mV. The three 1x column runs at tt read 24 LSB below the (CS/CF) part alone, which
+matches C_X + C_G = 0.145 pF of the model bench (2.5 mV, 26 LSB). ``OFFSET_1X`` = -190 adds the
+pedestal back, a CDS difference of 0.8 V leaves v0 about 20 mV inside VR, and below zero a 1x row now
+reaches about -3900. A 16x row keeps VPI on VCM through INT, so ``OFFSET_16X`` and every 16x run
+are unchanged. The noise bench keeps VPI on VCM in its INT phase B configuration, because one
+``signoff sim`` of it at tt with VPI on VCMD there gave the same 325.45 uVrms at 1x (and 93.99 at
+16x); VCMD has the same 50 Ohm and 100 pF as VCM.
 
 Model
 -----
@@ -326,9 +332,11 @@ load and its bias) with .noise. These notes come from ``signoff sim`` of that be
   0.74, 0.74 and 0.81 mV (tt, ss_cold, ff_hot). The fixed-seed draw moves CFB/CFA by +0.06 % and
   gives 0.58, 0.58 and 0.66 mV. The plan's budget had 0.2 mV for the finite gain and 1.0 mV for
   mismatch at 2.5 sigma (0.14 %).
-- **The 1x code stops at 4082.** The digits and the last comparison add up to 4096 at most, and the
-  sequencer takes OFFSET_1X = 14 from that, so a 1x row never reads above 4082 however far COL
-  falls. The model's INL therefore runs over the transition levels that lie inside 0 to 0.8 V.
+- **The 1x code stopped at 4082.** The digits and the last comparison add up to 4096 at most, and
+  the sequencer took OFFSET_1X = 14 from that, so a 1x row never read above 4082 however far COL
+  fell, and the model's INL ran over the transition levels that lie inside 0 to 0.7973 V. The
+  model now carries the 1x pedestal (``pedestal`` and the island term of ``Column.codes``), and
+  its typical 1x transfer reaches 4095 at 0.81 V.
 - **Model noise is 8 % above the transistor estimate at 16x** (119.2 against 110.4 uV at tt, 105.8
   against 97.4 at ss_cold, 135.8 against 126.1 at ff_hot). Event by event at tt: held reset 111.7
   against 103.5 uV, INT phase A 117.0 against 108.6, INT phase B 89.6 against 81.2, AZC 94.1

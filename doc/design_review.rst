@@ -149,9 +149,12 @@ come from the runs listed in the README's results table unless a run is named.
        0.8 V range never converted.
      - breaks the 12-bit range
      - The gain is set by the references (VR a few percent above 0.4 V, the same at every
-       corner and part), and the sequencer keeps only the offset constants.
+       corner and part), and the sequencer keeps only the offset constants. The positive 1x
+       offset then capped the code at 4082, so a 1x row integrates with VPI on VCMD, a pedestal
+       of -(CS/CF) 35 mV that OFFSET_1X adds back.
      - Own row ``code_error_near_full_scale``: the ``column`` bench at a CDS difference near
-       0.8 V at tt.
+       0.8 V at tt. Sequencer testbench case ``full_scale_pos`` (4095 at 0.8 V at 1x) and
+       model test ``test_pedestal_lets_1x_reach_full_scale``.
    * - 18 (E1)
      - CF's top-plate parasitic moved with VP at AZC, 15 to 19 LSB at 16x over the corners.
      - leaves no margin on a code row

@@ -47,7 +47,7 @@ IDLE      --      AZO AZX SA FA FBX FBO VPC HCOL             same
 AZR       4       AZO AZX SA FA FBX FBO VPC HCOL             same
 TX        3       SA FA FBX FBO VPC HCOL                     same
 DEC       1       CLR SA FAV FBV DZ VPD HCOL                 CLR SA FAV FBV DZ VPC HCOL CKH
-INT       1 or 16 SA FA FBX FBO VPC HCOL                     SB FA FBX FBO VPC HCOL
+INT       1 or 16 SA FA FBX FBO VPC HCOL                     SB FA FBX FBO VPC HCOL (VPD at 1x)
 AZC       1       AZO AZV SO VPC HREF                        SA FA VPC HREF
 CONV 0    1       SA FA VPC HREF CKH CKL                     SA FA FBX VPC HREF and one of DP DZ DN
 CONV 1-11 11      SA FA FBV FBO VPC HREF CKH CKL             SA FA FBX VPC HREF and one of DP DZ DN
@@ -62,6 +62,10 @@ A row takes 23 clocks at 1x and 38 at 16x (11.5 us or 19 us).
 - In DEC both halves of CF are cleared with both plates on VCM while CLR closes the loop.
   Comparator H is strobed at the falling edge, and VPI returns to VCM behind the strobe while
   CF is still off X, so the 35 mV step of X reaches no capacitor that integrates.
+- In a 1x row INT phase 2 has VPD in place of VPC, so X sits 35 mV below the held reset while
+  CS transfers. The result carries a negative pedestal, and a CDS difference of 0.8 V stays inside
+  the converter's range. The phase-2 enables are loaded at the rising edge that ends DEC, with the
+  gain decision already known.
 - In AZC, CFA and CFB float with v0 while the OTA re-zeroes with CS on OUT. CFA returns in
   phase 2, and CONV 0 amplifies with the charge that CFB kept, so it has no sample phase.
 - GAIN16 is the inverse of CMPH sampled at the
@@ -81,8 +85,9 @@ fixed constants of the next paragraph are applied, the result is saturated to th
 range and loaded into CODE with VALID at the edge that ends CONV 12.
 
 Two parameters hold fixed constants, the same at every corner: ``OFFSET_1X`` and
-``OFFSET_16X`` are subtracted from the digit sum in LSB. The gain is set by VR in the
-references, so that 0.8 V at 1x still reaches 4095. The values in use are taken once from the
+``OFFSET_16X`` are subtracted from the digit sum in LSB. ``OFFSET_1X`` is negative, because it
+also adds back the 1x pedestal. The gain is set by VR in the references, so that 0.8 V at 1x
+still reaches 4095. The values in use are taken once from the
 typical extracted core and are given, with the run that gave them, in
 ``doc/design_notes.rst``. VALID stays high until the next START edge. CODE holds until the next row ends,
 but GAIN16 changes at the next DEC, so both must be read while VALID is high.
@@ -90,8 +95,9 @@ but GAIN16 changes at the next DEC, so both must be read while VALID is high.
 With VR matched to the integrator gain the code is CODE = G D / LSB with LSB = 0.8 V / 4096 at the column. Note
 these two properties of the digit sum:
 
-- Without constants, the lowest code reached is -4095 (every digit -1). Only the upper saturation at 4095
-  ever acts, for example at 0.8 V and 1x.
+- The digit sum goes no lower than -4095 (every digit -1), so a 1x row with its pedestal
+  added back goes no lower than about -3900. Only the upper saturation at 4095 ever acts, for
+  example at 0.8 V and 1x.
 - The final comparison rounds up from a residue of VR/4, so the code sits about 1/4 LSB
   above the rounded ideal value (1639 for 20 mV at 16x, where G D / LSB is 1638.4).
 
@@ -170,7 +176,7 @@ Verification
 
 ``benches/logic.sh`` builds ``tb/misca_seq_tb.sv`` with Icarus and runs it. The testbench
 drives the sequencer from a behavioural column model in real arithmetic: integrator
-v0 = G (CS/CF) D with CS/CF = 1/2, cyclic residue v(k+1) = 2 v(k) - D_k VR with
+v0 = G (CS/CF) D with CS/CF = 1/2 (less (CS/CF) 35 mV where VPD is on during a transfer), cyclic residue v(k+1) = 2 v(k) - D_k VR with
 VR = 0.4 V, comparators at +-VR/4, and comparator H against COL in DEC (CMPH = 1 above
 35 mV). The model reacts to the lines as ``misca_phase`` would drive them, and it flags
 any charge transfer, sample or amplify phase with a wrong switch set, a DEC that does not
@@ -180,7 +186,8 @@ level is 1.62 V against VCM = 1.50 V, so a missed re-zero at AZC changes the cod
 The bench checks codes and gain at 0, +-0.8 V, beyond +-VR, +-0.3 V, 20 mV at 16x and
 0.4 LSB, the gain decision at 20 mV, 0.3 V and 0.7 V under each FORCE_GAIN, a test row,
 START during a row, reset during a row, the RST order, the VALID window, the strobe counts
-(14 on CKH, 13 on CKL), the fixed constants on a copy built with non-zero values, and the conflicting sets SA/SB/SO, FA/FAV, FBX/FBV, FBO/DP/DZ/DN, VPC/VPD,
+(14 on CKH, 13 on CKL), the fixed constants on a copy built with other values (the DUT itself
+takes OFFSET_1X = -179, the behavioural column's pedestal), and the conflicting sets SA/SB/SO, FA/FAV, FBX/FBV, FBO/DP/DZ/DN, VPC/VPD,
 HCOL/HREF and AZX/AZV/CLR in every phase. The reset test holds every input unknown
 through reset and counts unknown output bits.
 

@@ -22,6 +22,7 @@ class Parameters:
     threshold: float            # V, VREFH - VCM = VCM - VREFL
     offset_1x: int              # LSB, OFFSET_1X of the sequencer
     offset_16x: int             # LSB, OFFSET_16X of the sequencer
+    pedestal: float             # V, VCM - VCMD, X below the held reset while CS transfers at 1x
 
     # CAPACITORS
     cs: float                   # F
@@ -99,8 +100,9 @@ class Parameters:
         return cls(
             vr=0.410484,                      # cyclic steps; VREFP - VCM is 0.41066 V
             threshold=0.1,                    # benches/core_fixture.sp, VREFH - VCM
-            offset_1x=14,                     # rtl/misca_seq.sv
+            offset_1x=-190,                   # rtl/misca_seq.sv
             offset_16x=74,                    # rtl/misca_seq.sv
+            pedestal=0.035,                   # benches/core_fixture.sp, VCM - VCMD
             cs=0.999544e-12,                  # netlist, two 18.2 um halves at the corner's area capacitance
             cfa=0.999544e-12,                 # netlist
             cfb=0.999544e-12,                 # netlist
@@ -139,7 +141,7 @@ class Parameters:
     def ideal(cls):
         """Exact 1 pF units, VR = 0.4 V, an OTA of infinite gain, no offset, no residue."""
         return cls(
-            vr=0.4, threshold=0.1, offset_1x=0, offset_16x=0,
+            vr=0.4, threshold=0.1, offset_1x=0, offset_16x=0, pedestal=0.0,
             cs=1e-12, cfa=1e-12, cfb=1e-12, caz=1e-12, c_out=1e-12, c_x=0.0, c_g=0.0, c_line=2e-12,
             gain_error=0.0, int_offset=0.0, sample_offset=0.0,
             ratio=1.0, ota_gain=1e30, azc_offset=0.0, azc_slope=0.0, return_offset=0.0, first_step_offset=0.0,
@@ -318,9 +320,13 @@ class Column:
         charge = p.int_offset + (p.cfa * noise["dec_cfa"][0] + p.cfb * noise["dec_cfb"][0]) / (p.cfa + p.cfb)
 
         # INTEGRATION
+        # At 1x VPI sits on VCMD while CS transfers, so X and G step down by the pedestal and the
+        # charge of their parasitics goes into CF along with CS's.
+        pedestal = p.pedestal if gain == 1 else 0.0
+        island = pedestal * (p.c_x + p.c_g) / (p.cfa + p.cfb)
         for sample in range(gain):
-            step = reset + noise["int_b"][sample] - noise["int_a"][sample]
-            charge = integrate(charge, step, g, gain_ota, p.sample_offset)
+            step = reset - pedestal + noise["int_b"][sample] - noise["int_a"][sample]
+            charge = integrate(charge, step, g, gain_ota, p.sample_offset - island)
 
         # CYCLIC STEPS
         # The state is the voltage across CFA. CFA returns from AZC with the charge of INT and X sits at

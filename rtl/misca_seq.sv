@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module misca_seq #(
-  parameter int OFFSET_1X  = 14, // code offset at 1x, in LSB
+  parameter int OFFSET_1X  = -190, // code offset at 1x, in LSB, with the pedestal
   parameter int OFFSET_16X = 74  // code offset at 16x, in LSB
 ) (
   input  logic               CLK,
@@ -78,6 +78,7 @@ module misca_seq #(
   localparam logic [LINES-1:0] DECIDE   = CLEAR | LINES'(1 << VPD);
   localparam logic [LINES-1:0] RELEASE  = CLEAR | LINES'(1 << VPC);
   localparam logic [LINES-1:0] SAMPLE_B = (HOLD & ~LINES'(1 << SA)) | LINES'(1 << SB);
+  localparam logic [LINES-1:0] PEDESTAL = (SAMPLE_B & ~LINES'(1 << VPC)) | LINES'(1 << VPD);
   localparam logic [LINES-1:0] REZERO   = LINES'(1 << AZO) | LINES'(1 << AZV) | LINES'(1 << SO)
                                         | LINES'(1 << VPC) | LINES'(1 << HREF);
   localparam logic [LINES-1:0] CONVERT  = LINES'(1 << SA) | LINES'(1 << FA) | LINES'(1 << VPC)
@@ -169,8 +170,10 @@ module misca_seq #(
         phase2_next = RELEASE | LINES'(1 << CKH);
       end
       S_INT: begin
+        // At 1x VPI sits on VCMD while CS transfers, so v0 carries a pedestal of -(CS/CF) 35 mV
+        // and the top of the 0.8 V range stays inside the converter. OFFSET_1X adds it back.
         phase1_next = HOLD;
-        phase2_next = SAMPLE_B;
+        phase2_next = gain_next ? SAMPLE_B : PEDESTAL;
       end
       S_AZC: begin
         // CFA and CFB float with v0 while the OTA re-zeroes, then CFA returns alone.

@@ -12,6 +12,7 @@ module misca_seq_tb;
   localparam real CS_OVER_CF = 0.5;
   localparam real LSB        = 0.8 / 4096.0;
   localparam real HALF       = 250.0;  // ns, 2 MHz clock
+  localparam int  PEDESTAL   = 179;    // LSB, (CS/CF) VCMD_SHIFT of a 1x row
 
   // LINE INDICES
   localparam int AZO = 0, AZX = 1, AZV = 2, CLR = 3, SA = 4, SB = 5, FA = 6, FBX = 7, FBV = 8;
@@ -32,7 +33,7 @@ module misca_seq_tb;
   wire signed [12:0] CODE;
 
   // The behavioural column is ideal, so the product's constants are set to zero here.
-  misca_seq #(.OFFSET_1X(0), .OFFSET_16X(0)) dut (
+  misca_seq #(.OFFSET_1X(-PEDESTAL), .OFFSET_16X(0)) dut (
     .CLK, .RST_N, .CMPH, .CMPL, .TEST, .FORCE_GAIN, .START,
     .AZO1 (enable1[AZO]),  .AZO2 (enable2[AZO]),
     .AZX1 (enable1[AZX]),  .AZX2 (enable2[AZX]),
@@ -62,7 +63,7 @@ module misca_seq_tb;
   localparam int TRIM_1X = 22, TRIM_16X = 40;
   wire signed [12:0] CODE_TRIM;
 
-  misca_seq #(.OFFSET_1X(TRIM_1X), .OFFSET_16X(TRIM_16X)) trimmed (
+  misca_seq #(.OFFSET_1X(TRIM_1X - PEDESTAL), .OFFSET_16X(TRIM_16X)) trimmed (
     .CLK, .RST_N, .CMPH, .CMPL, .TEST, .FORCE_GAIN, .START, .CODE(CODE_TRIM)
   );
 
@@ -401,21 +402,23 @@ module misca_seq_tb;
 
     // CODES
     // The digit sum cannot go below -4095 and the final comparison only adds, so -4095 is
-    // the lowest code reached and the -4096 clamp never acts.
+    // the lowest code reached and the -4096 clamp never acts. A 1x row adds its pedestal back,
+    // so its lowest code is -4095 + PEDESTAL.
     code_case("zero",              0.0,   2'b00, 1'b1, 0,     0);
     code_case("full_scale_pos",    0.8,   2'b00, 1'b0, 4095,  0);
-    code_case("full_scale_neg",   -0.8,   2'b01, 1'b0, -4095, 0);
+    code_case("full_scale_neg",   -0.8,   2'b01, 1'b0, -4095 + PEDESTAL, 0);
     code_case("beyond_vr_pos",     1.0,   2'b00, 1'b0, 4095,  0);
-    code_case("beyond_vr_neg",    -1.0,   2'b01, 1'b0, -4095, 0);
+    code_case("beyond_vr_neg",    -1.0,   2'b01, 1'b0, -4095 + PEDESTAL, 0);
     code_case("beyond_vr_neg_16x", -0.2,  2'b00, 1'b1, -4095, 0);
     code_case("sign_pos_300mv",    0.3,   2'b00, 1'b0, 1536,  1);
     code_case("sign_neg_300mv",   -0.3,   2'b01, 1'b0, -1536, 1);
     code_case("gain16_20mv",       0.02,  2'b00, 1'b1, 1638,  1);
     code_case("half_step_1001",    0.8 * 1001.5 / 4096.0, 2'b00, 1'b0, 1002, 1);
 
-    // At 0.4 LSB every cyclic digit is 0 and only the final comparison sets the code.
-    code_case("final_comparison",  0.4 * LSB, 2'b01, 1'b0, 1, 0);
-    code_case("final_comparison_neg", -0.4 * LSB, 2'b01, 1'b0, 0, 0);
+    // At 0.4 LSB every cyclic digit is 0 and only the final comparison sets the code. A 16x
+    // row has no pedestal.
+    code_case("final_comparison",  0.4 * LSB / 16.0, 2'b10, 1'b1, 1, 0);
+    code_case("final_comparison_neg", -0.4 * LSB / 16.0, 2'b10, 1'b1, 0, 0);
 
     // GAIN DECISION
     for (int i = 0; i < 3; i++) begin
@@ -441,7 +444,7 @@ module misca_seq_tb;
     run_row(0.02, 2'b00, 1'b0, 0);
     report("trim_16x", CODE_TRIM === 13'(trim_of(row_code, 1'b1)),
            $sformatf("code %0d trimmed to %0d (expect %0d)", row_code, CODE_TRIM, trim_of(row_code, 1'b1)));
-    // at full scale the digit sum is 4096, one above the clamped untrimmed code
+    // at full scale the code before the clamp is 4096
     run_row(0.8, 2'b00, 1'b0, 0);
     report("trim_full_scale", CODE_TRIM === 13'(trim_of(4096, 1'b0)),
            $sformatf("code %0d trimmed to %0d (expect %0d)", row_code, CODE_TRIM, trim_of(4096, 1'b0)));

@@ -85,6 +85,22 @@ def test_offset_constants_are_removed_and_the_word_clamps():
     assert Column(replace(IDEAL, offset_1x=-14)).code(0.9, 1) == 4095
 
 
+def test_pedestal_lets_1x_reach_full_scale():
+    capped = Column(replace(IDEAL, offset_1x=14))
+    assert capped.code(0.8, 1) == 4096 - 14
+    column = Column(replace(IDEAL, pedestal=0.035, offset_1x=-179))
+    assert column.code(0.8, 1) == 4095
+    assert column.code(0.3, 1) == 1536     # 1356.8 + 0.75 floors to 1357
+    assert column.code(0.02, 16) == 1639   # no pedestal at 16x
+
+
+def test_pedestal_moves_the_island_parasitics_into_cf():
+    # 100 fF on X and G together: 35 mV x 0.1 pF / 2 pF = 1.75 mV on v0, 17.9 LSB of the 97.7 uV step
+    column = Column(replace(IDEAL, pedestal=0.035, offset_1x=-179, c_x=0.04e-12, c_g=0.06e-12))
+    assert column.code(0.3, 1) == 1536 - 18
+    assert column.code(0.02, 16) == 1639
+
+
 def test_forced_gain_only():
     with pytest.raises(ValueError):
         Column(IDEAL).codes([0.1], 4)

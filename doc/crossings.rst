@@ -119,6 +119,8 @@ What the crossings showed
 - The settling residue, swing, decision threshold, noise and the offset stay inside their limits
   everywhere. The noise is highest where the devices are fast and hot (108 uVrms at 16x).
 
-- **The column at the reset-level extremes** (20 mV, 16x, with the offset constants of the
-  typical core) is run with ``make crossings`` as well. Its figures are given in the README's run
-  notes for the revision that made them.
+- **The column at the reset-level extremes** (20 mV, 16x, offset constants of this revision)
+  converts with the right gain at both crossings. ``signoff sim benches/crossings.toml column``
+  (the column part of ``make crossings``) read code 1412 against 1424.36 at sf_cold_3v0 (-12.4
+  LSB) and 1711 against 1696.66 at fs_hot_3v6 (+14.3 LSB), inside the 20 LSB of the corner row.
+  The 1x pedestal does not act in a 16x row, so these runs hold for it too.

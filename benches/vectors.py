@@ -16,6 +16,7 @@ HOLD = "SA FA FBX FBO VPC"
 DEC = "CLR SA FAV FBV DZ VPD"
 DEC_2 = "CLR SA FAV FBV DZ VPC"  # VPI back on VCM while CF is still cleared
 INT_B = "SB FA FBX FBO VPC"
+INT_B_1X = "SB FA FBX FBO VPD"  # a 1x row transfers with VPI on VCMD
 AZC_1 = "AZO AZV SO VPC"
 AZC_2 = "SA FA VPC"  # CFA back in feedback, CFB floating with its charge from INT
 SAMPLE = "SA FA FBV FBO VPC"
@@ -34,7 +35,7 @@ TABLES = {
     "decision": [(0.0, AZR), (1.0, HOLD), (1.5, DEC)],
     # one 1x row at the row's own pace, through the second cyclic residue with zero digits
     "offset": [
-        (0.0, AZR), (2.0, HOLD), (3.5, DEC), (3.75, DEC_2), (4.0, HOLD), (4.25, INT_B), (4.5, AZC_1),
+        (0.0, AZR), (2.0, HOLD), (3.5, DEC), (3.75, DEC_2), (4.0, HOLD), (4.25, INT_B_1X), (4.5, AZC_1),
         (4.75, AZC_2), (5.25, "SA FA FBX DZ VPC"), (5.5, SAMPLE), (5.75, "SA FA FBX DZ VPC"),
     ],
 }

@@ -309,6 +309,14 @@ are unchanged. The noise bench keeps VPI on VCM in its INT phase B configuration
 ``signoff sim`` of it at tt with VPI on VCMD there gave the same 325.45 uVrms at 1x (and 93.99 at
 16x); VCMD has the same 50 Ohm and 100 pF as VCM.
 
+The ``offset`` bench runs one 1x row from its own switch table (``benches/vectors.py``), and its
+INT phase B now has VPI on VCMD as the sequencer gives it. Its 30 samples at tt read a mean of
+-39.9 mV, the pedestal referred to the column, and a sigma of 0.133 mV, where the same bench
+without the pedestal had read 0.121 mV in the clean-clone CI run of commit 3a206bb. The pedestal's
+own mismatch adds about 55 uV. The model takes this sigma as the column offset at both gains, so
+its 16x FPN is somewhat high. ``core_settle`` keeps VPI on VCM in its INT phase B, because its
+``int_step_ratio`` is the integrator gain that VR is taken from.
+
 Model
 -----
 

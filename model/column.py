@@ -127,7 +127,7 @@ class Parameters:
             settle_amplify=-3.66095e-07,           # cyclic steps, 250 ns against 750 ns
             comparator_sigma=3.1e-3,          # decision bench, 30 samples at tt
             cmim_sigma=0.01,                  # capacitors_mod_mismatch.lib, agauss(1, 0.01)
-            offset_sigma=0.107e-3,            # offset bench, 30 samples at tt, through the test input
+            offset_sigma=0.133e-3,            # offset bench, 30 samples at tt, through the test input
             half_area_um2=18.2 * 18.2,        # circuits/misca_capsw.sp
             temp_c=27.0,                      # tt corner
             ota_gm=0.000250012,                  # OTA block at 1 MHz

@@ -133,11 +133,88 @@ repeated frames is in ``doc/test_mode.rst``.
 Results
 -------
 
-RESULTS_TABLE
+All figures of this section come from one run, the clean-clone CI run of commit e7b1b87
+(``.ci/run``, ``signoff run`` of ``signoff/misca.toml`` and ``signoff/misca_core.toml``), unless
+a line names another. Each block of the column is a transistor circuit in every bench, and the
+corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C) for the analog
+supply, with the logic supply at 1.2, 1.08 and 1.32 V.
+
+Extracted core
+~~~~~~~~~~~~~~
+
+In these benches ``misca_ota`` and ``misca_capsw`` are their extracted layouts (capacitance
+only), and every other block is its schematic with estimated wire loads. Noise is a .noise
+estimate of each switch opening with kT/C from the extracted capacitances, combined over the row.
+
+=============================================== ============ ================== ================ ================
+Figure                                          Limit        tt                 ss_cold          ff_hot
+=============================================== ============ ================== ================ ================
+Gain decision at 20 mV, 0.3 V, 0.7 V            correct      correct            correct          correct
+Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.65, 0.11, 0.37   12.3, 1.4, 3.2   13.0, 3.2, 7.8
+Code error at 0.797 V, 1x (LSB)                 8            0.80 (code 4080)
+OTA gain in the loop, worst (dB)                72 min       80.1               82.8             76.4
+OTA phase margin, worst (deg)                   60 min       69.4               66.6             70.0
+OTA excess noise factor                         1.5 max      1.314              1.316            1.311
+Settling residue, 250 ns phases (mV)            0.1 max      0.003              0.008            0.024
+Dark noise at 16x (uVrms)                       120 max      94.0               82.9             107.9
+Dark noise at 1x (uVrms)                        450 max      325.5              290.4            371.3
+Gain decision threshold (mV)                    20 to 50     34.9               35.6             34.4
+Decision threshold, 30 samples (mV)             20 to 50     29.0 to 41.6
+Column offset sigma, 30 samples (mV)            0.5 max      0.133
+Column power, 16x row (uW)                      420 max      253.7
+=============================================== ============ ================== ================ ================
+
+The power is 226.7 uW of analog supply over a 16x row, 9.2 uW of the phase generator and 17.8 uW
+of the sequencer's share from the flow's power report at 2 MHz. The mean column offset is
+-39.9 mV, the 1x pedestal referred to the column, which ``OFFSET_1X`` removes. The 16x noise
+misses the stretch goal of 60 uVrms at every corner.
+
+Drawn core alone (``signoff/misca_core.toml``): zero DRC errors in the kit's KLayout deck and an
+LVS match for both leaves, and the same settling residue as above.
+
+Schematic
+~~~~~~~~~
+
+The column swing bench holds the pixel, the column line, the load and its bias, all schematic.
+The swing is 1.27 V at tt, 1.22 V at ss_cold and 1.31 V at ff_hot, against at least 1.0 V.
+
+Model
+~~~~~
+
+The model (``model/column.py``) takes its parameters at each corner from the model bench's block
+simulations on the extracted core.
+
+=============================================== ============ ================== ================ ================
+Figure                                          Limit        tt                 ss_cold          ff_hot
+=============================================== ============ ================== ================ ================
+INL with fixed-seed capacitor mismatch (mV)     1.56 max     0.45               0.44             0.51
+INL without mismatch (mV)                                    0.59               0.56             0.63
+16x noise, model (uVrms)                                     100.3              88.8             115.1
+16x noise, transistor estimate (uVrms)                       94.0               82.9             107.9
+16x noise agreement (%)                         15 max       6.7                7.0              6.6
+1x noise, model (uVrms)                                      351.4              319.9            396.3
+=============================================== ============ ================== ================ ================
+
+The INL misses the stretch goal of 0.391 mV. The test-mode procedure (``python3 -m
+model.test_mode``, 300 model columns, 64 frames, seed 1, the typical parameters of
+``Parameters.typical``) reads a column FPN of 123.2 uV and a temporal noise of 99.8 uV at 16x,
+and 128.8 uV and 347.0 uV at 1x. Its FPN takes the offset bench's 1x sigma at both gains.
+
+Logic
+~~~~~
+
+The sequencer testbench passes its 38 cases with no unknown output after reset (Icarus 13). The
+stock OpenROAD flow routes ``misca_seq`` with no violation, with 238.7 ns of setup slack and
+0.105 ns of hold slack over the slow and fast corners with a 5 % derate.
 
 Plots
 -----
 
-The plots are drawn by ``doc/plots.py`` (``make plots``) from the run named in each caption.
+The plots are drawn by ``doc/plots.py`` (``make plots``) from the ``build/signoff/misca``
+folder of the clean-clone CI run named above, and the layout plots by ``layout/plot.py``.
 
-PLOTS
+- ``doc/transfer.png``: the model's code transfer at 1x and its INL at each corner (model).
+- ``doc/noise.png``: the noise of each switch opening and the row noise at 16x and 1x at each
+  corner (extracted core, .noise estimate).
+- ``doc/settling.png``: OUT through one CONV amplify and sample phase at tt (extracted core).
+- ``doc/misca_capsw.png`` and ``doc/misca_ota.png``: the two drawn leaves.

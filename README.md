@@ -24,45 +24,55 @@ which runs inside the column benches through d_cosim on Icarus Verilog.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/misca.toml` and `signoff run
-signoff/misca_core.toml` in the working tree of this revision (8 cores), outside the clean-clone
-CI run. That clean-clone `.ci/run` (8 cores, env -i, empty HOME, CI=true) exited 0 with SIGNOFF OPEN on both configurations in 3722 s, near 62 minutes, above the 30-minute aim because each column run takes about 20 CPU minutes. The integrator core's two leaves, `misca_ota` and
-`misca_capsw`, are drawn (`layout/misca_core.py`) and simulated extracted (capacitance only). Every
-other block is simulated from its schematic with estimated wire loads. Noise figures are .noise
-estimates of each switch opening with kT/C from the extracted capacitances, combined over the row
-with the averaging by `benches/noise.py`, because ngspice has no periodic noise analysis.
+The figures below come from the clean-clone CI run of commit e7b1b87: `.ci/run` in a fresh clone
+(8 cores, env -i, empty HOME, CI=true), which ran the whole of `signoff run signoff/misca.toml`
+and `signoff run signoff/misca_core.toml` and ended with exit 0 and SIGNOFF PASS on both, in
+3349 s (56 minutes). The integrator core's two leaves, `misca_ota` and `misca_capsw`, are drawn
+(`layout/misca_core.py`) and simulated extracted (capacitance only) in every bench that holds
+the core. The swing bench has no core and is schematic, as are all other blocks in every bench,
+with estimated wire loads. The model rows come from the Python model, whose parameters the model
+bench takes from block simulations on the extracted core at the same corner. Noise figures are
+.noise estimates of each switch opening with kT/C from the extracted capacitances, combined over
+the row with the averaging by `benches/noise.py`, because ngspice has no periodic noise analysis.
 
-| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| Gain decision at 20 mV, 0.3 V, 0.7 V | column | correct | correct | correct | correct | met |
-| Code error, typical (20 mV, 0.3 V, 0.7 V) | column | 8 LSB | 0.45, 0.23, 0.47 | | | met |
-| Code error, every corner (20 mV, 0.3 V, 0.7 V) | column | 20 LSB | 0.45, 0.23, 0.47 | 11.2, 3.9, 5.8 | 16.9, 7.6, 9.6 | met |
-| Code error near full scale (own row, 0.797 V at 1x) | column | 8 LSB | 2.2 (code 4078) | | | met |
-| Column swing | swing | at least 1.0 V | 1.40 V | 1.34 V | 1.45 V | met |
-| OTA gain in the loop, worst configuration | core_loop | at least 72 dB | 80.1 dB | 82.8 dB | 76.4 dB | met |
-| OTA phase margin, worst configuration | core_loop | at least 60 deg | 69.4 | 66.6 | 70.0 | met |
-| OTA excess noise factor (own row) | core_loop | at most 1.5 | 1.314 | 1.316 | 1.311 | met |
-| Settling residue, 250 ns phases | core_settle | at most 0.1 mV | 0.123 mV | 0.111 mV | 0.125 mV | open: rshunt=1e12 drains the G island (0.003 mV at tt with rshunt=1e15) |
-| Dark noise at 16x | noise | at most 120 uVrms | 82.0 | 72.6 | 99.7 | met |
-| Dark noise at 1x | noise | at most 450 uVrms | 318 | 284 | 366 | met |
-| Dark noise at 16x, stretch | noise | at most 60 uVrms | 82.0 | 72.6 | 99.7 | printed, unmet |
-| Gain decision threshold | decision | 20 to 50 mV | 34.9 mV | 35.8 mV | 34.4 mV | met |
-| Decision threshold, 30 mismatch samples | decision | 20 to 50 mV | 27.1 to 40.7 mV | | | met |
-| Column offset sigma, 30 samples | offset | at most 0.5 mV | 0.107 mV (mean 0.57) | | | met |
-| Column power, 16x row (analog, phase generator, sequencer) | power | at most 420 uW | 250.3 uW (224.3 + 9.2 + 16.8) | | | met |
-| Sequencer testbench failures | logic | 0 | 0 (38 cases) | | | met |
-| Outputs unknown after reset | logic | 0 | 0 | | | met |
-| Routing violations, stock flow | flow | 0 | 0 | | | met |
-| Setup slack, slow and fast, 5 % derate | flow | at least 0 | 238.6 ns | | | met |
-| Hold slack, slow and fast, 5 % derate | flow | at least 0 | 0.105 ns | | | met |
-| Model INL, model noise agreement | model | 1.56 mV, 15 % | | | | open: the model is not built |
-| Settling residue on the drawn core alone (misca_core.toml) | core_settle | at most 0.1 mV | 0.123 mV | 0.111 mV | 0.125 mV | open: as above |
+| Row | Bench | View | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Gain decision at 20 mV, 0.3 V, 0.7 V | column | extracted core | correct | correct | correct | correct | met |
+| Code error, typical (20 mV, 0.3 V, 0.7 V) | column | extracted core | 8 LSB | 0.65, 0.11, 0.37 | | | met |
+| Code error, every corner (20 mV, 0.3 V, 0.7 V) | column | extracted core | 20 LSB | 0.65, 0.11, 0.37 | 12.3, 1.4, 3.2 | 13.0, 3.2, 7.8 | met |
+| Code error near full scale (own row, 0.797 V at 1x) | column | extracted core | 8 LSB | 0.80 (code 4080) | | | met |
+| Column swing | swing | schematic | at least 1.0 V | 1.27 V | 1.22 V | 1.31 V | met |
+| OTA gain in the loop, worst configuration | core_loop | extracted core | at least 72 dB | 80.1 dB | 82.8 dB | 76.4 dB | met |
+| OTA phase margin, worst configuration | core_loop | extracted core | at least 60 deg | 69.4 | 66.6 | 70.0 | met |
+| OTA excess noise factor (own row) | core_loop | extracted core | at most 1.5 | 1.314 | 1.316 | 1.311 | met |
+| Settling residue, 250 ns phases | core_settle | extracted core | at most 0.1 mV | 0.003 mV | 0.008 mV | 0.024 mV | met |
+| Dark noise at 16x | noise | extracted core | at most 120 uVrms | 94.0 | 82.9 | 107.9 | met |
+| Dark noise at 1x | noise | extracted core | at most 450 uVrms | 325.5 | 290.4 | 371.3 | met |
+| Dark noise at 16x, stretch | noise | extracted core | at most 60 uVrms | 94.0 | 82.9 | 107.9 | printed, unmet |
+| Gain decision threshold | decision | extracted core | 20 to 50 mV | 34.9 mV | 35.6 mV | 34.4 mV | met |
+| Decision threshold, 30 mismatch samples | decision | extracted core | 20 to 50 mV | 29.0 to 41.6 mV | | | met |
+| Column offset sigma, 30 samples | offset | extracted core | at most 0.5 mV | 0.133 mV (mean -39.9 mV, the 1x pedestal) | | | met |
+| Model INL, fixed-seed capacitor mismatch | model | model | within 1.56 mV | 0.45 mV | 0.44 mV | 0.51 mV | met |
+| Model INL, stretch | model | model | within 0.391 mV | 0.45 mV | 0.44 mV | 0.51 mV | printed, unmet |
+| Model 16x noise against the transistor estimate | model | model | within 15 % | 6.7 % | 7.0 % | 6.6 % | met |
+| Column power, 16x row (analog, phase generator, sequencer) | power | extracted core | at most 420 uW | 253.7 uW (226.7 + 9.2 + 17.8) | | | met |
+| Sequencer testbench failures | logic | RTL | 0 | 0 (38 cases) | | | met |
+| Outputs unknown after reset | logic | RTL | 0 | 0 | | | met |
+| Routing violations, stock flow | flow | routed | 0 | 0 | | | met |
+| Setup slack, slow and fast, 5 % derate | flow | routed | at least 0 | 238.7 ns | | | met |
+| Hold slack, slow and fast, 5 % derate | flow | routed | at least 0 | 0.105 ns | | | met |
+| DRC errors, LVS (misca_core.toml) | drc, lvs | layout | 0, match | 0, match for both leaves | | | met |
+| Settling residue on the drawn core alone (misca_core.toml) | core_settle | extracted core | at most 0.1 mV | 0.003 mV | 0.008 mV | 0.024 mV | met |
 
-The code is corrected by fixed constants taken once from the typical extracted core: VR =
-0.41066 V in the bench references and offsets of 14 LSB (1x) and 74 LSB (16x) in the sequencer
-(`doc/design_notes.rst`). The flow bench runs once, so its figures stand in the tt column. The
-crossings of the supply, temperature and process ranges are in `doc/crossings.rst`, and every open
-row and part stands in `signoff/pending` with its reason.
+Every planted fault was caught (three in `misca.toml`, one in `misca_core.toml`). The code is
+corrected by fixed constants taken once from the typical extracted core: VR = 0.41066 V in the
+bench references, and offsets of -190 LSB at 1x (which also adds back the 1x pedestal) and 74 LSB
+at 16x in the sequencer (`doc/design_notes.rst`). The flow bench runs once, so its figures stand
+in the tt column. The crossings of the supply, temperature and process ranges are in
+`doc/crossings.rst`. The one open item, the OTA gain at ff, 3.0 V and 85 C (71.93 dB against 72
+dB, a crossing outside CI), stands in `signoff/pending`. CI runs near 55 minutes on 8 cores,
+above the 30-minute aim, because each whole-column run takes about 20 CPU minutes with the 2 ns
+step that d_cosim needs. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
@@ -79,7 +89,9 @@ OpenROAD flow (`make flow`, about 2.5 minutes on two cores), runs the Python tes
 `signoff run` on `signoff/misca.toml` (the column, kind models) and `signoff/misca_core.toml` (the
 drawn core, kind analog: DRC, LVS, extraction and its settling row). While designing, one bench
 runs at one corner with `make sim BENCH=column CORNER=tt`, and `make crossings` runs the short
-benches at the crossings of `doc/crossings.rst`.
+benches at the crossings of `doc/crossings.rst`. `make plots` draws the datasheet's plots from a
+whole run's folder, and `python3 -m model.test_mode` runs the production test procedure of
+`doc/test_mode.rst` on the model.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
 its XSPICE d_cosim and Icarus Verilog bridge, Icarus Verilog 13, KLayout with its Python module,
@@ -103,4 +115,4 @@ and with them the run ends in `SIGNOFF OPEN`.
 | `tests/` | pytest tests, test cases and planted faults |
 | `tools/` | the code decoder used by the tests |
 | `model/` | the Python model of the column (`model.column`), whose parameters `benches/model.py` takes from block simulations |
-| `doc/` | design notes, the design review table, the crossings, the sequencer notes and layout plots |
+| `doc/` | the datasheet, design notes, the design review table, the crossings, the sequencer and test-mode notes, and the plots with their script |

@@ -284,7 +284,7 @@ corner:
 With rshunt at 1e15 and the 240/4 load the same runs had given 14 and 73.5 LSB. With the new load
 and the row at 0.75 us the 16x offset read 90 LSB, because the bias had not settled (see
 Noise), and a constant of 90 put ss_cold 27.5 LSB low once the row waited for the bias. With 74
-the same runs give -11.5 LSB at ss_cold and +14 LSB at ff_hot at 20 mV. With rshunt at 1e12 the same
+the clean-clone CI run of e7b1b87 read -12.3 LSB at ss_cold and +13.0 LSB at ff_hot at 20 mV. With rshunt at 1e12 the same
 runs had given 85 LSB at 16x, and a build without constants gave
 1573 against 1499.2 at ss_cold and 1898 against 1796.2 at ff_hot at 20 mV (16x), a spread of
 about 28 LSB around tt. The 1 TOhm on the floating diffusion and on G had drooped the samples

@@ -12,7 +12,7 @@ module misca_seq_tb;
   localparam real CS_OVER_CF = 0.5;
   localparam real LSB        = 0.8 / 4096.0;
   localparam real HALF       = 250.0;  // ns, 2 MHz clock
-  localparam int  PEDESTAL   = 179;    // LSB, (CS/CF) VCMD_SHIFT of a 1x row
+  localparam int  PEDESTAL   = $rtoi(CS_OVER_CF * VCMD_SHIFT * 4096.0 / VR + 0.5); // LSB, 1x row
 
   // LINE INDICES
   localparam int AZO = 0, AZX = 1, AZV = 2, CLR = 3, SA = 4, SB = 5, FA = 6, FBX = 7, FBV = 8;
@@ -32,7 +32,7 @@ module misca_seq_tb;
   wire               TST, RST, TX, SEL, GAIN16, VALID;
   wire signed [12:0] CODE;
 
-  // The behavioural column is ideal, so the product's constants are set to zero here.
+  // The behavioural column is ideal, so the only constant here adds back its 1x pedestal.
   misca_seq #(.OFFSET_1X(-PEDESTAL), .OFFSET_16X(0)) dut (
     .CLK, .RST_N, .CMPH, .CMPL, .TEST, .FORCE_GAIN, .START,
     .AZO1 (enable1[AZO]),  .AZO2 (enable2[AZO]),

@@ -69,8 +69,8 @@ corrected by fixed constants taken once from the typical extracted core: VR = 0.
 bench references, and offsets of -190 LSB at 1x (which also adds back the 1x pedestal) and 74 LSB
 at 16x in the sequencer (`doc/design_notes.rst`). The flow bench runs once, so its figures stand
 in the tt column. The crossings of the supply, temperature and process ranges are in
-`doc/crossings.rst`. The one open item, the OTA gain at ff, 3.0 V and 85 C (71.93 dB against 72
-dB, a crossing outside CI), stands in `signoff/pending`. CI runs near 55 minutes on 8 cores,
+`doc/crossings.rst`. The OTA gain at ff, 3.0 V and 85 C (71.93 dB against 72 dB, a crossing
+outside CI) and the two unmet stretch rows stand in `signoff/pending` with their reasons. CI runs near 55 minutes on 8 cores,
 above the 30-minute aim, because each whole-column run takes about 20 CPU minutes with the 2 ns
 step that d_cosim needs. The datasheet is `doc/datasheet.rst`.
 

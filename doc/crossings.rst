@@ -30,7 +30,9 @@ Results
 
 The figures come from one ``signoff sim benches/crossings.toml`` run of the short benches on this
 revision (rshunt 1e15, 12/8 column load), except the loop gain at ff_hot_3v0, which is explained
-below.
+below. That run came before the 1x pedestal. Only the offset row depends on it, because the
+offset bench now runs its 1x row with VPI on VCMD in INT phase B, and it was not run again at the
+crossings. With the pedestal its single sample reads about 40 mV lower (-39.9 mV mean at tt).
 
 .. list-table::
    :header-rows: 1

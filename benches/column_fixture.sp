@@ -38,13 +38,12 @@ IREF vdda iref 5u
 RIREF vdda iref 20meg
 
 * CLOCK AND CONTROL
-* 2 MHz with 1 ns edges through 50 Ohm; START is taken at the rising edge of 3.25 us.
-* The column load's bias line charges its 2 pF filter from 1.2 uA after power-up, which takes
-* near 2 us at ss_cold, so the first row waits for it.
+* 2 MHz with 1 ns edges through 50 Ohm; START is taken at the rising edge of 0.75 us, once the
+* bias start-up has brought the load's bias line to its level.
 VCLK clk_s 0 PULSE(0 {vddd} 0.25u 1n 1n 249n 500n)
 RCLK clk_s clk 50
 VRSTN rst_n 0 PWL(0 0 0.1u 0 0.101u {vddd})
-VSTART start 0 PWL(0 0 3.0u 0 3.001u {vddd} 3.5u {vddd} 3.501u 0)
+VSTART start 0 PWL(0 0 0.5u 0 0.501u {vddd} 1.0u {vddd} 1.001u 0)
 VTEST test 0 0
 VFG1 fg1 0 0
 VFG0 fg0 0 0

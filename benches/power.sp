@@ -16,15 +16,15 @@ MISCA column power: supply currents over one 16x row at 20 mV of CDS difference
 .control
 set num_threads=1
 save i(vddas) i(vddds) v(vdda_s) v(vddd_s) v(valid) v(gain16)
-tran 20n 23u 0 2n uic
+tran 20n 20.5u 0 2n uic
 
 * ROW AVERAGE
 * from the START edge to the end of the final comparison; VDDA carries the pixel's follower,
 * whose current is the column load's
-meas tran analog_a avg i(vddas) from=3.25u to=22.75u
-meas tran digital_a avg i(vddds) from=3.25u to=22.75u
-meas tran gain_end find v(gain16) at=22.95u
-meas tran valid_end find v(valid) at=22.95u
+meas tran analog_a avg i(vddas) from=0.75u to=20.25u
+meas tran digital_a avg i(vddds) from=0.75u to=20.25u
+meas tran gain_end find v(gain16) at=20.45u
+meas tran valid_end find v(valid) at=20.45u
 let analog = -1e6 * analog_a * v(vdda_s)[length(v(vdda_s)) - 1]
 let phases = -1e6 * digital_a * v(vddd_s)[length(v(vddd_s)) - 1]
 if valid_end gt 0.6

@@ -2,7 +2,7 @@ CONFIGS := signoff/misca.toml signoff/misca_core.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup test pytest signoff sim crossings plots ci clean
+.PHONY: all setup test pytest signoff sim crossings sweep plots ci clean
 
 all: rtl layout flow
 
@@ -35,6 +35,14 @@ crossings: rtl layout
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
 	signoff sim benches/crossings.toml column --corner sf_cold_3v0,fs_hot_3v6 --at dcds=0.02 \
 	  -j 2 --out build/signoff/crossings_column
+
+# The column at tt over CDS differences that no row names, outside CI (doc/design_notes.rst)
+SWEEP_LEVELS := 0,0.004,0.008,0.012,0.016,0.025,0.045,0.06,0.1,0.15,0.2,0.25,0.4,0.5,0.6,0.75,0.8
+JOBS ?= 4
+sweep: rtl layout
+	-signoff sim signoff/misca.toml column --corner tt --at dcds=$(SWEEP_LEVELS) -j $(JOBS) \
+	  --out build/signoff/sweep
+	$(PYTHON) benches/sweep.py build/signoff/sweep
 
 # Datasheet plots from a whole run: make plots RUN=build/signoff/misca PLOTS="noise settling"
 RUN ?= build/signoff/misca

@@ -1,4 +1,4 @@
-MISCA gain decision threshold: held DEC, comparator H strobed once a clock while the test input steps COL
+MISCA gain decision threshold: held DEC, comparator H strobed once a clock while a search steps COL
 .include ../circuits/misca_core.sp
 .include ../circuits/misca_ota.sp
 .include ../circuits/misca_bias.sp
@@ -13,25 +13,23 @@ MISCA gain decision threshold: held DEC, comparator H strobed once a clock while
 ALINES [d_azo d_azx d_azv d_clr d_sa d_sb d_so d_fa d_fav d_fbx d_fbv d_fbo d_dp d_dz d_dn d_vpc
 + d_vpd] line_source
 
+* SEARCH
+* decision_search sets the CDS difference in 0.1 mV steps, one bit a strobe. Its clock rises
+* 100 ns after each strobe of comparator H, so TIN moves 400 ns ahead of the next strobe.
+.model search_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)
+.model search_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20n t_fall=20n)
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/decision_search.vvp"] delay=1n
+VSCLK sclk 0 PULSE(0 {vdd} 0.35u 1n 1n 249n 500n)
+VSRST srst_n 0 PWL(0 0 1.3u 0 1.301u {vdd})
+AIN [sclk srst_n qh] [d_sclk d_srst_n d_one_x] search_in
+ASEARCH [d_sclk d_srst_n d_one_x] [d_level9 d_level8 d_level7 d_level6 d_level5 d_level4 d_level3
++ d_level2 d_level1 d_level0 d_done d_found] search
+AOUT [d_level9 d_level8 d_level7 d_level6 d_level5 d_level4 d_level3 d_level2 d_level1 d_level0]
++ [level9 level8 level7 level6 level5 level4 level3 level2 level1 level0] search_out
+
 * COLUMN FROM THE TEST INPUT
-* The CDS difference steps 200 ns ahead of each strobe: 5, 10 and 14 mV, then 1 mV a strobe from
-* 15 to 55 mV, then 60, 70 and 80 mV.
-VTIN tin_s 0 PWL(
-+ 0u 1.5000 1.2u 1.5000 1.22u 1.4950 2.05u 1.4950 2.07u 1.4900 2.55u 1.4900 2.57u 1.4860 3.05u
-+ 1.4860 3.07u 1.4850 3.55u 1.4850 3.57u 1.4840 4.05u 1.4840 4.07u 1.4830 4.55u 1.4830 4.57u
-+ 1.4820 5.05u 1.4820 5.07u 1.4810 5.55u 1.4810 5.57u 1.4800 6.05u 1.4800 6.07u 1.4790 6.55u
-+ 1.4790 6.57u 1.4780 7.05u 1.4780 7.07u 1.4770 7.55u 1.4770 7.57u 1.4760 8.05u 1.4760 8.07u
-+ 1.4750 8.55u 1.4750 8.57u 1.4740 9.05u 1.4740 9.07u 1.4730 9.55u 1.4730 9.57u 1.4720 10.05u
-+ 1.4720 10.07u 1.4710 10.55u 1.4710 10.57u 1.4700 11.05u 1.4700 11.07u 1.4690 11.55u 1.4690
-+ 11.57u 1.4680 12.05u 1.4680 12.07u 1.4670 12.55u 1.4670 12.57u 1.4660 13.05u 1.4660 13.07u
-+ 1.4650 13.55u 1.4650 13.57u 1.4640 14.05u 1.4640 14.07u 1.4630 14.55u 1.4630 14.57u 1.4620
-+ 15.05u 1.4620 15.07u 1.4610 15.55u 1.4610 15.57u 1.4600 16.05u 1.4600 16.07u 1.4590 16.55u
-+ 1.4590 16.57u 1.4580 17.05u 1.4580 17.07u 1.4570 17.55u 1.4570 17.57u 1.4560 18.05u 1.4560
-+ 18.07u 1.4550 18.55u 1.4550 18.57u 1.4540 19.05u 1.4540 19.07u 1.4530 19.55u 1.4530 19.57u
-+ 1.4520 20.05u 1.4520 20.07u 1.4510 20.55u 1.4510 20.57u 1.4500 21.05u 1.4500 21.07u 1.4490
-+ 21.55u 1.4490 21.57u 1.4480 22.05u 1.4480 22.07u 1.4470 22.55u 1.4470 22.57u 1.4460 23.05u
-+ 1.4460 23.07u 1.4450 23.55u 1.4450 23.57u 1.4400 24.05u 1.4400 24.07u 1.4300 24.55u 1.4300
-+ 24.57u 1.4200)
+BTIN tin_s 0 V = 1.5 - 1e-4 * (512 * v(level9) + 256 * v(level8) + 128 * v(level7) + 64 * v(level6)
++ + 32 * v(level5) + 16 * v(level4) + 8 * v(level3) + 4 * v(level2) + 2 * v(level1) + v(level0))
 RTIN tin_s tin 100
 VTEST test 0 {vdd}
 VTESTB testb 0 0
@@ -59,39 +57,86 @@ XCMPL out vrefl ckl ql qlb vdda 0 misca_cmp
 
 .control
 set num_threads=1
-save v(out) v(col) v(qh) v(vdda)
-tran 1n 25u
-let half = v(vdda)[0] / 2
+save v(out) v(col) v(qh) v(vdda) v(tin_s)
+* A 5 ns maximum step gave the same decisions and COL levels as 1 ns at the three corners, in
+* 60 % of the CPU time.
+tran 5n 6.4u
+let high = 0.9 * v(vdda)[0]
+let low = 0.1 * v(vdda)[0]
 
-* LEVELS AHEAD OF THE FIRST STROBE
+* LEVELS AHEAD OF THE SEARCH
 * Each measure starts from an impossible value, because a failed one keeps it.
 let reset_level = -1
+let reset_tin = -1
 let out_strobe = -1
 meas tran reset_level find v(col) at=0.99u
+meas tran reset_tin find v(tin_s) at=0.99u
 meas tran out_strobe find v(out) at=1.745u
 
-* FIRST STROBE THAT DECIDES 1X
-let flip = -1
-let col_strobe = -1
-meas tran flip when v(qh)=half rise=1 from=1.7u
-if flip gt 0
-  let strobe = floor((flip - 1.75u) / 0.5u)
-  let t_strobe = 1.75u + strobe * 0.5u
-  let t_before = t_strobe - 2n
-  let late = flip - t_strobe
-  meas tran col_strobe find v(col) at=$&t_before
+* STROBES
+* COL just ahead of each strobe, Q 50 ns after it, and Q again 148 ns after it, when the search
+* has read it. A Q that is not settled at both is a late decision.
+let strobes = 10
+let missed = 0
+let late = 0
+let lowest_one_x = 1
+let highest_sixteen_x = -1
+let index = 0
+while index lt strobes
+  let t_strobe = 1.75u + index * 0.5u
+  let t_col = t_strobe - 2n
+  let t_decided = t_strobe + 50n
+  let t_read = t_strobe + 148n
+  set col_name = col_$&index
+  set decided_name = q_$&index
+  set read_name = q_read_$&index
+  let $col_name = -1
+  let $decided_name = -1
+  let $read_name = -1
+  meas tran $col_name find v(col) at=$&t_col
+  meas tran $decided_name find v(qh) at=$&t_decided
+  meas tran $read_name find v(qh) at=$&t_read
+  if ($col_name lt 0) | ($decided_name lt 0) | ($read_name lt 0)
+    let missed = missed + 1
+  end
+  let difference = reset_level - $col_name
+  let one_x = ($decided_name gt high) & ($read_name gt high)
+  let sixteen_x = ($decided_name lt low) & ($read_name lt low)
+  if (one_x | sixteen_x) eq 0
+    let late = late + 1
+  end
+  if one_x & (difference lt lowest_one_x)
+    let lowest_one_x = difference
+  end
+  if sixteen_x & (difference gt highest_sixteen_x)
+    let highest_sixteen_x = difference
+  end
+  let index = index + 1
 end
 
 * CHECKS
-let found = (reset_level gt 0) & (out_strobe gt 0) & (col_strobe gt 0)
+* The bracket is read on COL rather than from the search's code, because COL takes about 3 % less
+* of each step than TIN, through the test switch into the load.
+let found = (reset_level gt 0) & (out_strobe gt 0) & (missed eq 0) & (abs(reset_tin - 1.5) lt 1u)
+let bracket = lowest_one_x - highest_sixteen_x
 if found eq 0
-  echo "a level or the flip of Q was not found: threshold_mv not printed"
+  echo "a level was not found or TIN was off at reset: threshold_mv not printed"
 else
-  if late gt 50n
-    echo "Q rose $&late s after its strobe: threshold_mv not printed"
+  if late gt 0
+    echo "$&late strobes decided late: threshold_mv not printed"
   else
-    let threshold = 1000 * (reset_level - col_strobe)
-    echo "threshold_mv = $&threshold"
+    if (lowest_one_x gt 0.5) | (highest_sixteen_x lt 0)
+      echo "the search saw one decision only: threshold_mv not printed"
+    else
+      if (bracket lt 0) | (bracket gt 0.25m)
+        echo "the bracket is $&bracket V wide: threshold_mv not printed"
+      else
+        let threshold = 1000 * (lowest_one_x + highest_sixteen_x) / 2
+        let bracket_mv = 1000 * bracket
+        echo "threshold_mv = $&threshold"
+        echo "bracket_mv = $&bracket_mv"
+      end
+    end
   end
   let dec_shift = 1000 * (reset_level - out_strobe)
   echo "out_below_reset_mv = $&dec_shift"

@@ -31,7 +31,7 @@ TABLES = {
         (16.0, AZC_2), (18.0, "SA FA FBX DP VPC"), (20.0, SAMPLE), (22.0, "SA FA FBX DN VPC"), (24.0, SAMPLE),
         (26.0, "SA FA FBX DZ VPC"),
     ],
-    # reset, then the gain decision held while the test input walks the column down
+    # reset, then the gain decision held while the search steps the column through the test input
     "decision": [(0.0, AZR), (1.0, HOLD), (1.5, DEC)],
     # one 1x row at the row's own pace, through the second cyclic residue with zero digits
     "offset": [

@@ -10,7 +10,6 @@ SOURCE = ROOT / "benches" / "decision_search.sv"
 TESTBENCH = ROOT / "tests" / "cases" / "decision_search_tb.sv"
 STEP_MV = 0.1
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 
 
 class SearchError(Exception):
@@ -19,6 +18,8 @@ class SearchError(Exception):
 
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
+    # A missing Icarus fails the module: this test is never skipped.
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
     binary = tmp_path_factory.mktemp("decision_search") / "decision_search_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "decision_search_tb", "-o", str(binary),
                     str(SOURCE), str(TESTBENCH)], check=True)

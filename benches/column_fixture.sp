@@ -63,24 +63,20 @@ RSELG selg_s selg 500
 .model to_volt dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=500p t_fall=500p)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/misca_seq_cosim.vvp"] delay=1n
 AIN [clk rst_n start test fg1 fg0 cmph cmpl] [d_clk d_rst_n d_start d_test d_fg1 d_fg0 d_cmph d_cmpl] to_logic
-ASEQ [d_clk d_rst_n d_start d_test d_fg1 d_fg0 d_cmph d_cmpl] [ d_azo1 d_azo2 d_azx1 d_azx2 d_azv1
-+ d_azv2 d_clr1 d_clr2 d_sa1 d_sa2 d_sb1 d_sb2 d_so1 d_so2 d_fa1 d_fa2 d_fav1 d_fav2 d_fbx1 d_fbx2
-+ d_fbv1 d_fbv2 d_fbo1 d_fbo2 d_dp1 d_dp2 d_dz1 d_dz2 d_dn1 d_dn2 d_vpc1 d_vpc2 d_vpd1 d_vpd2
-+ d_hcol1 d_hcol2 d_href1 d_href2 d_ckh1 d_ckh2 d_ckl1 d_ckl2 d_tst d_rst d_tx d_sel d_gain16
-+ d_valid d_code12 d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3
-+ d_code2 d_code1 d_code0 ] sequencer
-AOUT [ d_azo1 d_azo2 d_azx1 d_azx2 d_azv1 d_azv2 d_clr1 d_clr2 d_sa1 d_sa2 d_sb1 d_sb2 d_so1 d_so2
-+ d_fa1 d_fa2 d_fav1 d_fav2 d_fbx1 d_fbx2 d_fbv1 d_fbv2 d_fbo1 d_fbo2 d_dp1 d_dp2 d_dz1 d_dz2
-+ d_dn1 d_dn2 d_vpc1 d_vpc2 d_vpd1 d_vpd2 d_hcol1 d_hcol2 d_href1 d_href2 d_ckh1 d_ckh2 d_ckl1
-+ d_ckl2 d_tst d_gain16 d_valid d_code12 d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5
-+ d_code4 d_code3 d_code2 d_code1 d_code0 ]
-+ [ azo1 azo2 azx1 azx2 azv1 azv2 clr1 clr2 sa1 sa2 sb1 sb2 so1 so2 fa1 fa2 fav1 fav2 fbx1 fbx2
-+ fbv1 fbv2 fbo1 fbo2 dp1 dp2 dz1 dz2 dn1 dn2 vpc1 vpc2 vpd1 vpd2 hcol1 hcol2 href1 href2 ckh1
-+ ckh2 ckl1 ckl2 tst gain16 valid code12 code11 code10 code9 code8 code7 code6 code5 code4 code3
-+ code2 code1 code0 ] to_volt
+ASEQ [d_clk d_rst_n d_start d_test d_fg1 d_fg0 d_cmph d_cmpl] [ d_azo_en d_azx_en d_azv_en d_clr_en
++ d_sa_en d_sb_en d_so_en d_fa_en d_fav_en d_fbx_en d_fbv_en d_fbo_en d_dp_en d_dz_en d_dn_en
++ d_vpc_en d_vpd_en d_hcol_en d_href_en d_ckh_en d_ckl_en d_tst d_rst d_tx d_sel d_gain16 d_valid
++ d_code12 d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
++ d_code0 ] sequencer
+AOUT [ d_azo_en d_azx_en d_azv_en d_clr_en d_sa_en d_sb_en d_so_en d_fa_en d_fav_en d_fbx_en
++ d_fbv_en d_fbo_en d_dp_en d_dz_en d_dn_en d_vpc_en d_vpd_en d_hcol_en d_href_en d_ckh_en d_ckl_en
++ d_tst d_gain16 d_valid d_code12 d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4
++ d_code3 d_code2 d_code1 d_code0 ]
++ [ azo_en azx_en azv_en clr_en sa_en sb_en so_en fa_en fav_en fbx_en fbv_en fbo_en dp_en dz_en
++ dn_en vpc_en vpd_en hcol_en href_en ckh_en ckl_en tst gain16 valid code12 code11 code10 code9
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 ] to_volt
 
 * COLUMN
-XCOL col tin vcm vcmd vrefp vrefn vrefh vrefl iref clk azo1 azo2 azx1 azx2 azv1 azv2 clr1 clr2 sa1
-+ sa2 sb1 sb2 fa1 fa2 fbx1 fbx2 fbv1 fbv2 fbo1 fbo2 dp1 dp2 dz1 dz2 dn1 dn2 vpc1 vpc2 vpd1 vpd2
-+ hcol1 hcol2 href1 href2 ckh1 ckh2 ckl1 ckl2 so1 so2 fav1 fav2 tst cmph cmpl vdda vddd 0 0
-+ misca_column
+XCOL col tin vcm vcmd vrefp vrefn vrefh vrefl iref clk azo_en azx_en azv_en clr_en sa_en sb_en fa_en
++ fbx_en fbv_en fbo_en dp_en dz_en dn_en vpc_en vpd_en hcol_en href_en ckh_en ckl_en so_en fav_en
++ tst cmph cmpl vdda vddd 0 0 misca_column

@@ -9,55 +9,37 @@ VA vdda 0 {vdd}
 VCLK clk 0 pulse(0 {vddd} 20n 0.1n 0.1n 249.9n 500n)
 
 * ENABLES
-* DZ1 rises 0.3 ns after the second rising edge, as a registered enable would.
-VAZO1 azo1 0 {vddd}
-VAZO2 azo2 0 0
-VAZX1 azx1 0 0
-VAZX2 azx2 0 {vddd}
-VAZV1 azv1 0 {vddd}
-VAZV2 azv2 0 {vddd}
-VCLR1 clr1 0 0
-VCLR2 clr2 0 0
-VSA1 sa1 0 {vddd}
-VSA2 sa2 0 {vddd}
-VSB1 sb1 0 0
-VSB2 sb2 0 {vddd}
-VFA1 fa1 0 {vddd}
-VFA2 fa2 0 {vddd}
-VFBX1 fbx1 0 0
-VFBX2 fbx2 0 {vddd}
-VFBV1 fbv1 0 {vddd}
-VFBV2 fbv2 0 0
-VFBO1 fbo1 0 {vddd}
-VFBO2 fbo2 0 0
-VDP1 dp1 0 0
-VDP2 dp2 0 {vddd}
-VDN1 dn1 0 0
-VDN2 dn2 0 {vddd}
-VVPC1 vpc1 0 {vddd}
-VVPC2 vpc2 0 {vddd}
-VVPD1 vpd1 0 {vddd}
-VVPD2 vpd2 0 0
-VHCOL1 hcol1 0 {vddd}
-VHCOL2 hcol2 0 0
-VHREF1 href1 0 0
-VHREF2 href2 0 {vddd}
-VCKH1 ckh1 0 0
-VCKH2 ckh2 0 {vddd}
-VCKL1 ckl1 0 {vddd}
-VCKL2 ckl2 0 0
-VDZ1 dz1 0 pwl(0 0 520.3n 0 520.4n {vddd})
-VDZ2 dz2 0 0
-VSO1 so1 0 0
-VSO2 so2 0 0
-VFAV1 fav1 0 0
-VFAV2 fav2 0 0
+* Each enable moves 1 ns after CLK crosses VDDD/2 and takes 0.5 ns, as the sequencer's lines do
+* through the d_cosim delay and the dac_bridge edge of the column fixture. DZ is off until the
+* second rising edge, and then on while CLK is high.
+.param en_delay=1n en_edge=0.5n
+.param en_start={20n + 0.05n + en_delay} en_width={250n - en_edge}
+VAZO   azo_en   0 pulse(0 {vddd} {en_start} {en_edge} {en_edge} {en_width} 500n)
+VAZX   azx_en   0 pulse({vddd} 0 {en_start} {en_edge} {en_edge} {en_width} 500n)
+VAZV   azv_en   0 {vddd}
+VCLR   clr_en   0 0
+VSA    sa_en    0 {vddd}
+VSB    sb_en    0 pulse({vddd} 0 {en_start} {en_edge} {en_edge} {en_width} 500n)
+VFA    fa_en    0 {vddd}
+VFBX   fbx_en   0 pulse({vddd} 0 {en_start} {en_edge} {en_edge} {en_width} 500n)
+VFBV   fbv_en   0 pulse(0 {vddd} {en_start} {en_edge} {en_edge} {en_width} 500n)
+VFBO   fbo_en   0 pulse(0 {vddd} {en_start} {en_edge} {en_edge} {en_width} 500n)
+VDP    dp_en    0 pulse({vddd} 0 {en_start} {en_edge} {en_edge} {en_width} 500n)
+VDN    dn_en    0 pulse({vddd} 0 {en_start} {en_edge} {en_edge} {en_width} 500n)
+VVPC   vpc_en   0 {vddd}
+VVPD   vpd_en   0 pulse(0 {vddd} {en_start} {en_edge} {en_edge} {en_width} 500n)
+VHCOL  hcol_en  0 pulse(0 {vddd} {en_start} {en_edge} {en_edge} {en_width} 500n)
+VHREF  href_en  0 pulse({vddd} 0 {en_start} {en_edge} {en_edge} {en_width} 500n)
+VCKH   ckh_en   0 pulse({vddd} 0 {en_start} {en_edge} {en_edge} {en_width} 500n)
+VCKL   ckl_en   0 pulse(0 {vddd} {en_start} {en_edge} {en_edge} {en_width} 500n)
+VSO    so_en    0 0
+VFAV   fav_en   0 0
+VDZ    dz_en    0 pulse(0 {vddd} {en_start + 500n} {en_edge} {en_edge} {en_width} 500n)
 
-XPH clk azo1 azo2 azx1 azx2 azv1 azv2 clr1 clr2 sa1 sa2 sb1 sb2 fa1 fa2 fbx1 fbx2 fbv1 fbv2 fbo1
-+ fbo2 dp1 dp2 dz1 dz2 dn1 dn2 vpc1 vpc2 vpd1 vpd2 hcol1 hcol2 href1 href2 ckh1 ckh2 ckl1 ckl2
-+ so1 so2 fav1 fav2 azo azob azx azxb azv azvb clr clrb sa sab sb sbb fa fab fbx fbxb fbv fbvb fbo
-+ fbob dp dpb dz dzb dn dnb vpc vpcb vpd vpdb hcol hcolb href hrefb ckh ckhb ckl cklb so sob fav
-+ favb vddd 0 misca_phase
+XPH clk azo_en azx_en azv_en clr_en sa_en sb_en fa_en fbx_en fbv_en fbo_en dp_en dz_en dn_en
++ vpc_en vpd_en hcol_en href_en ckh_en ckl_en so_en fav_en azo azob azx azxb azv azvb clr clrb sa
++ sab sb sbb fa fab fbx fbxb fbv fbvb fbo fbob dp dpb dz dzb dn dnb vpc vpcb vpd vpdb hcol hcolb
++ href hrefb ckh ckhb ckl cklb so sob fav favb vddd 0 misca_phase
 
 * LOADS
 * AZO and AZX drive real up-shifters into about the gate load of a line, the other lines a lumped load.
@@ -104,7 +86,7 @@ CCKLB cklb 0 20f
 
 .control
 set num_threads=1
-save clk vddd vdda azo azob azx azxb azv clr dz ckh ckhb ckl cklb swo swob swx swxb
+save clk xph.dtb vddd vdda azo azob azx azxb azv clr dz ckh ckhb ckl cklb swo swob swx swxb
 tran 0.1n 1.1u
 let half = v(vddd)[0]/2
 let halfa = v(vdda)[0]/2
@@ -126,11 +108,17 @@ meas tran azx_on when v(azx)=half rise=1 td=fall_edge
 meas tran azxb_on when v(azxb)=half fall=1 td=fall_edge
 meas tran dz_on when v(dz)=half rise=1 td=rise_edge
 
+* DEAD-TIME START
+meas tran dtb_rise_fall when v(xph.dtb)=half fall=1 td=rise_edge
+meas tran dtb_fall_fall when v(xph.dtb)=half fall=1 td=fall_edge
+
 * COMPARATOR CLOCKS
 meas tran ckl_up when v(ckl)=half rise=1 td=rise_edge
 meas tran ckl_down when v(ckl)=half fall=1 td=rise_edge
 meas tran ckh_up when v(ckh)=half rise=1 td=fall_edge
 meas tran ckh_down when v(ckh)=half fall=1 td=fall_edge
+meas tran ckl_runt max v(ckl) from=fall_edge to='fall_edge+10n'
+meas tran ckh_runt max v(ckh) from=rise_edge to='rise_edge+10n'
 
 * SWITCH LINES AT VDDA
 meas tran swx_off when v(swx)=halfa fall=1 td=rise_edge
@@ -146,9 +134,9 @@ meas tran swo_high when v(swo)='0.9*halfa*2' rise=1 td=rise_edge
 meas tran held_min min v(azv) from=50n to=1.1u
 meas tran idle_max max v(clr) from=50n to=1.1u
 
-let after_rise = min(min(min(azx_off, azxb_off), min(azo_on, azob_on)), min(min(dz_on, ckl_up), swx_off))
+let after_rise = min(dtb_rise_fall, min(min(min(azx_off, azxb_off), min(azo_on, azob_on)), min(min(dz_on, ckl_up), swx_off)))
 let after_rise = min(after_rise, min(swxb_off, swo_on))
-let after_fall = min(min(min(azo_off, azob_off), min(azx_on, azxb_on)), min(ckh_up, min(swo_off, swob_off)))
+let after_fall = min(dtb_fall_fall, min(min(min(azo_off, azob_off), min(azx_on, azxb_on)), min(ckh_up, min(swo_off, swob_off))))
 let after_fall = min(after_fall, swx_on)
 let found = (after_rise gt rise_edge) and (after_fall gt fall_edge) and (fall_edge gt rise_edge)
 if found = 0
@@ -159,21 +147,27 @@ let off = max(max(azx_off, azxb_off) - rise_edge, max(azo_off, azob_off) - fall_
 let on = min(min(azo_on, azob_on) - rise_edge, min(azx_on, azxb_on) - fall_edge)*1e9
 let dead = min(azo_on - azx_off, azx_on - azo_off)*1e9
 let late = (dz_on - rise_edge)*1e9
+let dtb = max(dtb_rise_fall - rise_edge, dtb_fall_fall - fall_edge)*1e9
+let runt = max(ckl_runt, ckh_runt)
 let fast = max(ckl_up - rise_edge, ckh_up - fall_edge)*1e9
 let strobe_short = min(ckl_down - ckl_up, ckh_down - ckh_up)*1e9
 let strobe_long = max(ckl_down - ckl_up, ckh_down - ckh_up)*1e9
 let chain_off = max(max(swx_off, swxb_off) - rise_edge, max(swo_off, swob_off) - fall_edge)*1e9
 let chain_on = min(swo_on - rise_edge, swx_on - fall_edge)*1e9
+let chain_skew = max(abs(swx_off - swxb_off), abs(swo_off - swob_off))*1e9
 let chain_dead = min(swo_on - max(swx_off, swxb_off), swx_on - max(swo_off, swob_off))*1e9
 echo "phase_off_ns = $&off"
 echo "phase_on_ns = $&on"
 echo "phase_deadtime_ns = $&dead"
 echo "phase_late_enable_on_ns = $&late"
+echo "phase_dtb_fall_ns = $&dtb"
 echo "phase_fast_ns = $&fast"
+echo "strobe_runt_v = $&runt"
 echo "strobe_shortest_ns = $&strobe_short"
 echo "strobe_longest_ns = $&strobe_long"
 echo "switch_off_ns = $&chain_off"
 echo "switch_on_ns = $&chain_on"
+echo "switch_skew_ns = $&chain_skew"
 echo "switch_deadtime_ns = $&chain_dead"
 let edge = (swo_high - swo_low)*1e9
 echo "switch_edge_ns = $&edge"

@@ -1,7 +1,6 @@
-.subckt misca_column COL TIN VCM VCMD VREFP VREFN VREFH VREFL IREF CLK AZO1 AZO2 AZX1 AZX2 AZV1
-+ AZV2 CLR1 CLR2 SA1 SA2 SB1 SB2 FA1 FA2 FBX1 FBX2 FBV1 FBV2 FBO1 FBO2 DP1 DP2 DZ1 DZ2 DN1 DN2
-+ VPC1 VPC2 VPD1 VPD2 HCOL1 HCOL2 HREF1 HREF2 CKH1 CKH2 CKL1 CKL2 SO1 SO2 FAV1 FAV2 TST CMPH CMPL
-+ VDDA VDDD VSSA VSSD
+.subckt misca_column COL TIN VCM VCMD VREFP VREFN VREFH VREFL IREF CLK AZO_EN AZX_EN AZV_EN CLR_EN
++ SA_EN SB_EN FA_EN FBX_EN FBV_EN FBO_EN DP_EN DZ_EN DN_EN VPC_EN VPD_EN HCOL_EN HREF_EN CKH_EN
++ CKL_EN SO_EN FAV_EN TST CMPH CMPL VDDA VDDD VSSA VSSD
 
 * BIAS AND COLUMN LOAD
 XBIAS IREF vbnl vbp vbpc vbnc vbn VDDA VSSA misca_bias
@@ -13,12 +12,11 @@ XLSTST TST tstb test testb VDDD VDDA VSSA misca_lsup
 XTSW TIN COL test testb VDDA VSSA misca_testsw
 
 * PHASES
-XPHASE CLK AZO1 AZO2 AZX1 AZX2 AZV1 AZV2 CLR1 CLR2 SA1 SA2 SB1 SB2 FA1 FA2 FBX1 FBX2 FBV1 FBV2
-+ FBO1 FBO2 DP1 DP2 DZ1 DZ2 DN1 DN2 VPC1 VPC2 VPD1 VPD2 HCOL1 HCOL2 HREF1 HREF2 CKH1 CKH2 CKL1
-+ CKL2 SO1 SO2 FAV1 FAV2 p_azo p_azob p_azx p_azxb p_azv p_azvb p_clr p_clrb p_sa p_sab p_sb
-+ p_sbb p_fa p_fab p_fbx p_fbxb p_fbv p_fbvb p_fbo p_fbob p_dp p_dpb p_dz p_dzb p_dn p_dnb p_vpc
-+ p_vpcb p_vpd p_vpdb p_hcol p_hcolb p_href p_hrefb p_ckh p_ckhb p_ckl p_cklb p_so p_sob p_fav
-+ p_favb VDDD VSSD misca_phase
+XPHASE CLK AZO_EN AZX_EN AZV_EN CLR_EN SA_EN SB_EN FA_EN FBX_EN FBV_EN FBO_EN DP_EN DZ_EN DN_EN
++ VPC_EN VPD_EN HCOL_EN HREF_EN CKH_EN CKL_EN SO_EN FAV_EN p_azo p_azob p_azx p_azxb p_azv p_azvb
++ p_clr p_clrb p_sa p_sab p_sb p_sbb p_fa p_fab p_fbx p_fbxb p_fbv p_fbvb p_fbo p_fbob p_dp p_dpb
++ p_dz p_dzb p_dn p_dnb p_vpc p_vpcb p_vpd p_vpdb p_hcol p_hcolb p_href p_hrefb p_ckh p_ckhb p_ckl
++ p_cklb p_so p_sob p_fav p_favb VDDD VSSD misca_phase
 XLSAZO p_azo p_azob azo azob VDDD VDDA VSSA misca_lsup
 XLSAZX p_azx p_azxb azx azxb VDDD VDDA VSSA misca_lsup
 XLSAZV p_azv p_azvb azv azvb VDDD VDDA VSSA misca_lsup

@@ -59,7 +59,7 @@ VREFP, VREFN                    in     conversion references, VCM +- VR
 VREFH, VREFL                    in     comparator thresholds, VCM +- VR/4
 IREF                            in     bias current into the column, 5 uA from VDDA
 CLK                             in     2 MHz clock, 1.2 V
-AZO1 ... FAV2 (42 lines)        in     phase 1 and phase 2 enables of the 21 switch lines
+AZO_EN ... FAV_EN (21 lines)    in     switch line enables, phase-1 value while CLK is high
 TST                             in     test switch enable
 CMPH, CMPL                      out    comparator decisions in the 1.2 V domain
 VDDA, VSSA                      supply analog, 3.0 to 3.6 V

@@ -18,7 +18,7 @@ START               in     a row starts at a rising edge with START high in IDLE
 TEST                in     test row: pixel deselected, test switch closed
 FORCE_GAIN[1:0]     in     00 and 11 automatic, 01 forces 1x, 10 forces 16x
 CMPH, CMPL          in     comparator H and L decisions, held by their latches
-L1, L2 (21 lines)   out    enables of each switch line for phase 1 and phase 2
+AZO_EN ... CKL_EN   out    enable of each switch line, one port a line (21)
 TST                 out    test switch, static for the row
 RST, TX, SEL        out    pixel reset, transfer and select
 CODE[12:0]          out    signed two's complement code
@@ -28,17 +28,17 @@ VALID               out    CODE and GAIN16 belong to the last row
 
 The 21 lines are: AZO, AZX, AZV, CLR, SA, SB, SO (CS top plate to OUT), FA, FAV (both
 plates of CFA to VCM), FBX, FBV, FBO, DP, DZ, DN, VPC, VPD, HCOL, HREF, CKH, CKL. Each
-line is driven as ``CLK ? L1 : L2`` by ``misca_phase``, and the strobes CKH and CKL fall
-again about 65 ns after their edge.
+enable carries the line's phase-1 value while CLK is high and its phase-2 value while CLK is
+low. ``misca_phase`` adds the dead time and ends the strobes CKH and CKL about 65 ns after
+their edge.
 
 Row sequence
 ------------
 
 The state and the phase-2 enables change at the rising edge. The phase-1 enables are loaded
 with the next clock's values at the falling edge before it, because they are used only while
-CLK is high. At either edge the phase generator therefore switches between two settled
-enables, and a line that stays on across an edge (FA from AZC into CONV 0) does not open
-for the dead time.
+CLK is high. At either edge the line outputs therefore switch between two settled words, and
+a line that stays on across an edge (FA from AZC into CONV 0) does not open for the dead time.
 
 ========= ======= ========================================== ==========================================
 State     Clocks  Phase 1                                    Phase 2
@@ -72,9 +72,9 @@ A row takes 23 clocks at 1x and 38 at 16x (11.5 us or 19 us).
   edge that ends DEC, unless FORCE_GAIN forces it. The same edge sets the INT length.
 - The comparators are strobed at the rising edge that starts each CONV step. The digit
   of a step is sampled at the rising edge that ends it.
-- DP2, DZ2 and DN2 are the only combinational outputs. They follow the comparator latches
-  during the CONV 0-11 amplify phases, so the DAC level tracks the decision of the same step.
-  DZ2 is also on in DEC phase 2, for the clear of CFB's bottom plate.
+- In the CONV 0-11 amplify phases the phase-2 values of DP, DZ and DN come from the comparator
+  latches, taken at the falling edge 250 ns after the strobe, so the DAC level follows the
+  decision of the same step. DZ is also on in DEC phase 2, for the clear of CFB's bottom plate.
 
 Code formation
 --------------
@@ -116,13 +116,27 @@ RST_N clears the sequencer to IDLE. The enables take their IDLE pattern, the pix
 TST, GAIN16 and VALID go low and CODE goes to 0. No output depends on CMPH or CMPL in
 reset or in IDLE, so unknown comparator latches at power-up do not reach the outputs.
 
-Phase generator timing
-----------------------
+Switch lines
+------------
 
-Because L1 is loaded at the falling edge and L2 at the rising edge, the mux in
-``misca_phase`` never selects an enable that is changing. Loading both at the rising edge,
-as the first cut did, left a line that stayed on across a rising edge open for the dead time
-and gave a runt strobe on CKH and CKL at the end of CONV 12.
+Each line output is the XOR of two registers, one loaded at the rising edge with the phase-1
+value and one at the falling edge with the phase-2 value, each against the other half. No
+clock reaches an output through logic, and a line that keeps its level across an edge toggles
+no register. This matters because ``misca_phase`` holds an enabled line through its own
+output, so a glitch from a mux on CLK would open that switch for the whole dead time. Every
+output is registered, so the lines and the row outputs change only at clock edges.
+
+``misca_phase`` relies on two timing rules at each CLK edge:
+
+- an enable must not change before DTB has fallen, or a newly enabled line would close with
+  no dead time,
+- a strobe enable must not change before ST has risen, because the strobe latch keeps the
+  enable of the previous phase only from that moment on.
+
+Both are met when the enables change no earlier than 1.0 ns after the edge. The flow holds the
+routed outputs to that (the minimum output delay in ``flow/misca_seq.sdc``), and the column
+benches model it with the 1 ns delay of d_cosim and the 0.5 ns edges of the output bridges.
+DTB falls at most 0.35 ns after the edge (``phase_block``, every corner below).
 
 Co-simulation
 -------------
@@ -130,9 +144,9 @@ Co-simulation
 ``misca_seq_cosim`` wraps the sequencer for d_cosim with Icarus. ``make rtl`` builds
 ``build/rtl/misca_seq_cosim.vvp``. The Icarus shim of d_cosim maps the first node of a
 port to its most significant bit and carries at most 32 bits per port (a 33-bit output
-hangs ngspice 45). The outputs are therefore split into ``dout_high[31:0]`` and
-``dout_low[28:0]``. Listed one after the other in the instance, they form a single list
-of 61 nodes.
+hangs ngspice 45). The outputs are therefore split into ``dout_lines[20:0]`` and
+``dout_row[18:0]``. Listed one after the other in the instance, they form a single list
+of 40 nodes.
 
 ===== ============== ===========
 Node  Wrapper bit    Signal
@@ -150,11 +164,10 @@ Node  Wrapper bit    Signal
 ======= ================= ================================================
 Nodes   Wrapper bits      Signals
 ======= ================= ================================================
-0-31    dout_high[31:0]   AZO1 AZO2 AZX1 ... VPC1 VPC2, in the order of the line list
-32-41   dout_low[28:19]   VPD1 VPD2 HCOL1 HCOL2 HREF1 HREF2 CKH1 CKH2 CKL1 CKL2
-42-45   dout_low[18:15]   TST RST TX SEL
-46-47   dout_low[14:13]   GAIN16 VALID
-48-60   dout_low[12:0]    CODE[12] down to CODE[0]
+0-20    dout_lines[20:0]  AZO_EN AZX_EN AZV_EN ... CKL_EN, in the order of the line list
+21-24   dout_row[18:15]   TST RST TX SEL
+25-26   dout_row[14:13]   GAIN16 VALID
+27-39   dout_row[12:0]    CODE[12] down to CODE[0]
 ======= ================= ================================================
 
 The output order is that of ``benches/column_fixture.sp``, which names the same lines on
@@ -188,13 +201,15 @@ The bench checks codes and gain at 0, +-0.8 V, beyond +-VR, +-0.3 V, 20 mV at 16
 START during a row, reset during a row, the RST order, the VALID window, the strobe counts
 (14 on CKH, 13 on CKL), the fixed constants on a copy built with other values (the DUT itself
 takes OFFSET_1X = -179, the behavioural column's pedestal), and the conflicting sets SA/SB/SO, FA/FAV, FBX/FBV, FBO/DP/DZ/DN, VPC/VPD,
-HCOL/HREF and AZX/AZV/CLR in every phase. The reset test holds every input unknown
+HCOL/HREF and AZX/AZV/CLR in every phase. Just after each edge and just before the next, every
+line must equal its phase-1 enable while CLK is high and its phase-2 enable, with the DAC
+select of the comparators, while CLK is low. The reset test holds every input unknown
 through reset and counts unknown output bits.
 
 =================== ======== ==============================
 Figure              Result   Run
 =================== ======== ==============================
-cases               38 of 38 ``benches/logic.sh``, Icarus 13
+cases               39 of 39 ``benches/logic.sh``, Icarus 13
 failures            0        ``benches/logic.sh``, Icarus 13
 reset_unknowns      0        ``benches/logic.sh``, Icarus 13
 =================== ======== ==============================
@@ -211,14 +226,18 @@ into ``build/flow``, with the parameters at their defaults. Synthesis reads the 
 - the 500 ns clock on CLK, with 0.2 ns of setup and 0.05 ns of hold uncertainty,
 - 5 % derates, early and late,
 - inputs driven by ``sg13g2_buf_2``, 10 fF on every output and a fanout limit of 8,
-- input delays of 0.5 to 5 ns and output delays of 0 to 5 ns, counted from the mean clock
-  arrival at the registers once the tree is built.
+- input delays of 0.5 to 5 ns, counted from the mean clock arrival at the registers once
+  the tree is built, and output delays from the same point,
+- row outputs timed to the rising edge, with output delays of 0 to 5 ns,
+- line outputs timed to both edges, because they change at both, with output delays of
+  -1.0 to 5 ns. The minimum of -1.0 ns keeps every line from changing within 1.0 ns of
+  either edge (Switch lines above).
 
-The phase-2 lines, DP2, DZ2 and DN2 included, are timed to the falling edge because they
-are used while CLK is low. The phase-1 lines and the row outputs are timed to the rising
-edge. The port delays depend on the tree, so the SDC is read again after clock tree
-synthesis and the timing is repaired then (``flow/post_cts.tcl``). The falling-edge
-registers are clocked through inverters that the flow clones next to them.
+The port delays depend on the tree, so the SDC is read again after clock tree synthesis and
+the timing is repaired then (``flow/post_cts.tcl``). The falling-edge registers are clocked
+through inverters that the flow clones next to them. The hold repair puts about four delay
+cells on each line output, and the lines then change 1.39 ns (fast) to 4.57 ns (slow) after
+the CLK edge at the port, well inside the dead time of every corner.
 
 After the flow, ``flow/corner_report.tcl`` times the routed design at each corner in a
 session of its own, from the extracted SPEF and the committed SDC. At typical it also
@@ -232,12 +251,13 @@ counted. The simulation stops if the netlist and the RTL differ at any clock edg
 Figure             Result             Run
 ================== ================== ========================================
 route_violations   0                  ``make flow``, then ``benches/flow.sh``
-setup_slack_ns     238.62 (slow)      same; 239.30 at fast
-hold_slack_ns      0.101 (fast)       same; 0.308 at slow
-logic_uw           17.5               same; typical corner, one 16x row at 2 MHz
-cells              665, 9270 um2      ``6_report.log``, without fill cells
+setup_slack_ns     240.84 (slow)      same; 243.14 at fast
+hold_slack_ns      0.103 (fast)       same; 0.316 at slow
+logic_uw           25.3               same; typical corner, one 16x row at 2 MHz
+cells              892, 14165 um2     ``6_report.log``, without fill cells
 ================== ================== ========================================
 
-The die is 187.6 um square at 35 % core utilization. The worst setup path is the recovery
-check of RST_N at a falling-edge register, and the worst hold path runs from the RST
-register to its output port.
+The die is 213.0 um square at 35 % core utilization. The worst setup path is the recovery
+check of RST_N at a falling-edge register, and the worst hold path runs from a rising-edge
+line register through its delay cells to its output port (SA_EN). The two line registers
+and the hold buffers take the cells from 665 to 892 and the power from 17.5 to 25.3 uW.

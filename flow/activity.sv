@@ -2,13 +2,10 @@
 `timescale 1ns/1ps
 
 `define MISCA_SEQ_OUTPUTS(scope) { \
-  scope``AZO1, scope``AZO2, scope``AZX1, scope``AZX2, scope``AZV1, scope``AZV2, \
-  scope``CLR1, scope``CLR2, scope``SA1, scope``SA2, scope``SB1, scope``SB2, \
-  scope``SO1, scope``SO2, scope``FA1, scope``FA2, scope``FAV1, scope``FAV2, \
-  scope``FBX1, scope``FBX2, scope``FBV1, scope``FBV2, scope``FBO1, scope``FBO2, \
-  scope``DP1, scope``DP2, scope``DZ1, scope``DZ2, scope``DN1, scope``DN2, \
-  scope``VPC1, scope``VPC2, scope``VPD1, scope``VPD2, scope``HCOL1, scope``HCOL2, \
-  scope``HREF1, scope``HREF2, scope``CKH1, scope``CKH2, scope``CKL1, scope``CKL2, \
+  scope``AZO_EN, scope``AZX_EN, scope``AZV_EN, scope``CLR_EN, scope``SA_EN, scope``SB_EN, \
+  scope``SO_EN, scope``FA_EN, scope``FAV_EN, scope``FBX_EN, scope``FBV_EN, scope``FBO_EN, \
+  scope``DP_EN, scope``DZ_EN, scope``DN_EN, scope``VPC_EN, scope``VPD_EN, scope``HCOL_EN, \
+  scope``HREF_EN, scope``CKH_EN, scope``CKL_EN, \
   scope``TST, scope``RST, scope``TX, scope``SEL, scope``CODE, scope``GAIN16, scope``VALID}
 
 module misca_seq_activity;
@@ -24,9 +21,8 @@ module misca_seq_activity;
   wire [1:0] FORCE_GAIN = misca_seq_tb.FORCE_GAIN;
   wire       START      = misca_seq_tb.START;
 
-  wire AZO1, AZO2, AZX1, AZX2, AZV1, AZV2, CLR1, CLR2, SA1, SA2, SB1, SB2, SO1, SO2;
-  wire FA1, FA2, FAV1, FAV2, FBX1, FBX2, FBV1, FBV2, FBO1, FBO2, DP1, DP2, DZ1, DZ2;
-  wire DN1, DN2, VPC1, VPC2, VPD1, VPD2, HCOL1, HCOL2, HREF1, HREF2, CKH1, CKH2, CKL1, CKL2;
+  wire AZO_EN, AZX_EN, AZV_EN, CLR_EN, SA_EN, SB_EN, SO_EN, FA_EN, FAV_EN, FBX_EN, FBV_EN;
+  wire FBO_EN, DP_EN, DZ_EN, DN_EN, VPC_EN, VPD_EN, HCOL_EN, HREF_EN, CKH_EN, CKL_EN;
   wire TST, RST, TX, SEL, GAIN16, VALID;
   wire [12:0] CODE;
 
@@ -36,8 +32,8 @@ module misca_seq_activity;
   // compared with an RTL instance of its own, which has the product's.
   misca_seq reference (.CLK, .RST_N, .CMPH, .CMPL, .TEST, .FORCE_GAIN, .START);
 
-  wire [60:0] routed_lines = `MISCA_SEQ_OUTPUTS();
-  wire [60:0] model_lines  = `MISCA_SEQ_OUTPUTS(reference.);
+  wire [39:0] routed_lines = `MISCA_SEQ_OUTPUTS();
+  wire [39:0] model_lines  = `MISCA_SEQ_OUTPUTS(reference.);
 
   // COMPARISON
   bit in_row = 0;

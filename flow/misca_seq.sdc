@@ -17,25 +17,28 @@ set_max_fanout 8 [current_design]
 
 # PORT GROUPS
 set lines {AZO AZX AZV CLR SA SB SO FA FAV FBX FBV FBO DP DZ DN VPC VPD HCOL HREF CKH CKL}
-set phase1_ports {}
-set phase2_ports {}
+set line_ports {}
 foreach line $lines {
-  lappend phase1_ports ${line}1
-  lappend phase2_ports ${line}2
+  lappend line_ports ${line}_EN
 }
 set row_ports {TST RST TX SEL GAIN16 VALID CODE[*]}
 
 # PORT DELAYS
-# The level shifters of the column take a few ns on either side. The phase-2 lines, and
-# DP2, DZ2 and DN2 with them, are used while CLK is low, so they are timed to the falling
-# edge. The phase-1 lines and the row outputs are timed to the rising edge.
+# The level shifters of the column take a few ns on either side. The row outputs are timed to
+# the rising edge, and the switch lines, which change at both edges, to both.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival CLK]
 
 set_input_delay {*}$outside -max 5.0 [all_inputs -no_clocks]
 set_input_delay {*}$outside -min 0.5 [all_inputs -no_clocks]
 
-set_output_delay {*}$outside -max 5.0 [get_ports [concat $phase1_ports $row_ports]]
-set_output_delay {*}$outside -min 0.0 [get_ports [concat $phase1_ports $row_ports]]
-set_output_delay {*}$outside -clock_fall -max 5.0 [get_ports $phase2_ports]
-set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports $phase2_ports]
+set_output_delay {*}$outside -max 5.0 [get_ports $row_ports]
+set_output_delay {*}$outside -min 0.0 [get_ports $row_ports]
+
+# A line must not change within 1.0 ns of either edge. The phase generator takes a newly
+# enabled line only once DTB has fallen after the edge (0.35 ns at ss_cold), and the column
+# benches drive the lines 1.0 ns after the edge through d_cosim.
+set_output_delay {*}$outside -max 5.0 [get_ports $line_ports]
+set_output_delay {*}$outside -min -1.0 [get_ports $line_ports]
+set_output_delay {*}$outside -clock_fall -max 5.0 -add_delay [get_ports $line_ports]
+set_output_delay {*}$outside -clock_fall -min -1.0 -add_delay [get_ports $line_ports]

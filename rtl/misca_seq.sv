@@ -13,27 +13,27 @@ module misca_seq #(
   input  logic [1:0]         FORCE_GAIN,
   input  logic               START,
 
-  output logic               AZO1,  AZO2,
-  output logic               AZX1,  AZX2,
-  output logic               AZV1,  AZV2,
-  output logic               CLR1,  CLR2,
-  output logic               SA1,   SA2,
-  output logic               SB1,   SB2,
-  output logic               SO1,   SO2,
-  output logic               FA1,   FA2,
-  output logic               FAV1,  FAV2,
-  output logic               FBX1,  FBX2,
-  output logic               FBV1,  FBV2,
-  output logic               FBO1,  FBO2,
-  output logic               DP1,   DP2,
-  output logic               DZ1,   DZ2,
-  output logic               DN1,   DN2,
-  output logic               VPC1,  VPC2,
-  output logic               VPD1,  VPD2,
-  output logic               HCOL1, HCOL2,
-  output logic               HREF1, HREF2,
-  output logic               CKH1,  CKH2,
-  output logic               CKL1,  CKL2,
+  output logic               AZO_EN,
+  output logic               AZX_EN,
+  output logic               AZV_EN,
+  output logic               CLR_EN,
+  output logic               SA_EN,
+  output logic               SB_EN,
+  output logic               SO_EN,
+  output logic               FA_EN,
+  output logic               FAV_EN,
+  output logic               FBX_EN,
+  output logic               FBV_EN,
+  output logic               FBO_EN,
+  output logic               DP_EN,
+  output logic               DZ_EN,
+  output logic               DN_EN,
+  output logic               VPC_EN,
+  output logic               VPD_EN,
+  output logic               HCOL_EN,
+  output logic               HREF_EN,
+  output logic               CKH_EN,
+  output logic               CKL_EN,
 
   output logic               TST,
   output logic               RST,
@@ -86,6 +86,7 @@ module misca_seq #(
   localparam logic [LINES-1:0] CONV_IN  = CONVERT | LINES'(1 << FBV) | LINES'(1 << FBO);
   localparam logic [LINES-1:0] CONV_AMP = CONVERT | LINES'(1 << FBX);
   localparam logic [LINES-1:0] STROBE   = LINES'(1 << CKH) | LINES'(1 << CKL);
+  localparam logic [LINES-1:0] DAC      = LINES'(1 << DP) | LINES'(1 << DZ) | LINES'(1 << DN);
 
   // STATES
   localparam logic [2:0] S_IDLE = 3'd0;
@@ -104,6 +105,10 @@ module misca_seq #(
   logic               amplify;            // CONV amplify phase may follow the comparators
   logic [LINES-1:0]   phase1, phase2;
   logic [LINES-1:0]   phase1_next, phase2_next;
+  logic               dac_plus, dac_zero, dac_minus;
+  logic [LINES-1:0]   phase2_dac;         // phase2 with the DAC select of the comparators
+  logic [LINES-1:0]   rise_half, fall_half; // their XOR is the line word
+  logic [LINES-1:0]   line;
   logic signed [13:0] sum;
   logic signed [13:0] total;
   logic [13:0]        weight;
@@ -222,10 +227,8 @@ module misca_seq #(
   end
 
   // PHASE-1 ENABLES
-  // The phase-1 enables are used only while CLK is high, so they are loaded at the falling edge
-  // with the next clock's values. At a rising edge the phase generator then switches between
-  // two settled enables, and a line that stays on across the edge does not drop for the dead
-  // time. The state, and so state_next, is stable at the falling edge.
+  // They are loaded at the falling edge with the next clock's values, so the rising edge takes
+  // a settled word. The state, and so state_next, is stable at the falling edge.
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) phase1 <= REST;
     else        phase1 <= phase1_next;
@@ -263,33 +266,52 @@ module misca_seq #(
   end
 
   // DAC SELECT
-  // DP2, DZ2 and DN2 follow the comparator latches directly, so the amplify phase
-  // sees the decision strobed at the start of its own clock.
-  assign DP2 = amplify && CMPH;
-  assign DZ2 = (amplify && !CMPH && CMPL) || phase2[DZ];
-  assign DN2 = amplify && !CMPH && !CMPL;
+  // In the amplify phase DP, DZ and DN follow the comparator latches, sampled at the falling edge
+  // 250 ns after the strobe. DZ is also on in DEC phase 2, for the clear of CFB.
+  assign dac_plus  = amplify && CMPH;
+  assign dac_zero  = (amplify && !CMPH && CMPL) || phase2[DZ];
+  assign dac_minus = amplify && !CMPH && !CMPL;
+  assign phase2_dac = (phase2 & ~DAC) | (LINES'(dac_plus) << DP) | (LINES'(dac_zero) << DZ)
+                    | (LINES'(dac_minus) << DN);
+
+  // SWITCH LINES
+  // Each line is phase1 while CLK is high and phase2_dac while it is low. One register on each
+  // edge holds a half and the line is their XOR, so a line that keeps its level across an edge
+  // toggles nothing. The phase generator holds an enabled line through its own output, and a
+  // glitch from a mux on CLK would open that switch for the whole dead time.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) rise_half <= REST;
+    else        rise_half <= phase1 ^ fall_half;
+  end
+
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) fall_half <= '0;
+    else        fall_half <= phase2_dac ^ rise_half;
+  end
+
+  assign line = rise_half ^ fall_half;
 
   // OUTPUTS
-  assign {AZO1,  AZO2}  = {phase1[AZO],  phase2[AZO]};
-  assign {AZX1,  AZX2}  = {phase1[AZX],  phase2[AZX]};
-  assign {AZV1,  AZV2}  = {phase1[AZV],  phase2[AZV]};
-  assign {CLR1,  CLR2}  = {phase1[CLR],  phase2[CLR]};
-  assign {SA1,   SA2}   = {phase1[SA],   phase2[SA]};
-  assign {SB1,   SB2}   = {phase1[SB],   phase2[SB]};
-  assign {SO1,   SO2}   = {phase1[SO],   phase2[SO]};
-  assign {FA1,   FA2}   = {phase1[FA],   phase2[FA]};
-  assign {FAV1,  FAV2}  = {phase1[FAV],  phase2[FAV]};
-  assign {FBX1,  FBX2}  = {phase1[FBX],  phase2[FBX]};
-  assign {FBV1,  FBV2}  = {phase1[FBV],  phase2[FBV]};
-  assign {FBO1,  FBO2}  = {phase1[FBO],  phase2[FBO]};
-  assign DP1 = phase1[DP];
-  assign DZ1 = phase1[DZ];
-  assign DN1 = phase1[DN];
-  assign {VPC1,  VPC2}  = {phase1[VPC],  phase2[VPC]};
-  assign {VPD1,  VPD2}  = {phase1[VPD],  phase2[VPD]};
-  assign {HCOL1, HCOL2} = {phase1[HCOL], phase2[HCOL]};
-  assign {HREF1, HREF2} = {phase1[HREF], phase2[HREF]};
-  assign {CKH1,  CKH2}  = {phase1[CKH],  phase2[CKH]};
-  assign {CKL1,  CKL2}  = {phase1[CKL],  phase2[CKL]};
+  assign AZO_EN  = line[AZO];
+  assign AZX_EN  = line[AZX];
+  assign AZV_EN  = line[AZV];
+  assign CLR_EN  = line[CLR];
+  assign SA_EN   = line[SA];
+  assign SB_EN   = line[SB];
+  assign SO_EN   = line[SO];
+  assign FA_EN   = line[FA];
+  assign FAV_EN  = line[FAV];
+  assign FBX_EN  = line[FBX];
+  assign FBV_EN  = line[FBV];
+  assign FBO_EN  = line[FBO];
+  assign DP_EN   = line[DP];
+  assign DZ_EN   = line[DZ];
+  assign DN_EN   = line[DN];
+  assign VPC_EN  = line[VPC];
+  assign VPD_EN  = line[VPD];
+  assign HCOL_EN = line[HCOL];
+  assign HREF_EN = line[HREF];
+  assign CKH_EN  = line[CKH];
+  assign CKL_EN  = line[CKL];
 
 endmodule

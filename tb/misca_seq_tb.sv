@@ -28,34 +28,20 @@ module misca_seq_tb;
   logic [1:0] FORCE_GAIN = 2'bxx;
   logic       START = 1'bx;
 
-  wire [20:0]        enable1, enable2;
+  wire [20:0]        line;
   wire               TST, RST, TX, SEL, GAIN16, VALID;
   wire signed [12:0] CODE;
 
   // The behavioural column is ideal, so the only constant here adds back its 1x pedestal.
   misca_seq #(.OFFSET_1X(-PEDESTAL), .OFFSET_16X(0)) dut (
     .CLK, .RST_N, .CMPH, .CMPL, .TEST, .FORCE_GAIN, .START,
-    .AZO1 (enable1[AZO]),  .AZO2 (enable2[AZO]),
-    .AZX1 (enable1[AZX]),  .AZX2 (enable2[AZX]),
-    .AZV1 (enable1[AZV]),  .AZV2 (enable2[AZV]),
-    .CLR1 (enable1[CLR]),  .CLR2 (enable2[CLR]),
-    .SA1  (enable1[SA]),   .SA2  (enable2[SA]),
-    .SB1  (enable1[SB]),   .SB2  (enable2[SB]),
-    .SO1  (enable1[SO]),   .SO2  (enable2[SO]),
-    .FA1  (enable1[FA]),   .FA2  (enable2[FA]),
-    .FAV1 (enable1[FAV]),  .FAV2 (enable2[FAV]),
-    .FBX1 (enable1[FBX]),  .FBX2 (enable2[FBX]),
-    .FBV1 (enable1[FBV]),  .FBV2 (enable2[FBV]),
-    .FBO1 (enable1[FBO]),  .FBO2 (enable2[FBO]),
-    .DP1  (enable1[DP]),   .DP2  (enable2[DP]),
-    .DZ1  (enable1[DZ]),   .DZ2  (enable2[DZ]),
-    .DN1  (enable1[DN]),   .DN2  (enable2[DN]),
-    .VPC1 (enable1[VPC]),  .VPC2 (enable2[VPC]),
-    .VPD1 (enable1[VPD]),  .VPD2 (enable2[VPD]),
-    .HCOL1(enable1[HCOL]), .HCOL2(enable2[HCOL]),
-    .HREF1(enable1[HREF]), .HREF2(enable2[HREF]),
-    .CKH1 (enable1[CKH]),  .CKH2 (enable2[CKH]),
-    .CKL1 (enable1[CKL]),  .CKL2 (enable2[CKL]),
+    .AZO_EN  (line[AZO]),  .AZX_EN  (line[AZX]),  .AZV_EN  (line[AZV]),
+    .CLR_EN  (line[CLR]),  .SA_EN   (line[SA]),   .SB_EN   (line[SB]),
+    .SO_EN   (line[SO]),   .FA_EN   (line[FA]),   .FAV_EN  (line[FAV]),
+    .FBX_EN  (line[FBX]),  .FBV_EN  (line[FBV]),  .FBO_EN  (line[FBO]),
+    .DP_EN   (line[DP]),   .DZ_EN   (line[DZ]),   .DN_EN   (line[DN]),
+    .VPC_EN  (line[VPC]),  .VPD_EN  (line[VPD]),  .HCOL_EN (line[HCOL]),
+    .HREF_EN (line[HREF]), .CKH_EN  (line[CKH]),  .CKL_EN  (line[CKL]),
     .TST, .RST, .TX, .SEL, .CODE, .GAIN16, .VALID
   );
 
@@ -72,8 +58,7 @@ module misca_seq_tb;
     return value > 4095 ? 4095 : (value < -4096 ? -4096 : value);
   endfunction
 
-  wire [20:0] line = CLK ? enable1 : enable2;
-  wire [60:0] outputs = {enable1, enable2, TST, RST, TX, SEL, GAIN16, VALID, CODE};
+  wire [39:0] outputs = {line, TST, RST, TX, SEL, GAIN16, VALID, CODE};
 
   always #(HALF) CLK = !CLK;
 
@@ -157,9 +142,7 @@ module misca_seq_tb;
   end
 
   // COMPARATORS
-  // A rising CLK edge shows the old phase-1 enable until the register updates, so the
-  // CKH1/CKL1 fall after CONV 12 makes a zero-width pulse here. Strobes shorter than 1 ns
-  // are ignored and counted apart.
+  // Strobes shorter than 1 ns are not taken and are counted apart as runts.
   int strobes_h = 0, strobes_l = 0, runts = 0;
 
   always @(posedge line[CKH]) begin
@@ -200,9 +183,9 @@ module misca_seq_tb;
     $display("%s  %-24s %s", ok ? "PASS" : "FAIL", name, detail);
   endtask
 
-  function automatic int unknown_bits(input logic [60:0] value);
+  function automatic int unknown_bits(input logic [39:0] value);
     int n = 0;
-    for (int i = 0; i < 61; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) n++;
+    for (int i = 0; i < 40; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) n++;
     return n;
   endfunction
 
@@ -233,11 +216,38 @@ module misca_seq_tb;
 
   always @(CLK) if (monitor_on) begin
     #5;
-    if (conflict_count(enable1) + conflict_count(enable2) > 0) begin
+    if (conflict_count(line) > 0) begin
       conflicts++;
-      if (conflicts <= 5)
-        $display("conflict: phase 1 %b, phase 2 %b at %0t", enable1, enable2, $realtime);
+      if (conflicts <= 5) $display("conflict: lines %b at %0t", line, $realtime);
     end
+  end
+
+  // PHASE SELECTION
+  // While CLK is high every line must show the enables loaded at the falling edge, and while
+  // it is low those loaded at the rising edge, with DP, DZ and DN from the comparators as the
+  // falling edge found them. It is checked just after each edge and just before the next.
+  int selection_errors = 0;
+  logic [20:0] low_enables;
+
+  always @(negedge CLK) begin
+    low_enables = dut.phase2;
+    low_enables[DP] = dut.amplify && CMPH;
+    low_enables[DZ] = (dut.amplify && !CMPH && CMPL) || dut.phase2[DZ];
+    low_enables[DN] = dut.amplify && !CMPH && !CMPL;
+  end
+
+  task automatic check_selection();
+    logic [20:0] expected = CLK ? dut.phase1 : low_enables;
+    if (line !== expected) begin
+      selection_errors++;
+      if (selection_errors <= 5)
+        $display("selection: lines %b, expected %b at %0t", line, expected, $realtime);
+    end
+  endtask
+
+  always @(CLK) if (monitor_on) begin
+    #1 check_selection();
+    #(HALF - 2.0) check_selection();
   end
 
   // ROW OBSERVATION
@@ -247,7 +257,7 @@ module misca_seq_tb;
   bit      pixel_touched, tst_dropped, sel_dropped, valid_early;
 
   always @(negedge RST) if (in_row) t_rst_fall = $realtime;
-  always @(negedge enable1[AZO]) if (in_row && t_azr_end == 0) t_azr_end = $realtime;
+  always @(negedge line[AZO]) if (in_row && t_azr_end == 0) t_azr_end = $realtime;
   always @(posedge line[SB]) if (in_row) int_clocks++;
 
   always @(negedge CLK) if (in_row) begin
@@ -472,7 +482,7 @@ module misca_seq_tb;
         repeat (15) @(posedge CLK);
         #100 RST_N = 1'b0;
         #1 n = unknown_bits(outputs);
-        if (enable1 !== dut.REST || enable2 !== dut.REST || SEL !== 1'b0 || VALID !== 1'b0) n++;
+        if (line !== dut.REST || SEL !== 1'b0 || VALID !== 1'b0) n++;
         #300 RST_N = 1'b1;
       end
     join
@@ -488,6 +498,8 @@ module misca_seq_tb;
            $sformatf("%0d of %0d rows with VALID wrong", valid_failures, pixel_rows));
     report("no_conflicts", conflicts == 0,
            $sformatf("%0d clock edges with a conflicting pair", conflicts));
+    report("line_phases", selection_errors == 0,
+           $sformatf("%0d half clocks with a line off its phase enables", selection_errors));
     report("column_model", model_errors == 0,
            $sformatf("%0d model errors, %0d runt strobes ignored", model_errors, runts));
 

@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 from codeword import code_from_voltages, expected_code  # noqa: E402
 
 THRESHOLD = 0.035  # V, VCM - VCMD
-NEEDED = (["reset_level", "dcds_set", "vddd_level", "valid_end", "gain_end"] + [f"bit{i}" for i in range(13)]
-          + [f"sample{k}" for k in range(16)])
+# The deck prints only the samples that lie inside its run: a 1x row stops before the last ones.
+NEEDED = ["reset_level", "dcds_set", "vddd_level", "valid_end", "gain_end"] + [f"bit{i}" for i in range(13)]
+SAMPLES = [f"sample{k}" for k in range(16)]
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -21,7 +22,7 @@ def levels(text):
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
-        if not match or match[1] not in NEEDED:
+        if not match or match[1] not in NEEDED + SAMPLES:
             continue
         try:
             value = float(match[2])
@@ -50,6 +51,8 @@ def figures(found):
         raise ValueError("VALID is low at the end of the row: the conversion did not finish")
     gain = 16 if logic(found["gain_end"], vddd, "GAIN16") else 1
     # COL at the end of each phase A that the row integrated
+    if missing := [name for name in SAMPLES[:gain] if name not in found]:
+        raise ValueError(f"the run printed no {', '.join(missing)}")
     signal = sum(found[f"sample{k}"] for k in range(gain)) / gain
     measured = found["reset_level"] - signal
     code = code_from_voltages([found[f"bit{i}"] for i in range(12, -1, -1)], vddd)

@@ -108,6 +108,11 @@ CONV      13      12 cyclic steps v(k+1) = 2 v(k) - D_k VR and a final compariso
 A row takes 23 clocks at 1x (11.5 us) and 38 clocks at 16x (19 us). CODE, GAIN16 and VALID are
 loaded at the edge that ends the last step and must be read while VALID is high.
 
+After VDDA and IREF come up, ``misca_bias`` charges the column load's bias line with a start-up
+path that ends about 0.5 us later. The first START may come at a rising edge 0.75 us after
+power-up, as in the column benches; from there VBNL drifts by at most 7.3 uV over a row's
+samples at the corners and crossings, and 19.4 uV at ff_hot_wcs (``bias_start`` bench, schematic).
+
 Operation
 ---------
 
@@ -120,7 +125,7 @@ The code is CODE = G D / LSB with G = 1 or 16 and LSB = 0.8 V / 4096, clamped to
 4095. The sequencer forms it from the digits D_k of the 12 steps, adds 1 where the final
 comparison finds the last residue above VR/4, and subtracts a fixed offset. A 1x row integrates
 with VPI on VCMD while CS transfers, so the held result is (CS/CF) (D - 35 mV) and a CDS
-difference of 0.8 V still lies inside the converter's range. The 1x offset (OFFSET_1X, -165 LSB)
+difference of 0.8 V still lies inside the converter's range. The 1x offset (OFFSET_1X, -190 LSB)
 adds this pedestal back; the 16x offset is 74 LSB. Both offsets and VR were taken once from the
 typical extracted core and are the same at every corner (``doc/design_notes.rst``). Below zero a
 1x row reaches about -3900, which only noise and a dark column's offset can ask for.

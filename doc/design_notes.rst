@@ -176,6 +176,21 @@ Noise
   reset on CAZ lagged COL, and at 16x the code at ss_cold read 20.4 LSB high against 20 (4.4 at
   ff_hot). The column and power benches now start the row at 3.25 us (at 2.75 us the 20 mV run at tt stopped with a time step too small at 13.56 us, twice), and the datasheet gives the
   bias 2 us after power-up.
+- **Rows from 0.75 us with a start-up boost.** Waiting 3.25 us for the bias cost a tenth of every
+  whole-column run. ``misca_bias`` now joins an eight-times copy of XP4 and XN4 to VBNL for the
+  first 0.5 us after power-up, timed by a copy of XP2 charging 0.4 pF, so the line heads for its
+  level nine times faster at the same current density. XSW opens before XS4 stops the copy, so
+  the copy's charge stays on its own side. A first try that switched extra gates onto VBP held
+  the bias off, and a switch in the line's own diode moved tens of mV onto VBNL as it opened.
+  ``benches/bias_start.sp`` prints the drift of VBNL from the end of AZR to the last 16x sample
+  of a row that starts at 0.75 us. Without the boost it read 5445, 14736 and 2266 uV (tt,
+  ss_cold, ff_hot), and 3.5, 13 and 1.2 uV for a row at 3.25 us. With it (``signoff sim
+  benches/crossings.toml bias_start``, commit 5b2f5e3) it reads 6.7, 7.0 and 7.1 uV, and 5.9,
+  7.3, 7.1, 2.0 and 19.4 uV at ff_hot_3v0, sf_cold_3v0, fs_hot_3v6, ss_cold_bcs and ff_hot_wcs.
+  VBNL dips about 3.3 mV when the boost ends near 0.57 us and is back before AZR ends; 19.4 uV on
+  VBNL moves COL by about 10 uV through the load and the follower, under one 16x LSB. The row
+  now starts at 0.75 us in the column and power benches, and the datasheet gives 0.75 us from
+  power-up to the first START.
 
 OTA and bias
 ------------
@@ -226,25 +241,60 @@ Comparator, shifters and phases
   (sigma 3.1 mV). A copy of the bench that walks down from a held 1x decision turned within the
   same 1 mV step at every corner, so the held state adds no hysteresis and the comparator was
   left as it was.
+- **The decision bench walked 45 strobes for a 1 mV answer.** It stepped COL by 1 mV a strobe from
+  15 to 55 mV, 25 us of held DEC and about 1.8 CPU minutes a run, 33 runs in CI. It now searches:
+  ``benches/decision_search.sv``, built by ``make rtl`` and run in d_cosim, sets the test input's
+  CDS difference one bit a strobe from 51.2 mV down to 0.1 mV, from comparator H's decision at
+  the strobe before, ten strobes and 6.4 us in all, still one strobe a clock with TIN moved 400 ns
+  ahead of it. The deck reads COL ahead of each strobe and Q 50 and 148 ns after it, prints the
+  middle of the narrowest bracket between a 16x and a 1x decision, and prints nothing if a
+  decision came late, if it saw one decision only, or if the bracket is wider than 0.25 mV. At
+  commit 7291da7 the search read 34.62 mV (tt), 35.14 (ss_cold) and 33.76 (ff_hot), with
+  brackets of 0.09 to 0.1 mV, and 27.07 to 40.39 mV over the 30 samples at tt (sigma 3.11 mV).
+  The walk on the same circuits (commit cc4bbb9, same seeds) read 34.86 mV at tt and 27.12 to
+  40.63 mV (sigma 3.14 mV): sample by sample the search reads 0.05 to 0.92 mV lower, 0.40 mV on
+  average, because the walk printed the first 1x level of a 1 mV step, the top of its bracket.
+  The 30 samples took 13.7 CPU minutes against 93.5 for the walk (both beside other runs). The
+  planted fault with swapped comparator inputs gives no threshold at the three corners (the
+  search saw one decision only).
 - **Up-shifter OUT lagged OUTB by 0.95 ns at ss_cold.** OUT came from the node that rises slowly
   through the weak cross-coupled PMOS. Both outputs now come from the fast pull-down node.
 - **Comparator offset sigma of 3.6 mV.** With an 18/1 pair the current-factor mismatch dominated at
   high overdrive. A 9/2 pair and a 4 um tail give 3.08 mV over 8 samples.
 - **ngspice reads ``>`` in ``let`` as a redirection.** Comparisons in the benches use ``gt``,
   ``lt`` and ``eq``.
-- **A runt strobe.** At the rising edge that ends CONV 12 the ``CLK ? L1 : L2`` mux shows the old L1
-  until the enable register switches, a pulse of one clock-to-output delay on CKH and CKL. The code
-  is not affected because D_12 is sampled at that edge.
-- **Lines that stay on across a state change glitch off.** A line enabled in phase 2 whose L1 rises
-  only at the next edge opens for the dead time (FA and FBO from AZC into CONV 0). The CFA top plate
-  then floats for about 10 ns. This is accepted in the first cut; the charge it moves is part of the
-  offset that the column bench measures.
+- **A runt strobe.** At the rising edge that ends CONV 12 the ``CLK ? L1 : L2`` mux of the first
+  phase generator showed the old L1 until the enable register switched, a pulse of one
+  clock-to-output delay on CKH and CKL. The code was not affected because D_12 is sampled at that
+  edge. The mux has since moved into the sequencer (below), and the strobe lines keep the previous
+  phase's enable in a latch until ST has risen.
+- **Lines that stay on across a state change glitched off.** In the first cut a line enabled in
+  phase 2 whose L1 rose only at the next edge opened for the dead time (FA and FBO from AZC into
+  CONV 0), so the CFA top plate floated for about 10 ns. Loading L1 at the falling edge removed it.
+- **The line multiplexers moved into the sequencer.** ``misca_phase`` held a mux2 on each of its 21
+  lines and a buffered select chain, about a quarter of the column's transistors and so of a column
+  run's device evaluation. Each line is now one registered output of the sequencer, the XOR of a
+  rising-edge and a falling-edge register, so a line that keeps its level across an edge toggles
+  nothing and no clock reaches a line through logic (``doc/sequencer.rst``, Switch lines). The
+  phase generator keeps the dead-time gates, the timers and the drivers. It falls from 462 to 246
+  transistors and the column from 920 to 704 (counted in the run netlists). A line now changes 1.0 ns after the edge in the column benches (the
+  d_cosim delay) and 1.39 to 4.57 ns after it in the routed sequencer, after DTB has fallen (0.22 to
+  0.46 ns over the corners and crossings). In ``phase_block`` at the three corners and the five
+  crossings, with the enables 1 ns behind CLK, a line opens 1.44 to 1.59 ns after its edge (0.46 to
+  0.98 ns with the mux), the dead time between AZO and AZX is 6.6 to 11.9 ns (7.6 to 12.5 ns), the
+  on-time and the late-enable time are unchanged to 0.01 ns, and the skew between the two
+  up-shifter outputs of a line is at most 0.01 ns. The first cut of the new strobe line let a
+  1.2 ns runt through at ff_hot when its enable fell just after ST had risen again, which reached
+  2.7 V at the comparator's clock; the latch on the previous enable removed it (largest strobe
+  glitch 0.2 mV at every corner). At tt and 0.3 V the code moved from 1451 to 1452 (error 0.05 to
+  0.59 LSB) with the lines 0.9 ns later, and a run took 23 % less CPU (two runs side by side on a
+  loaded machine, 28.2 and 21.6 CPU minutes).
 
 Sequencer
 ---------
 
 - **A d_cosim port wider than 32 bits hangs ngspice 45.** The Icarus interface holds one 32-bit
-  value a port. The wrapper splits its 57 outputs into 32 and 25 bits.
+  value a port. The wrapper splits its 40 outputs into 21 and 19 bits.
 - **Icarus 13's $countones** returned 7 for a concatenation of two bits indexed by a localparam, so
   the testbench reported conflicts while idle. The pairs are summed as integers.
 - **Outputs unknown after time 0** in the testbench: a declaration initialiser of RST_N makes no

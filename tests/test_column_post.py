@@ -80,9 +80,19 @@ def test_garbled_value_fails():
         levels(run_log(1536, drop="reset_level", extra="\nreset_level = nan(ind)x"))
 
 
-def test_missing_sample_fails():
+def test_missing_sample_fails_at_16x():
     with pytest.raises(ValueError, match="sample15"):
-        levels(run_log(1536, drop="sample15"))
+        figures(levels(run_log(1638, signal=1.48, dcds=0.02, gain16=True, drop="sample15")))
+
+
+def test_missing_first_sample_fails_at_1x():
+    with pytest.raises(ValueError, match="sample0"):
+        figures(levels(run_log(1536, drop="sample0 ")))
+
+
+def test_1x_row_that_stopped_before_its_last_samples():
+    samples = [1.2] + [1.0] * 14
+    assert figures(levels(run_log(1536, samples=samples)))["code_error_lsb"] == pytest.approx(0, abs=1e-6)
 
 
 def test_conflicting_values_fail():

@@ -25,7 +25,11 @@ save v(col) v(vddd) v(dcds_level) v(valid) v(gain16) v(code0) v(code1) v(code2) 
 * benches/column_post.py then finds VALID low and fails the run; a run that ngspice gave up on
 * keeps t_read at 20.45 us, past its end, so its code measures fail.
 stop when v(valid) > 0.8
-tran 20n 20.5u 0 2n uic
+* KLU with a 5 ns maximum step took 8 % fewer time points and 40 % less factor time than Sparse
+* with 2 ns at 0.3 V, for a code 2 LSB away. Without a cap on the step the column stalled at clock
+* edges. trtol at 7 (set xtrtol) stalled 3 runs of 4 (doc/design_notes.rst, Run time).
+option klu
+tran 20n 20.5u 0 5n uic
 let t_valid = time[length(time) - 1]
 let valid_now = v(valid)[length(time) - 1]
 let t_read = 20.45u

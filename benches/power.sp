@@ -16,7 +16,9 @@ MISCA column power: supply currents over one 16x row at 20 mV of CDS difference
 .control
 set num_threads=1
 save i(vddas) i(vddds) v(vdda_s) v(vddd_s) v(valid) v(gain16)
-tran 20n 20.5u 0 2n uic
+* the column bench's step control (benches/column.sp)
+option klu
+tran 20n 20.5u 0 5n uic
 
 * ROW AVERAGE
 * from the START edge to the end of the final comparison; VDDA carries the pixel's follower,

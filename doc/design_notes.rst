@@ -304,6 +304,72 @@ Sequencer
 - **d_cosim delay of 0.2 ns or less** warned of an output scheduled with an impossible delay at
   power-up reset. The bridge runs with 0.5 ns.
 
+Run time
+--------
+
+CI has to land inside 120 minutes on a machine that may have two cores, so the whole of
+``.ci/run`` is held under 180 CPU minutes. The clean-clone run of 23aff37 took 306: ten
+whole-column runs of 14 to 22 CPU minutes, the power bench's own whole-column run, 33 decision
+runs near 1.8 minutes each and about 25 minutes for the rest. Device evaluation is almost all of
+a column run's time (about 1,200 of 1,400 seconds in one run), so the levers cut the devices,
+the simulated time and the time points. CPU minutes below are user time of one ``ngspice`` run
+at tt, taken beside 6 to 12 other runs on the 8 cores, so they compare only within a line of
+the table; the clean-clone CI run in the README gives the absolute figures. Codes are at tt, for
+20 mV (16x), 0.3, 0.7 and 0.85 V (1x), with the constants unchanged (OFFSET_1X = -190, OFFSET_16X
+= 74, VR = 0.41066 V); the code error is against the CDS difference measured on COL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Commit
+     - Codes at tt (error in LSB)
+     - CPU of one run
+   * - none: row at 3.25 us, line multiplexers in ``misca_phase``, Sparse, 2 ns
+     - 23aff37
+     - errors 0.65, 0.11, 0.37 and 0.80 (README, clean-clone run of e7b1b87 with the same
+       circuits)
+     - 18.7 minutes at 0.3 V, alone on the machine
+   * - bias start-up boost, row at 0.75 us
+     - 85627aa
+     - 1551 (0.70), 1451 (0.05), 3372 (0.14), 4085 (0.38)
+     - 28.2 minutes at 0.3 V, beside 9 runs
+   * - line multiplexers in the sequencer's RTL
+     - 5b2f5e3
+     - 1452 (0.59) at 0.3 V; the other levels not run with this step control
+     - 21.6 minutes at 0.3 V beside the run above, 23 % less
+   * - run ends 100 ns after VALID
+     - 9bac453
+     - 1452 (0.59) at 0.3 V, the same to the last digit; 20 mV stopped at 16.56 us with a time
+       step too small
+     - 16.8 minutes at 0.3 V beside 7 runs, against 21.6 to the end of the 20.5 us
+   * - KLU with a 5 ns maximum step
+     - this revision
+     - 1551 (0.37) at 20 mV, where 9bac453 had stopped; the other levels in the README
+     - 19.7 against 22.5 minutes for the whole 20.5 us at 0.3 V, side by side: 164,115 against
+       173,825 iterations, 48,473 against 52,916 time points, factor time 81 against 136 s
+
+- **XSPICE runs every deck with trtol = 1.** ngspice prints "Reducing trtol to 1 for xspice 'A'
+  devices", so a d_cosim deck takes the time-step tolerance seven times tighter than an analog
+  one. ``set xtrtol=7`` gives the default back: at 0.3 V it cut the iterations from 173,825 to
+  122,022 (30 %) with the code within 1 LSB, but it stalled 3 runs of 4 with a time step too
+  small (at 0.7 V at 5.258 us, at 20 mV at 17.31 us, and with KLU at 0.3 V at 7.31 us). It is not
+  used. ``option itl4=100`` did not move either stall it was tried on, so they are not Newton
+  iteration limits.
+- **Where the stalls sit.** Every stall met in these runs, and the one of finding 38, lies 8.5 ns or
+  63 to 65 ns after a clock edge: the instants at which the dead-time and strobe timers' RC nodes
+  cross the threshold of the unit inverter behind them (``misca_phase``). The strobe line's latch
+  also opens there. The run at 20 mV that stopped at 16.56 us with Sparse and 2 ns ran through with
+  KLU and 5 ns (code 1551, 0.37 LSB). A copy of that run with Sparse and 2 ns but two more
+  inverters behind each timer inverter, which sharpen the edges that the XORs and the strobe
+  latch see, ran through as well (code 1550, 0.02 LSB), so the timers' slow edges are a likely
+  cause. That change is not taken here: the timers stay as they are, and the column runs with KLU
+  and 5 ns, which the sweep below ran at every level.
+- **1x runs end early.** A 1x row has its code at 12.25 us, but the bench ran every level to
+  20.5 us. The deck now stops 100 ns after VALID rises, reads the code there and measures only the
+  samples that lie inside the run. A run whose VALID never rises still runs to 20.5 us and fails
+  in ``benches/column_post.py``.
+
 Fixed code constants
 --------------------
 

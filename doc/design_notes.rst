@@ -370,6 +370,37 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   samples that lie inside the run. A run whose VALID never rises still runs to 20.5 us and fails
   in ``benches/column_post.py``.
 
+- **The sweep.** ``make sweep JOBS=6`` at commit b958681 ran the column at tt at 17 CDS
+  differences that no row names, with KLU and 5 ns. Every level ran through and took the right
+  gain. Codes against the CDS difference measured on COL (``benches/sweep.py``):
+
+  ========= ==== ===== ======== ===========
+  dcds (mV) gain code  ideal    error (LSB)
+  ========= ==== ===== ======== ===========
+  0         16   -2    0.36     2.36
+  4         16   308   310.56   2.56
+  8         16   619   620.87   1.87
+  12        16   932   931.12   0.88
+  16        16   1241  1241.30  0.30
+  25        16   1938  1939.01  1.01
+  45        1    214   217.88   3.88
+  60        1    287   290.79   3.79
+  100       1    481   484.48   3.48
+  150       1    724   725.93   1.93
+  200       1    965   967.40   2.40
+  250       1    1211  1209.72  1.28
+  400       1    1934  1933.08  0.92
+  500       1    2414  2413.52  0.48
+  600       1    2893  2891.49  1.51
+  750       1    3608  3606.69  1.31
+  800       1    3846  3845.76  0.24
+  ========= ==== ===== ======== ===========
+
+  The 1x codes from 45 to 200 mV read 2 to 4 LSB low, where the 1x offset fitted at 0.3, 0.7 and
+  0.85 V leaves the levels between them (finding 24 of the review). The 17 runs took 288 CPU
+  minutes beside other runs; a 16x run ran 31 minutes and a 1x run 12 to 14 minutes on its
+  worker.
+
 Fixed code constants
 --------------------
 

@@ -189,3 +189,45 @@ come from the runs listed in the README's results table unless a run is named.
      - The bench runs through the second residue with zero digits and refers (v2 - v1) to the
        column.
      - ``offset`` bench, 30 samples (row column_offset_sigma).
+
+Review of the signed-off column
+-------------------------------
+
+The signed-off column was read as a design review, and a second reader then worked the revised
+plan by hand. Findings 24 to 38 came from those two passes. The rows below are those that this
+revision covers; the others stay open for the revisions that build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - CI took 56 minutes on 8 cores and 306 CPU minutes, so on a two-core machine it would pass
+       the 120-minute limit of a CI run. Each column run took 14 to 22 CPU minutes.
+     - blocks landing
+     - A budget of 180 CPU minutes for the whole of ``.ci/run``: the row starts at 0.75 us behind
+       a bias start-up boost, the line multiplexers moved into the sequencer, a column run ends
+       once VALID rises, KLU with a 5 ns step, and a decision bench that searches its threshold
+       in ten strobes. No row, corner, level or sample was removed.
+     - ``.ci/run`` on a clean clone under bash's ``time`` (README, Run time).
+   * - 36
+     - The plan's CPU table was stale, and its levers did not reach 180 CPU minutes.
+     - blocks landing
+     - A table of measured costs a bench (README) and the levers measured one by one
+       (``doc/design_notes.rst``, Run time).
+     - The same clean-clone run; the design notes' table of codes and CPU a lever.
+   * - 38
+     - A whole-column run at tt below 20 mV stopped at 20.56 us in CONV with a time step too
+       small. With the new sequencer lines the 20 mV row itself stopped at 16.56 us with Sparse
+       and 2 ns.
+     - a run that cannot finish fails its row
+     - KLU with a 5 ns maximum step, which ran that row through. Every stall met lies where a
+       timer's RC node crosses its inverter's threshold; sharpening those edges ran it through
+       too, and is left for a later revision.
+     - ``make sweep``: 17 CDS differences from 0 to 0.8 V at tt (``doc/design_notes.rst``, Run
+       time); the column rows in CI.

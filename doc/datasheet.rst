@@ -138,7 +138,7 @@ repeated frames is in ``doc/test_mode.rst``.
 Results
 -------
 
-All figures of this section come from one run, the clean-clone CI run of commit e7b1b87
+All figures of this section come from one run, the clean-clone CI run of commit 87f77e6
 (``.ci/run``, ``signoff run`` of ``signoff/misca.toml`` and ``signoff/misca_core.toml``), unless
 a line names another. Each block of the column is a transistor circuit in every bench, and the
 corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C) for the analog
@@ -155,21 +155,21 @@ estimate of each switch opening with kT/C from the extracted capacitances, combi
 Figure                                          Limit        tt                 ss_cold          ff_hot
 =============================================== ============ ================== ================ ================
 Gain decision at 20 mV, 0.3 V, 0.7 V            correct      correct            correct          correct
-Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.65, 0.11, 0.37   12.3, 1.4, 3.2   13.0, 3.2, 7.8
-Code error at 0.797 V, 1x (LSB)                 8            0.80 (code 4080)
+Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.37, 0.12, 0.54   11.5, 1.3, 3.2   13.8, 3.5, 8.4
+Code error at 0.796 V, 1x (LSB)                 8            0.71 (code 4082)
 OTA gain in the loop, worst (dB)                72 min       80.1               82.8             76.4
-OTA phase margin, worst (deg)                   60 min       69.4               66.6             70.0
+OTA phase margin, worst (deg)                   60 min       69.5               66.7             70.0
 OTA excess noise factor                         1.5 max      1.314              1.316            1.311
-Settling residue, 250 ns phases (mV)            0.1 max      0.003              0.008            0.024
-Dark noise at 16x (uVrms)                       120 max      94.0               82.9             107.9
-Dark noise at 1x (uVrms)                        450 max      325.5              290.4            371.3
-Gain decision threshold (mV)                    20 to 50     34.9               35.6             34.4
-Decision threshold, 30 samples (mV)             20 to 50     29.0 to 41.6
+Settling residue, 250 ns phases (mV)            0.1 max      0.006              0.010            0.028
+Dark noise at 16x (uVrms)                       120 max      93.9               82.8             107.7
+Dark noise at 1x (uVrms)                        450 max      324.6              289.6            370.1
+Gain decision threshold (mV)                    20 to 50     34.6               35.1             33.8
+Decision threshold, 30 samples (mV)             20 to 50     27.1 to 40.4
 Column offset sigma, 30 samples (mV)            0.5 max      0.133
-Column power, 16x row (uW)                      420 max      253.7
+Column power, 16x row (uW)                      420 max      260.5
 =============================================== ============ ================== ================ ================
 
-The power is 226.7 uW of analog supply over a 16x row, 9.2 uW of the phase generator and 17.8 uW
+The power is 226.8 uW of analog supply over a 16x row, 8.4 uW of the phase generator and 25.3 uW
 of the sequencer's share from the flow's power report at 2 MHz. The mean column offset is
 -39.9 mV, the 1x pedestal referred to the column, which ``OFFSET_1X`` removes. The 16x noise
 misses the stretch goal of 60 uVrms at every corner.

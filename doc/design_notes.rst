@@ -344,11 +344,20 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
        step too small
      - 16.8 minutes at 0.3 V beside 7 runs, against 21.6 to the end of the 20.5 us
    * - KLU with a 5 ns maximum step
-     - this revision
+     - b958681
      - 1551 (0.37) at 20 mV, where 9bac453 had stopped; the other levels in the README
      - 19.7 against 22.5 minutes for the whole 20.5 us at 0.3 V, side by side: 164,115 against
        173,825 iterations, 48,473 against 52,916 time points, factor time 81 against 136 s
 
+- **Where CI stands.** The clean-clone CI run of 87f77e6 (all of these levers) took 285 CPU
+  minutes against 306 for 23aff37, above the aim of 180: the ten column runs took 168 minutes (21
+  to 22 at 16x, 13 to 15 at 1x, on a fully loaded machine) and the power bench 19, while the
+  decision bench fell from about 60 to 16 minutes (README, Run time). The codes there at tt are
+  1551 (0.37 LSB), 1450 (0.12), 3367 (0.54) and 4082 (0.71). The levers measured here cut a 1x
+  run by about half and a 16x run by about a third, not the 40 % of every run that the aim needs.
+  The next ones on the list: the timers' edges sharpened, which may then let trtol go back to 7
+  (30 % fewer iterations in the one run that ran through), and a smaller netlist for the
+  up-shifters' 264 transistors.
 - **XSPICE runs every deck with trtol = 1.** ngspice prints "Reducing trtol to 1 for xspice 'A'
   devices", so a d_cosim deck takes the time-step tolerance seven times tighter than an analog
   one. ``set xtrtol=7`` gives the default back: at 0.3 V it cut the iterations from 173,825 to

@@ -214,13 +214,17 @@ revision covers; the others stay open for the revisions that build them.
        a bias start-up boost, the line multiplexers moved into the sequencer, a column run ends
        once VALID rises, KLU with a 5 ns step, and a decision bench that searches its threshold
        in ten strobes. No row, corner, level or sample was removed.
-     - ``.ci/run`` on a clean clone under bash's ``time`` (README, Run time).
+     - ``.ci/run`` on a clean clone under bash's ``time`` (README, Run time): 285 CPU minutes
+       and 61 minutes on 8 cores at commit 87f77e6, against 306 and 56. The aim of 180 is not
+       reached, so the run would still take about 143 minutes on two cores. The pinned two-core
+       run was not made.
    * - 36
      - The plan's CPU table was stale, and its levers did not reach 180 CPU minutes.
      - blocks landing
      - A table of measured costs a bench (README) and the levers measured one by one
        (``doc/design_notes.rst``, Run time).
-     - The same clean-clone run; the design notes' table of codes and CPU a lever.
+     - The same clean-clone run, with the CPU of each bench in the README; the design notes'
+       table of codes and CPU a lever. Still open: the levers reach 285, not 180.
    * - 38
      - A whole-column run at tt below 20 mV stopped at 20.56 us in CONV with a time step too
        small. With the new sequencer lines the 20 mV row itself stopped at 16.56 us with Sparse
@@ -229,5 +233,6 @@ revision covers; the others stay open for the revisions that build them.
      - KLU with a 5 ns maximum step, which ran that row through. Every stall met lies where a
        timer's RC node crosses its inverter's threshold; sharpening those edges ran it through
        too, and is left for a later revision.
-     - ``make sweep``: 17 CDS differences from 0 to 0.8 V at tt (``doc/design_notes.rst``, Run
-       time); the column rows in CI.
+     - ``make sweep`` at b958681: 17 CDS differences from 0 to 0.8 V at tt, every one converted
+       with the right gain, errors 0.24 to 3.88 LSB (``doc/design_notes.rst``, Run time); the ten
+       column runs and the power run of the CI run of 87f77e6 ran through.

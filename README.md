@@ -24,10 +24,12 @@ which runs inside the column benches through d_cosim on Icarus Verilog.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit e7b1b87: `.ci/run` in a fresh clone
-(8 cores, env -i, empty HOME, CI=true), which ran the whole of `signoff run signoff/misca.toml`
-and `signoff run signoff/misca_core.toml` and ended with exit 0 and SIGNOFF PASS on both, in
-3349 s (56 minutes). The integrator core's two leaves, `misca_ota` and `misca_capsw`, are drawn
+The figures below come from the clean-clone CI run of commit 87f77e6: `.ci/run` in a fresh clone
+(8 cores, env -i, empty HOME, CI=true) under bash's `time`, which ran the whole of
+`signoff run signoff/misca.toml` and `signoff run signoff/misca_core.toml` and ended with exit 0
+and SIGNOFF PASS on both, in 3650 s (61 minutes) and 285 CPU minutes. The clone sat outside the
+project's folder, so signoff found no `../shared/lock` and its lock check was N/A in that run.
+The integrator core's two leaves, `misca_ota` and `misca_capsw`, are drawn
 (`layout/misca_core.py`) and simulated extracted (capacitance only) in every bench that holds
 the core. The swing bench has no core and is schematic, as are all other blocks in every bench,
 with estimated wire loads. The model rows come from the Python model, whose parameters the model
@@ -38,41 +40,68 @@ the row with the averaging by `benches/noise.py`, because ngspice has no periodi
 | Row | Bench | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Gain decision at 20 mV, 0.3 V, 0.7 V | column | extracted core | correct | correct | correct | correct | met |
-| Code error, typical (20 mV, 0.3 V, 0.7 V) | column | extracted core | 8 LSB | 0.65, 0.11, 0.37 | | | met |
-| Code error, every corner (20 mV, 0.3 V, 0.7 V) | column | extracted core | 20 LSB | 0.65, 0.11, 0.37 | 12.3, 1.4, 3.2 | 13.0, 3.2, 7.8 | met |
-| Code error near full scale (own row, 0.797 V at 1x) | column | extracted core | 8 LSB | 0.80 (code 4080) | | | met |
+| Code error, typical (20 mV, 0.3 V, 0.7 V) | column | extracted core | 8 LSB | 0.37, 0.12, 0.54 | | | met |
+| Code error, every corner (20 mV, 0.3 V, 0.7 V) | column | extracted core | 20 LSB | 0.37, 0.12, 0.54 | 11.5, 1.3, 3.2 | 13.8, 3.5, 8.4 | met |
+| Code error near full scale (own row, 0.796 V at 1x) | column | extracted core | 8 LSB | 0.71 (code 4082) | | | met |
 | Column swing | swing | schematic | at least 1.0 V | 1.27 V | 1.22 V | 1.31 V | met |
 | OTA gain in the loop, worst configuration | core_loop | extracted core | at least 72 dB | 80.1 dB | 82.8 dB | 76.4 dB | met |
-| OTA phase margin, worst configuration | core_loop | extracted core | at least 60 deg | 69.4 | 66.6 | 70.0 | met |
+| OTA phase margin, worst configuration | core_loop | extracted core | at least 60 deg | 69.5 | 66.7 | 70.0 | met |
 | OTA excess noise factor (own row) | core_loop | extracted core | at most 1.5 | 1.314 | 1.316 | 1.311 | met |
-| Settling residue, 250 ns phases | core_settle | extracted core | at most 0.1 mV | 0.003 mV | 0.008 mV | 0.024 mV | met |
-| Dark noise at 16x | noise | extracted core | at most 120 uVrms | 94.0 | 82.9 | 107.9 | met |
-| Dark noise at 1x | noise | extracted core | at most 450 uVrms | 325.5 | 290.4 | 371.3 | met |
-| Dark noise at 16x, stretch | noise | extracted core | at most 60 uVrms | 94.0 | 82.9 | 107.9 | printed, unmet |
-| Gain decision threshold | decision | extracted core | 20 to 50 mV | 34.9 mV | 35.6 mV | 34.4 mV | met |
-| Decision threshold, 30 mismatch samples | decision | extracted core | 20 to 50 mV | 29.0 to 41.6 mV | | | met |
-| Column offset sigma, 30 samples | offset | extracted core | at most 0.5 mV | 0.133 mV (mean -39.9 mV, the 1x pedestal) | | | met |
-| Model INL, fixed-seed capacitor mismatch | model | model | within 1.56 mV | 0.45 mV | 0.44 mV | 0.51 mV | met |
-| Model INL, stretch | model | model | within 0.391 mV | 0.45 mV | 0.44 mV | 0.51 mV | printed, unmet |
-| Model 16x noise against the transistor estimate | model | model | within 15 % | 6.7 % | 7.0 % | 6.6 % | met |
-| Column power, 16x row (analog, phase generator, sequencer) | power | extracted core | at most 420 uW | 253.7 uW (226.7 + 9.2 + 17.8) | | | met |
-| Sequencer testbench failures | logic | RTL | 0 | 0 (38 cases) | | | met |
+| Settling residue, 250 ns phases | core_settle | extracted core | at most 0.1 mV | 0.006 mV | 0.010 mV | 0.028 mV | met |
+| Dark noise at 16x | noise | extracted core | at most 120 uVrms | 93.9 | 82.8 | 107.7 | met |
+| Dark noise at 1x | noise | extracted core | at most 450 uVrms | 324.6 | 289.6 | 370.1 | met |
+| Dark noise at 16x, stretch | noise | extracted core | at most 60 uVrms | 93.9 | 82.8 | 107.7 | printed, unmet |
+| Gain decision threshold | decision | extracted core | 20 to 50 mV | 34.6 mV | 35.1 mV | 33.8 mV | met |
+| Decision threshold, 30 mismatch samples | decision | extracted core | 20 to 50 mV | 27.1 to 40.4 mV | | | met |
+| Column offset sigma, 30 samples | offset | extracted core | at most 0.5 mV | 0.133 mV | | | met |
+| Model INL, fixed-seed capacitor mismatch | model | model | within 1.56 mV | 0.45 mV | 0.43 mV | 0.51 mV | met |
+| Model INL, stretch | model | model | within 0.391 mV | 0.45 mV | 0.43 mV | 0.51 mV | printed, unmet |
+| Model 16x noise against the transistor estimate | model | model | within 15 % | 6.8 % | 7.2 % | 6.8 % | met |
+| Column power, 16x row (analog, phase generator, sequencer) | power | extracted core | at most 420 uW | 260.5 uW (226.8 + 8.4 + 25.3) | | | met |
+| Sequencer testbench failures | logic | RTL | 0 | 0 (39 cases) | | | met |
 | Outputs unknown after reset | logic | RTL | 0 | 0 | | | met |
 | Routing violations, stock flow | flow | routed | 0 | 0 | | | met |
-| Setup slack, slow and fast, 5 % derate | flow | routed | at least 0 | 238.7 ns | | | met |
-| Hold slack, slow and fast, 5 % derate | flow | routed | at least 0 | 0.105 ns | | | met |
+| Setup slack, slow and fast, 5 % derate | flow | routed | at least 0 | 240.8 ns | | | met |
+| Hold slack, slow and fast, 5 % derate | flow | routed | at least 0 | 0.103 ns | | | met |
 | DRC errors, LVS (misca_core.toml) | drc, lvs | layout | 0, match | 0, match for both leaves | | | met |
-| Settling residue on the drawn core alone (misca_core.toml) | core_settle | extracted core | at most 0.1 mV | 0.003 mV | 0.008 mV | 0.024 mV | met |
+| Settling residue on the drawn core alone (misca_core.toml) | core_settle | extracted core | at most 0.1 mV | 0.006 mV | 0.010 mV | 0.028 mV | met |
 
 Every planted fault was caught (three in `misca.toml`, one in `misca_core.toml`). The code is
 corrected by fixed constants taken once from the typical extracted core: VR = 0.41066 V in the
 bench references, and offsets of -190 LSB at 1x (which also adds back the 1x pedestal) and 74 LSB
-at 16x in the sequencer (`doc/design_notes.rst`). The flow bench runs once, so its figures stand
-in the tt column. The crossings of the supply, temperature and process ranges are in
-`doc/crossings.rst`. The OTA gain at ff, 3.0 V and 85 C (71.93 dB against 72 dB, a crossing
-outside CI) and the two unmet stretch rows stand in `signoff/pending` with their reasons. CI runs near 55 minutes on 8 cores,
-above the 30-minute aim, because each whole-column run takes about 20 CPU minutes with the 2 ns
-step that d_cosim needs. The datasheet is `doc/datasheet.rst`.
+at 16x in the sequencer (`doc/design_notes.rst`). They were not taken again for this revision,
+whose row starts at 0.75 us and whose switch lines come from the sequencer's registers, so the
+codes moved a little (the design notes' Run time section has them lever by lever). The flow
+bench runs once, so its figures stand in the tt column. The crossings of the supply, temperature
+and process ranges are in `doc/crossings.rst`. The OTA gain at ff, 3.0 V and 85 C (71.93 dB
+against 72 dB, a crossing outside CI) and the two unmet stretch rows stand in `signoff/pending`
+with their reasons. The datasheet is `doc/datasheet.rst`.
+
+## Run time
+
+CI must land inside 120 minutes on a machine that may have two cores, so the aim is a whole
+`.ci/run` under 180 CPU minutes. It is not reached yet: the clean-clone run of 87f77e6 above took
+283.9 minutes of user and 1.4 of system time (bash's `time`), against 306 for commit 23aff37, and
+so about 143 minutes or more on two cores. CPU a bench, from the file times of each run folder of
+that run (one thread a run, eight runs on the eight cores, so a folder's wall time is its run's
+CPU time):
+
+| Bench | Runs | CPU each | CPU total |
+|---|---|---|---|
+| column | 3 levels x 3 corners + 0.85 V at tt | 21 to 22 min at 16x, 13 to 15 min at 1x | 168 min |
+| power | one 16x row, a whole-column run | 19 min | 19 min |
+| core_loop | 3 corners | 7 min | 21 min |
+| decision | 3 corners + 30 samples | 0.5 min | 16 min |
+| offset | 30 samples | 0.4 min | 13 min |
+| planted faults | the decision fault's 3 corners, the model fault, the logic fault | | 9 min |
+| core_settle | 3 corners in each configuration | 1.4 to 1.8 min | 10 min |
+| noise, model, swing, logic, flow, layout, DRC, LVS, pytest | 1 or 3 each | | about 28 min (the rest of the total) |
+
+The whole-column runs are two thirds of it. The levers taken (a row at 0.75 us behind a bias
+start-up boost, the line multiplexers in the sequencer's RTL, a run that ends once VALID rises,
+KLU with a 5 ns step, a decision bench that searches in ten strobes) and those that failed are
+in `doc/design_notes.rst` (Run time), with the codes before and after each. `make sweep` runs the
+column at 17 CDS differences that no row names (outside CI, about 290 CPU minutes).
 
 ## Use
 
@@ -85,7 +114,7 @@ make test
 
 `make setup` installs the Python packages of `requirements.txt`. `make test` builds the sequencer
 for d_cosim, draws the core's two leaves (`make layout`), takes the sequencer through the stock
-OpenROAD flow (`make flow`, about 2.5 minutes on two cores), runs the Python tests and then
+OpenROAD flow (`make flow`, about 7 minutes on two cores), runs the Python tests and then
 `signoff run` on `signoff/misca.toml` (the column, kind models) and `signoff/misca_core.toml` (the
 drawn core, kind analog: DRC, LVS, extraction and its settling row). While designing, one bench
 runs at one corner with `make sim BENCH=column CORNER=tt`, and `make crossings` runs the short

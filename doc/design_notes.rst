@@ -353,8 +353,10 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   minutes against 306 for 23aff37, above the aim of 180: the ten column runs took 168 minutes (21
   to 22 at 16x, 13 to 15 at 1x, on a fully loaded machine) and the power bench 19, while the
   decision bench fell from about 60 to 16 minutes (README, Run time). The codes there at tt are
-  1551 (0.37 LSB), 1450 (0.12), 3367 (0.54) and 4082 (0.71). The levers measured here cut a 1x
-  run by about half and a 16x run by about a third, not the 40 % of every run that the aim needs.
+  1551 (0.37 LSB), 1450 (0.12), 3367 (0.54) and 4082 (0.71). The side-by-side ratios of the
+  table (0.89 for the boost from the 130 s that the wait before 3.25 us cost, 0.77, 0.78 at 1x
+  and 0.875) multiply to about 0.47 of a 1x run and 0.60 of a 16x run. The run of 23aff37 came
+  from another machine, so the two clean-clone totals do not compare one to one.
   The next ones on the list: the timers' edges sharpened, which may then let trtol go back to 7
   (30 % fewer iterations in the one run that ran through), and a smaller netlist for the
   up-shifters' 264 transistors.

@@ -357,10 +357,10 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   table (0.89 for the boost from the 130 s that the wait before 3.25 us cost, 0.77, 0.78 at 1x
   and 0.875) multiply to about 0.47 of a 1x run and 0.60 of a 16x run. The run of 23aff37 came
   from another machine, so the two clean-clone totals do not compare one to one.
-  Copies of the CI's tt runs at 0.3 and 0.7 V with the timers sharpened (two more inverters
-  behind each timer inverter) and trtol at 7 still stalled, 62 ns after an edge at 6.31 and
-  7.81 us with KLU and 5 ns, and at 0.30 and 11.81 us with Sparse and 2 ns, so sharper timer
-  edges do not make trtol 7 usable. The next levers are in the work per run: a cheaper
+  Copies of the CI's tt runs with the timers sharpened (two more inverters behind each timer
+  inverter) and trtol at 7 still stalled 52 to 62 ns after an edge: at 6.31 us (0.3 V) and
+  7.81 us (0.7 V) with KLU and 5 ns, and at 0.30 us (20 mV) and 11.81 us (0.7 V) with Sparse and
+  2 ns. Sharper timer edges do not make trtol 7 usable. The next levers are in the work per run: a cheaper
   up-shifter (264 of the column's 704 transistors) and fewer devices switching at every edge.
 - **XSPICE runs every deck with trtol = 1.** ngspice prints "Reducing trtol to 1 for xspice 'A'
   devices", so a d_cosim deck takes the time-step tolerance seven times tighter than an analog

@@ -183,9 +183,10 @@ Noise
   the copy's charge stays on its own side. A first try that switched extra gates onto VBP held
   the bias off, and a switch in the line's own diode moved tens of mV onto VBNL as it opened.
   ``benches/bias_start.sp`` prints the drift of VBNL from the end of AZR to the last 16x sample
-  of a row that starts at 0.75 us. Without the boost it read 5445, 14736 and 2266 uV (tt,
-  ss_cold, ff_hot), and 3.5, 13 and 1.2 uV for a row at 3.25 us. With it (``signoff sim
-  benches/crossings.toml bias_start``, commit 5b2f5e3) it reads 6.7, 7.0 and 7.1 uV, and 5.9,
+  of a row that starts at 0.75 us (schematic). Without the boost, on a copy of the bench at
+  85627aa with the start-up path removed, it read 5445, 14736 and 2266 uV (tt, ss_cold, ff_hot),
+  and 3.5, 13 and 1.2 uV for a row at 3.25 us. With it (``signoff sim benches/crossings.toml
+  bias_start``, commit 5b2f5e3) it reads 6.7, 7.0 and 7.1 uV, and 5.9,
   7.3, 7.1, 2.0 and 19.4 uV at ff_hot_3v0, sf_cold_3v0, fs_hot_3v6, ss_cold_bcs and ff_hot_wcs.
   VBNL dips about 3.3 mV when the boost ends near 0.57 us and is back before AZR ends; 19.4 uV on
   VBNL moves COL by about 10 uV through the load and the follower, under one 16x LSB. The row
@@ -279,8 +280,9 @@ Comparator, shifters and phases
   phase generator keeps the dead-time gates, the timers and the drivers. It falls from 462 to 246
   transistors and the column from 920 to 704 (counted in the run netlists). A line now changes 1.0 ns after the edge in the column benches (the
   d_cosim delay) and 1.39 to 4.57 ns after it in the routed sequencer, after DTB has fallen (0.22 to
-  0.46 ns over the corners and crossings). In ``phase_block`` at the three corners and the five
-  crossings, with the enables 1 ns behind CLK, a line opens 1.44 to 1.59 ns after its edge (0.46 to
+  0.46 ns over the corners and crossings). In ``phase_block`` (``signoff sim
+  benches/crossings.toml phase_block``, schematic, commit 5b2f5e3 against cc4bbb9) at the three
+  corners and the five crossings, with the enables 1 ns behind CLK, a line opens 1.44 to 1.59 ns after its edge (0.46 to
   0.98 ns with the mux), the dead time between AZO and AZX is 6.6 to 11.9 ns (7.6 to 12.5 ns), the
   on-time and the late-enable time are unchanged to 0.01 ns, and the skew between the two
   up-shifter outputs of a line is at most 0.01 ns. The first cut of the new strobe line let a

@@ -183,8 +183,8 @@ Noise
   the copy's charge stays on its own side. A first try that switched extra gates onto VBP held
   the bias off, and a switch in the line's own diode moved tens of mV onto VBNL as it opened.
   ``benches/bias_start.sp`` prints the drift of VBNL from the end of AZR to the last 16x sample
-  of a row that starts at 0.75 us (schematic). Without the boost, on a copy of the bench at
-  85627aa with the start-up path removed, it read 5445, 14736 and 2266 uV (tt, ss_cold, ff_hot),
+  of a row that starts at 0.75 us (schematic). Without the boost, on the bias of 23aff37
+  before the start-up path, it read 5445, 14736 and 2266 uV (tt, ss_cold, ff_hot),
   and 3.5, 13 and 1.2 uV for a row at 3.25 us. With it (``signoff sim benches/crossings.toml
   bias_start``, commit 5b2f5e3) it reads 6.7, 7.0 and 7.1 uV, and 5.9,
   7.3, 7.1, 2.0 and 19.4 uV at ff_hot_3v0, sf_cold_3v0, fs_hot_3v6, ss_cold_bcs and ff_hot_wcs.

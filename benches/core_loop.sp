@@ -163,7 +163,9 @@ CNFO outn 0 1
 * STARTING LEVELS
 * At ff_hot the operating point of the seven loops needs more than the default 100 Newton
 * iterations. Without them ngspice fell back to a transient op, which the servos never let settle.
-.option itl1=1000
+* The direct Newton attempt ran all 1000 at tt and then gave way to gmin stepping, which found the
+* point; noopiter goes to gmin stepping at once and saves about half of each operating point.
+.option itl1=1000 noopiter
 * The seven copies leave plates and inner gate nodes that only capacitors reach, and without a path
 * to ground the operating point fails at ss_cold and never finishes at tt. 1 TOhm on every node gives
 * them one; the servos hold G and X against its leak, and at the analysed frequencies it is open.
@@ -210,9 +212,12 @@ if abs(v(xamp.xcapsw.x) - 1.5) gt 0.01 or abs(v(xsamp.xcapsw.x) - 1.5) gt 0.01
 end
 
 * VOLTAGE INJECTION
+* Each sweep repeats the operating point, so the noise factor's two excitations ride on the two
+* sweeps: its OTA shares only the ideal VDD and ground with the loops, and it is read at 100 Hz.
 foreach c azr azc dec inta intb amp samp
   alter vinj$c acmag = 1
 end
+alter vnfp acmag = 1
 ac dec 40 10 1g
 
 * CURRENT INJECTION
@@ -220,6 +225,8 @@ foreach c azr azc dec inta intb amp samp
   alter vinj$c acmag = 0
   alter iinj$c acmag = 1
 end
+alter vnfp acmag = 0
+alter vnfn acmag = 1
 ac dec 40 10 1g
 
 * LOOP GAIN
@@ -275,15 +282,21 @@ else
 end
 
 * EXCESS NOISE FACTOR
-alter vnfp acmag = 1
-ac lin 1 100 100
-alter vnfp acmag = 0
-alter vnfn acmag = 1
-ac lin 1 100 100
-alter vnfn acmag = 0
-let vp_mir = real(ac3.v(xotan.mir))
-let vp_tail = real(ac3.v(xotan.tail))
-let vn_mir = real(v(xotan.mir))
+* The first sweep (ac1) carries the excitation on VPI, the second (ac2) the one on VBN.
+* A failed meas keeps its old value, so each starts from one that the check below refuses.
+setplot ac1
+let vp_mir = 1
+let vp_tail = -1
+let re_mir = real(v(xotan.mir))
+let re_tail = real(v(xotan.tail))
+meas ac vp_mir find re_mir at=100
+meas ac vp_tail find re_tail at=100
+setplot ac2
+let vn_mir = 1
+let re_mir = real(v(xotan.mir))
+meas ac vn_mir find re_mir at=100
+let vp_mir = ac1.vp_mir
+let vp_tail = ac1.vp_tail
 set nffail = 0
 if vp_mir gt 0 or vn_mir gt 0 or vp_tail lt 0 or vp_tail gt 1
   set nffail = 1

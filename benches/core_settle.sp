@@ -26,7 +26,7 @@ XCMPL out vcm ckl ql qlb vdda 0 misca_cmp
 .control
 set num_threads=1
 save v(out) v(col)
-tran 1n 27u
+tran 5n 27u
 meas tran int_b_end find v(out) at=3.25u
 meas tran int_b_final find v(out) at=4.95u
 let int_b_mv = 1000 * abs(int_b_end - int_b_final)

@@ -30,7 +30,7 @@ XCMPL out vrefl ck ql qlb vdda 0 misca_cmp
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 1n 6u
+tran 5n 6u
 let vres = v(out) - v(vcm)
 meas tran residue1 find vres at=5.49u
 meas tran residue2 find vres at=5.99u

@@ -304,7 +304,7 @@ XCMPL out vcm ckl ql qlb vdda 0 misca_cmp
 .control
 set num_threads=1
 save v(out) v(vcm) v(col) v(xcore.xcapsw.x)
-tran 1n {stop:.4f}u
+tran 5n {stop:.4f}u
 set wr_singlescale
 set wr_vecnames
 wrdata {folder}/model_steps.txt v(out) v(vcm) v(col) v(xcore.xcapsw.x)

@@ -20,6 +20,7 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(MISCA_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL    = $(MISCA_ROOT)/flow/fastroute.tcl
+export IO_CONSTRAINTS   = $(MISCA_ROOT)/flow/io.tcl
 
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN      = 0.1

@@ -350,6 +350,12 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
      - 1551 (0.37) at 20 mV, where 9bac453 had stopped; the other levels in the README
      - 19.7 against 22.5 minutes for the whole 20.5 us at 0.3 V, side by side: 164,115 against
        173,825 iterations, 48,473 against 52,916 time points, factor time 81 against 136 s
+   * - strobes end with the dead time (strobe timer removed), one clock inverter
+     - 713efd8
+     - 1549 (0.34), 1450 (0.26), 3367 (0.60), 4077 (0.92)
+     - 663 against 899 s at 0.3 V and 1005 against 1352 s at 20 mV (0.74), the four tt runs
+       beside three others against the CI run of 87f77e6; 17,196 against 23,368 iterations over
+       the first 4 us of the 0.3 V run
 
 - **Where CI stands.** The clean-clone CI run of 87f77e6 (all of these levers) took 285 CPU
   minutes against 306 for 23aff37, above the aim of 180: the ten column runs took 168 minutes (21
@@ -380,6 +386,58 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   latch see, ran through as well (code 1550, 0.02 LSB), so the timers' slow edges are a likely
   cause. That change is not taken here: the timers stay as they are, and the column runs with KLU
   and 5 ns, which the sweep below ran at every level.
+- **Where a half-period's time points go.** A copy of the CI's tt run at 0.3 V (commit 87f77e6)
+  run to 4 us with its time points written out: about 272 accepted points in each 250 ns
+  half-period of the INT rows, where the 5 ns cap alone would take 50. About 90 lay in the first
+  2 ns after an edge, in steps of 4 to 20 ps while the clock buffers, the dead-time XOR, the DTB
+  driver and the strobe latches of ``misca_phase`` switched one after another, 54 at the end of
+  the dead time (8 to 15 ns) and 54 where the strobe timer's RC node crossed its inverter (60 to
+  70 ns). 27 % of all time points were rejected by the truncation-error test (itl4 at 5 or 20 left
+  every count the same, so none was a Newton limit). A whole 1x run of 713efd8 at 0.3 V has
+  22,721 accepted and 8,545 rejected points and 101,566 iterations; the twelve CONV steps take
+  about 1,200 points a clock against about 410 in INT, because in the sample phase the two
+  comparators decide 2 to 5 ns after the edge (about 250 points) and reset with the dead time.
+- **What the timers cost.** Copies of that 4 us run with ideal pulses for DTB took 13 % fewer
+  iterations, for ST 17 %, for both 37 %. An ideal comparator in place of each timer's slow
+  inverter changed nothing, two more inverters behind each (sharper edges) cost 11 % more, and a
+  Schmitt trigger in place of each timer inverter stalled at 2.26 us. The cost is in the gates
+  that switch one after another once a threshold is crossed, not in the slow crossing itself.
+- **Strobes end with the dead time.** The strobe timer (105 kOhm and 1 pF) ended the strobes 63 to
+  65 ns after their edge, to keep the comparators' reset kick away from the phase end (Row steps
+  above). The dead time ends them earlier still, while every switch is open and OUT holds, and
+  leaves the kick the whole phase to settle. ``phase_block`` (``signoff sim benches/crossings.toml``,
+  schematic, the three corners and the five crossings, commit 713efd8): strobes 6.4 to 12.1 ns
+  wide, no runt above 0.7 mV, the dead time 6.6 to 12.0 ns as before. ``cmp_block`` (now a block
+  bench of the crossings, same eight corners): a decision 2.0 to 2.6 ns after the strobe at 1 mV
+  and up to 4.1 ns at 10 mV with the common mode at 1.1 V. In the routed sequencer the enables
+  come 1.39 to 4.57 ns after the edge (``doc/sequencer.rst``), which leaves about 5 ns at the fast
+  corner, still above the slowest decision. The decision bench's strobe follows the column's
+  (8.5 ns at tt); its threshold reads 34.72, 35.14 and 33.76 mV at tt, ss_cold and ff_hot against
+  34.62, 35.14 and 33.76 mV. Over the first 4 us the change took 19 % fewer iterations.
+- **One clock inverter.** The dead-time XOR takes either polarity of CLK, so the second clock
+  inverter went: 9 % fewer iterations again. With no clock inverter at all the count stayed the
+  same (17,096 against 17,196), so one stays, for a light load on CLK.
+- **Step controls tried and left.** On the same 4 us: reltol 2e-4 and 5e-4 took 15 and 25 %
+  fewer iterations, xtrtol 2 and 3 took 14 and 18 %, a 10 ns cap 2.5 % fewer and a 3 ns cap 4 %
+  more; maxord 3, bypass, itl4, a 0.2 ns CLK edge and 100 ps bridge edges changed nothing, and
+  trapezoidal integration stalled at 1.0 us. A supply ramp of 30 ns in place of 100 ns took 15 %
+  fewer iterations over the first 300 ns only. ``chgtol`` sets the floor of the charge
+  tolerance; with reltol 1e-4 the default of 1e-14 C asks every device's charge for 1e-18 C a
+  step. At 1e-12 C a copy of the 0.85 V run took 57 % fewer iterations to 6 us with a 3 ns cap
+  and 3e-13 C 45 % with 5 ns, but over the ten CI levels and corners 1e-12 C stalled with a time
+  step too small in 4 of 6 runs with 5 ns and in 4 of the 5 that ended with 3 ns, 3e-13 C in the
+  first 3 that ended, and 1e-12 C with a 1e14 Ohm shunt on every node still in 11 of the 15 that
+  ended, during the supply ramp and at the ends of dead times. Each stall is a Newton failure
+  that cutting the step down to its minimum does not mend. None of these is taken: the
+  tolerances stay those of the configuration.
+- **Bench levers.** ``core_loop`` ran each operating point's direct Newton attempt through all
+  1000 iterations of itl1 (26 s at tt) before gmin stepping found it, and did five operating
+  points; with ``noopiter`` and the noise factor's two excitations on the two loop-gain sweeps it
+  does three, in 77 s a corner against 420 s in the CI run of 87f77e6, every figure the same to
+  the printed digit. ``offset``, ``core_settle`` and the model's steps run asked ``tran 1n``,
+  which caps the step at 1 ns; they now take the column's 5 ns: offset sigma 0.1333 against
+  0.1334 mV, settling residues within 3 uV, model INL 0.4531 against 0.4528 mV at tt, 11 against
+  24 s an offset sample and 139 against 245 s a model corner.
 - **1x runs end early.** A 1x row has its code at 12.25 us, but the bench ran every level to
   20.5 us. The deck now stops 100 ns after VALID rises, reads the code there and measures only the
   samples that lie inside the run. A run whose VALID never rises still runs to 20.5 us and fails

@@ -251,13 +251,16 @@ counted. The simulation stops if the netlist and the RTL differ at any clock edg
 Figure             Result             Run
 ================== ================== ========================================
 route_violations   0                  ``make flow``, then ``benches/flow.sh``
-setup_slack_ns     240.84 (slow)      same; 243.14 at fast
-hold_slack_ns      0.103 (fast)       same; 0.316 at slow
-logic_uw           25.3               same; typical corner, one 16x row at 2 MHz
-cells              892, 14165 um2     ``6_report.log``, without fill cells
+setup_slack_ns     240.90 (slow)      same; 243.16 at fast
+hold_slack_ns      0.104 (fast)       same; 0.319 at slow
+logic_uw           25.2               same; typical corner, one 16x row at 2 MHz
+cells              890, 14132 um2     ``6_report.log``, without fill cells
 ================== ================== ========================================
 
 The die is 213.0 um square at 35 % core utilization. The worst setup path is the recovery
 check of RST_N at a falling-edge register, and the worst hold path runs from a rising-edge
-line register through its delay cells to its output port (SA_EN). The two line registers
-and the hold buffers take the cells from 665 to 892 and the power from 17.5 to 25.3 uW.
+line register through its delay cells to its output port (AZX_EN). The two line registers
+and the hold buffers take the cells from 665 to 890 and the power from 17.5 to 25.2 uW.
+The CLK pin sits on the bottom edge (``flow/io.tcl``): on the right edge, where the pin placer
+put it, it met a VDD via stack of the power grid on Metal3, and detailed routing took about 25
+iterations to clear that one spacing violation; on the bottom edge it finishes after 3.

@@ -416,7 +416,9 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   34.62, 35.14 and 33.76 mV. Over the first 4 us the change took 19 % fewer iterations.
 - **One clock inverter.** The dead-time XOR takes either polarity of CLK, so the second clock
   inverter went: 9 % fewer iterations again. With no clock inverter at all the count stayed the
-  same (17,096 against 17,196), so one stays, for a light load on CLK.
+  same (17,096 against 17,196), so one stays, for a light load on CLK. With both changes
+  ``misca_phase`` has 230 transistors (246 before) and the column 688 (704), counted in the run
+  netlists, and the die loses the strobe timer's 200 um resistor and 1 pF capacitor.
 - **Step controls tried and left.** On the same 4 us: reltol 2e-4 and 5e-4 took 15 and 25 %
   fewer iterations, xtrtol 2 and 3 took 14 and 18 %, a 10 ns cap 2.5 % fewer and a 3 ns cap 4 %
   more; maxord 3, bypass, itl4, a 0.2 ns CLK edge and 100 ps bridge edges changed nothing, and

@@ -445,36 +445,40 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   samples that lie inside the run. A run whose VALID never rises still runs to 20.5 us and fails
   in ``benches/column_post.py``.
 
-- **The sweep.** ``make sweep JOBS=6`` at commit b958681 ran the column at tt at 17 CDS
-  differences that no row names, with KLU and 5 ns. Every level ran through and took the right
-  gain. Codes against the CDS difference measured on COL (``benches/sweep.py``):
+- **The sweep.** ``make sweep JOBS=5`` at commit 7689bdd (the circuits of 713efd8: strobes
+  that end with the dead time, one clock inverter) ran the column at tt at 17 CDS differences
+  that no row names, with KLU and 5 ns. Every level ran through and took the right gain. Codes
+  against the CDS difference measured on COL (``benches/sweep.py``):
 
   ========= ==== ===== ======== ===========
   dcds (mV) gain code  ideal    error (LSB)
   ========= ==== ===== ======== ===========
-  0         16   -2    0.36     2.36
-  4         16   308   310.56   2.56
-  8         16   619   620.87   1.87
-  12        16   932   931.12   0.88
-  16        16   1241  1241.30  0.30
-  25        16   1938  1939.01  1.01
-  45        1    214   217.88   3.88
-  60        1    287   290.79   3.79
-  100       1    481   484.48   3.48
-  150       1    724   725.93   1.93
-  200       1    965   967.40   2.40
-  250       1    1211  1209.72  1.28
-  400       1    1934  1933.08  0.92
-  500       1    2414  2413.52  0.48
-  600       1    2893  2891.49  1.51
-  750       1    3608  3606.69  1.31
-  800       1    3846  3845.76  0.24
+  0         16   -2    0.16     2.16
+  4         16   307   310.04   3.04
+  8         16   618   619.92   1.92
+  12        16   930   929.69   0.31
+  16        16   1239  1239.59  0.59
+  25        16   1935  1936.38  1.38
+  45        1    214   217.83   3.83
+  60        1    287   290.47   3.47
+  100       1    481   483.98   2.98
+  150       1    724   725.81   1.81
+  200       1    965   967.33   2.33
+  250       1    1210  1208.54  1.46
+  400       1    1932  1930.96  1.04
+  500       1    2411  2410.92  0.08
+  600       1    2891  2889.38  1.62
+  750       1    3604  3603.95  0.05
+  800       1    3841  3841.17  0.17
   ========= ==== ===== ======== ===========
 
   The 1x codes from 45 to 200 mV read 2 to 4 LSB low, where the 1x offset fitted at 0.3, 0.7 and
-  0.85 V leaves the levels between them (finding 24 of the review). The 17 runs took 288 CPU
-  minutes beside other runs; a 16x run ran 31 minutes and a 1x run 12 to 14 minutes on its
-  worker.
+  0.85 V leaves the levels between them (finding 24 of the review). The sweep of b958681 (strobe
+  timer, two clock inverters) had the same gains and errors of 0.24 to 3.88 LSB; a level's error
+  moved by at most 1.3 LSB between the two (750 mV: 1.31 then, 0.05 now), and its code by at most
+  5 along with the COL level the bench measured. This sweep took 243 CPU
+  minutes beside other runs (288 for b958681): 1,083 to 1,195 s a 16x run and 661 to 747 s a 1x
+  run on its worker.
 
 Fixed code constants
 --------------------

@@ -44,9 +44,9 @@ XHCP hin 0 col vdda sg13_hv_pmos w=0.6u l=0.45u
 XHRN hin 0 vrefh 0 sg13_hv_nmos w=0.6u l=0.45u
 XHRP hin vdda vrefh vdda sg13_hv_pmos w=0.6u l=0.45u
 XPHIN hin 0 cparasitic c=6f
-* one strobe a clock, 250 ns into DEC as in the row, 8.5 ns wide at half swing as the strobe that
-* ends with the dead time is at tt (phase_block), with the 2.5 ns edges of the switch drivers
-VCKH ckh_s 0 PULSE(0 {vdd} 1.75u 2.5n 2.5n 6n 500n)
+* one strobe a clock, 250 ns into DEC as in the row, high for 65 ns and with the 2.5 ns edges
+* of the switch drivers
+VCKH ckh_s 0 PULSE(0 {vdd} 1.75u 2.5n 2.5n 63n 500n)
 RCKH ckh_s ckh 100
 XCMPH out hin ckh qh qhb vdda 0 misca_cmp
 XPQH qh 0 cparasitic c=5f

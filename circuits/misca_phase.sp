@@ -7,17 +7,16 @@ X1 OUTB DTB OUT EN VDDD VSSD sg13g2_o21ai_1  ; unit drive is enough for one up-s
 X2 OUT OUTB VDDD VSSD sg13g2_inv_1           ; unit drive, one up-shifter input and the hold feedback
 .ends misca_phase_line
 
-.subckt misca_phase_fast EN DT OUT OUTB VDDD VSSD
-* A strobe rises with its enable after the CLK edge and falls with DT at the end of the dead time,
-* while every switch is still open and OUT holds. The comparator's reset then kicks OUT at the
-* start of the phase, which leaves the whole phase for the kick to settle before the switches
-* that open at its end sample OUT.
-* The enable of a strobe that ends at an edge falls only after DT has risen again there. X1
-* keeps the enable of the previous phase while DT is high, so only an enable that rises after
+.subckt misca_phase_fast EN ST OUT OUTB VDDD VSSD
+* A strobe rises with its enable after the CLK edge and falls with ST, well inside its phase.
+* The comparator's reset kicks OUT, and at the phase end that kick would be sampled by the
+* switches that open there.
+* The enable of a strobe that ends at an edge falls only after ST has risen again there. X1
+* keeps the enable of the previous phase while ST is high, so only an enable that rises after
 * the edge strobes. Without it the late fall let a 1.2 ns runt through, which reached 2.7 V at
 * the comparator's clock at ff_hot.
-X1 PREV EN DT VDDD VDDD VSSD sg13g2_dllrq_1  ; transparent while DT is low, closed 0.2 ns after the edge
-X2 OUTB PREV EN DT VDDD VSSD sg13g2_nand3b_1 ; unit drive, one up-shifter input
+X1 PREV EN ST VDDD VDDD VSSD sg13g2_dllrq_1  ; transparent while ST is low, closed 0.2 ns after the edge
+X2 OUTB PREV EN ST VDDD VSSD sg13g2_nand3b_1 ; unit drive, one up-shifter input
 X3 OUT OUTB VDDD VSSD sg13g2_inv_1           ; unit drive, one up-shifter input
 .ends misca_phase_fast
 
@@ -26,10 +25,9 @@ X3 OUT OUTB VDDD VSSD sg13g2_inv_1           ; unit drive, one up-shifter input
 + CLR CLRB SA SAB SB SBB FA FAB FBX FBXB FBV FBVB FBO FBOB DP DPB DZ DZB DN DNB VPC VPCB VPD VPDB
 + HCOL HCOLB HREF HREFB CKH CKHB CKL CKLB SO SOB FAV FAVB VDDD VSSD
 
-* CLOCK BUFFER
-* One inverter: the XOR sees either polarity of CLK alike, and every gate that switches in turn
-* after an edge costs the column runs time steps.
-XC1 CLKA CLK VDDD VSSD sg13g2_inv_2          ; light load on the CLK pin, a sharp edge into XT1 and XT3
+* CLOCK BUFFERS
+XC1 CLKN CLK VDDD VSSD sg13g2_inv_2          ; light load on the CLK pin
+XC2 CLKA CLKN VDDD VSSD sg13g2_inv_4         ; sharp timer clock into the XORs and the RC drivers
 
 * DEAD-TIME TIMER
 XT1 RCIN CLKA VDDD VSSD sg13g2_inv_1         ; its output resistance is small against XR1
@@ -37,7 +35,14 @@ XR1 RCIN RC VSSD rppd w=0.5u l=40u           ; 21 kOhm, with XC5 a 12 ns RC for 
 XC5 RC VSSD cap_cmim w=20u l=20u             ; 0.6 pF, large against the gate load on RC
 XT2 CLKD RC VDDD VSSD sg13g2_inv_1           ; unit input load on the RC node
 XT3 DT CLKA CLKD VDDD VSSD sg13g2_xor2_1     ; DT is high from a CLK edge until CLKD follows
-XT4 DTB DT VDDD VSSD sg13g2_inv_4            ; 19 o21ai inputs, about 55 fF; the strobe lines take DT itself
+XT4 DTB DT VDDD VSSD sg13g2_inv_4            ; 19 o21ai inputs, about 55 fF
+
+* STROBE TIMER
+XS1 SRCIN CLKA VDDD VSSD sg13g2_inv_1        ; its output resistance is small against XR2
+XR2 SRCIN SRC VSSD rppd w=0.5u l=200u        ; 105 kOhm, with XC7 about 70 ns to the inverter threshold
+XC7 SRC VSSD cap_cmim w=25.8u l=25.8u        ; 1 pF
+XS2 CLKS SRC VDDD VSSD sg13g2_inv_1          ; unit input load on the RC node
+XS3 ST CLKA CLKS VDDD VSSD sg13g2_xor2_1     ; ST is high from a CLK edge until CLKS follows
 
 * SWITCH LINES
 XLAZO AZO_EN DTB AZO AZOB VDDD VSSD misca_phase_line
@@ -61,7 +66,7 @@ XLHCOL HCOL_EN DTB HCOL HCOLB VDDD VSSD misca_phase_line
 XLHREF HREF_EN DTB HREF HREFB VDDD VSSD misca_phase_line
 
 * COMPARATOR CLOCKS
-XLCKH CKH_EN DT CKH CKHB VDDD VSSD misca_phase_fast
-XLCKL CKL_EN DT CKL CKLB VDDD VSSD misca_phase_fast
+XLCKH CKH_EN ST CKH CKHB VDDD VSSD misca_phase_fast
+XLCKL CKL_EN ST CKL CKLB VDDD VSSD misca_phase_fast
 
 .ends misca_phase

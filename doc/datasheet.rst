@@ -38,7 +38,7 @@ Block            Function                                                       
 ``misca_cmp``    StrongARM comparator with a NOR hold latch (H and L)                 schematic
 ``misca_lsdn``   comparator decision down to the 1.2 V domain                         schematic
 ``misca_lsup``   switch line up to the 3.3 V domain, true and complement              schematic
-``misca_phase``  two-phase line drivers with a dead-time timer, stdcells              schematic
+``misca_phase``  two-phase line drivers with dead time and strobe timers, stdcells    schematic
 ``misca_seq``    row sequencer, SystemVerilog, through the stock OpenROAD flow        routed
 ================ ==================================================================== =========
 

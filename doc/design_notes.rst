@@ -350,9 +350,10 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
      - 1551 (0.37) at 20 mV, where 9bac453 had stopped; the other levels in the README
      - 19.7 against 22.5 minutes for the whole 20.5 us at 0.3 V, side by side: 164,115 against
        173,825 iterations, 48,473 against 52,916 time points, factor time 81 against 136 s
-   * - strobes end with the dead time (strobe timer removed), one clock inverter
+   * - strobes end with the dead time (strobe timer removed), one clock inverter; taken back
      - 713efd8
-     - 1549 (0.34), 1450 (0.26), 3367 (0.60), 4077 (0.92)
+     - 1549 (0.34), 1450 (0.26), 3367 (0.60), 4077 (0.92); the clean-clone CI run of f02646e
+       stopped at ss_cold and 0.7 V with a time step too small (below)
      - 663 against 899 s at 0.3 V and 1005 against 1352 s at 20 mV (0.74), the four tt runs
        beside three others against the CI run of 87f77e6; 17,196 against 23,368 iterations over
        the first 4 us of the 0.3 V run
@@ -402,23 +403,24 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   inverter changed nothing, two more inverters behind each (sharper edges) cost 11 % more, and a
   Schmitt trigger in place of each timer inverter stalled at 2.26 us. The cost is in the gates
   that switch one after another once a threshold is crossed, not in the slow crossing itself.
-- **Strobes end with the dead time.** The strobe timer (105 kOhm and 1 pF) ended the strobes 63 to
-  65 ns after their edge, to keep the comparators' reset kick away from the phase end (Row steps
-  above). The dead time ends them earlier still, while every switch is open and OUT holds, and
-  leaves the kick the whole phase to settle. ``phase_block`` (``signoff sim benches/crossings.toml``,
-  schematic, the three corners and the five crossings, commit 713efd8): strobes 6.4 to 12.1 ns
-  wide, no runt above 0.7 mV, the dead time 6.6 to 12.0 ns as before. ``cmp_block`` (now a block
-  bench of the crossings, same eight corners): a decision 2.0 to 2.6 ns after the strobe at 1 mV
-  and up to 4.1 ns at 10 mV with the common mode at 1.1 V. In the routed sequencer the enables
-  come 1.39 to 4.57 ns after the edge (``doc/sequencer.rst``), which leaves about 5 ns at the fast
-  corner, still above the slowest decision. The decision bench's strobe follows the column's
-  (8.5 ns at tt); its threshold reads 34.72, 35.14 and 33.76 mV at tt, ss_cold and ff_hot against
-  34.62, 35.14 and 33.76 mV. Over the first 4 us the change took 19 % fewer iterations.
-- **One clock inverter.** The dead-time XOR takes either polarity of CLK, so the second clock
-  inverter went: 9 % fewer iterations again. With no clock inverter at all the count stayed the
-  same (17,096 against 17,196), so one stays, for a light load on CLK. With both changes
-  ``misca_phase`` has 230 transistors (246 before) and the column 688 (704), counted in the run
-  netlists, and the die loses the strobe timer's 200 um resistor and 1 pF capacitor.
+- **Strobes that ended with the dead time stalled a column run (taken back).** The strobe timer
+  (105 kOhm and 1 pF) ends the strobes 63 to 65 ns after their edge, to keep the comparators'
+  reset kick away from the phase end (Row steps above). Commit 713efd8 ended them with the dead
+  time instead, while every switch is open and OUT holds, dropped the strobe timer and the second
+  clock inverter (the dead-time XOR takes either polarity of CLK), and cut ``misca_phase`` from 246
+  to 230 transistors. ``phase_block`` (``signoff sim benches/crossings.toml``, schematic, the three
+  corners and the five crossings) gave strobes 6.4 to 12.1 ns wide, no runt above 0.7 mV and the
+  dead time 6.6 to 12.0 ns as before; ``cmp_block`` (a block bench of the crossings since then)
+  a decision 2.0 to 2.6 ns after the strobe at 1 mV and up to 4.1 ns at 10 mV with the common
+  mode at 1.1 V; the decision bench with an 8.5 ns strobe read 34.72, 35.14 and 33.76 mV. The
+  first 4 us of the 0.3 V run took 19 % fewer iterations without the strobe timer and 9 % fewer
+  again with one clock inverter (none at all changed nothing more), and the four tt levels and
+  the 17 levels of the sweep below ran through. The clean-clone CI run of f02646e then stopped at
+  ss_cold and 0.7 V with a time step too small at 8.763 us, 13 ns after an edge: the end of the
+  dead time at ss_cold, where the comparators' reset now fell together with the lines that
+  close there and with the down-shifters that follow the comparators. The phase generator, the
+  decision bench's 63 ns strobe and the documents went back to 374a6f4. Moving the reset away
+  from the line edges without the timer's RC is the lever left here.
 - **Step controls tried and left.** On the same 4 us: reltol 2e-4 and 5e-4 took 15 and 25 %
   fewer iterations, xtrtol 2 and 3 took 14 and 18 %, a 10 ns cap 2.5 % fewer and a 3 ns cap 4 %
   more; maxord 3, bypass, itl4, a 0.2 ns CLK edge and 100 ps bridge edges changed nothing, and
@@ -445,40 +447,40 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   samples that lie inside the run. A run whose VALID never rises still runs to 20.5 us and fails
   in ``benches/column_post.py``.
 
-- **The sweep.** ``make sweep JOBS=5`` at commit 7689bdd (the circuits of 713efd8: strobes
-  that end with the dead time, one clock inverter) ran the column at tt at 17 CDS differences
-  that no row names, with KLU and 5 ns. Every level ran through and took the right gain. Codes
-  against the CDS difference measured on COL (``benches/sweep.py``):
+- **The sweep.** ``make sweep JOBS=6`` at commit b958681 ran the column at tt at 17 CDS
+  differences that no row names, with KLU and 5 ns. Every level ran through and took the right
+  gain. Codes against the CDS difference measured on COL (``benches/sweep.py``):
 
   ========= ==== ===== ======== ===========
   dcds (mV) gain code  ideal    error (LSB)
   ========= ==== ===== ======== ===========
-  0         16   -2    0.16     2.16
-  4         16   307   310.04   3.04
-  8         16   618   619.92   1.92
-  12        16   930   929.69   0.31
-  16        16   1239  1239.59  0.59
-  25        16   1935  1936.38  1.38
-  45        1    214   217.83   3.83
-  60        1    287   290.47   3.47
-  100       1    481   483.98   2.98
-  150       1    724   725.81   1.81
-  200       1    965   967.33   2.33
-  250       1    1210  1208.54  1.46
-  400       1    1932  1930.96  1.04
-  500       1    2411  2410.92  0.08
-  600       1    2891  2889.38  1.62
-  750       1    3604  3603.95  0.05
-  800       1    3841  3841.17  0.17
+  0         16   -2    0.36     2.36
+  4         16   308   310.56   2.56
+  8         16   619   620.87   1.87
+  12        16   932   931.12   0.88
+  16        16   1241  1241.30  0.30
+  25        16   1938  1939.01  1.01
+  45        1    214   217.88   3.88
+  60        1    287   290.79   3.79
+  100       1    481   484.48   3.48
+  150       1    724   725.93   1.93
+  200       1    965   967.40   2.40
+  250       1    1211  1209.72  1.28
+  400       1    1934  1933.08  0.92
+  500       1    2414  2413.52  0.48
+  600       1    2893  2891.49  1.51
+  750       1    3608  3606.69  1.31
+  800       1    3846  3845.76  0.24
   ========= ==== ===== ======== ===========
 
   The 1x codes from 45 to 200 mV read 2 to 4 LSB low, where the 1x offset fitted at 0.3, 0.7 and
-  0.85 V leaves the levels between them (finding 24 of the review). The sweep of b958681 (strobe
-  timer, two clock inverters) had the same gains and errors of 0.24 to 3.88 LSB; a level's error
-  moved by at most 1.3 LSB between the two (750 mV: 1.31 then, 0.05 now), and its code by at most
-  5 along with the COL level the bench measured. This sweep took 243 CPU
-  minutes beside other runs (288 for b958681): 1,083 to 1,195 s a 16x run and 661 to 747 s a 1x
-  run on its worker.
+  0.85 V leaves the levels between them (finding 24 of the review). The 17 runs took 288 CPU
+  minutes beside other runs; a 16x run ran 31 minutes and a 1x run 12 to 14 minutes on its
+  worker.
+  A sweep of the same 17 levels at commit 7689bdd, with the strobes that ended with the dead
+  time (taken back above), also took the right gain at every level, with errors of 0.05 to
+  3.83 LSB; a level's error moved by at most 1.3 LSB against the table and its code by at most 5,
+  with the COL level that the bench measured. It took 243 CPU minutes beside other runs.
 
 Fixed code constants
 --------------------

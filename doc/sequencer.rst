@@ -29,8 +29,8 @@ VALID               out    CODE and GAIN16 belong to the last row
 The 21 lines are: AZO, AZX, AZV, CLR, SA, SB, SO (CS top plate to OUT), FA, FAV (both
 plates of CFA to VCM), FBX, FBV, FBO, DP, DZ, DN, VPC, VPD, HCOL, HREF, CKH, CKL. Each
 enable carries the line's phase-1 value while CLK is high and its phase-2 value while CLK is
-low. ``misca_phase`` adds the dead time and ends the strobes CKH and CKL with it, 6.5 to 12 ns
-after their edge.
+low. ``misca_phase`` adds the dead time and ends the strobes CKH and CKL about 65 ns after
+their edge.
 
 Row sequence
 ------------
@@ -130,7 +130,7 @@ output is registered, so the lines and the row outputs change only at clock edge
 
 - an enable must not change before DTB has fallen, or a newly enabled line would close with
   no dead time,
-- a strobe enable must not change before DT has risen, because the strobe latch keeps the
+- a strobe enable must not change before ST has risen, because the strobe latch keeps the
   enable of the previous phase only from that moment on.
 
 Both are met when the enables change no earlier than 1.0 ns after the edge. The flow holds the

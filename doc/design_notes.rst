@@ -371,6 +371,12 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   7.81 us (0.7 V) with KLU and 5 ns, and at 0.30 us (20 mV) and 11.81 us (0.7 V) with Sparse and
   2 ns. Sharper timer edges do not make trtol 7 usable. The next levers are in the work per run: a cheaper
   up-shifter (264 of the column's 704 transistors) and fewer devices switching at every edge.
+- **Where CI stands now.** The clean-clone CI run of d6cd81a (the circuits of 87f77e6 with the
+  bench levers below and the flow's CLK pin moved) passed with every column code the same as in
+  87f77e6's run, in 61 minutes and 297 CPU minutes. The whole run was slow: the same decks took 22
+  to 43 % more CPU than in the run of f02646e two hours before it and the column runs 22 % more
+  than in 87f77e6's, so a CPU figure from one run here moves by about a fifth; scaled by the
+  column's 1.22 the run is about 243 minutes, still above 180 (README, Run time).
 - **XSPICE runs every deck with trtol = 1.** ngspice prints "Reducing trtol to 1 for xspice 'A'
   devices", so a d_cosim deck takes the time-step tolerance seven times tighter than an analog
   one. ``set xtrtol=7`` gives the default back: at 0.3 V it cut the iterations from 173,825 to

@@ -24,12 +24,11 @@ which runs inside the column benches through d_cosim on Icarus Verilog.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 87f77e6: `.ci/run` in a fresh clone
-(8 cores, env -i, empty HOME, CI=true) under bash's `time`, which ran the whole of
-`signoff run signoff/misca.toml` and `signoff run signoff/misca_core.toml` and ended with exit 0
-and SIGNOFF PASS on both, in 3650 s (61 minutes) and 285 CPU minutes. The clone sat outside the
-project's folder, so signoff found no `../shared/lock` and its lock check was N/A in that run.
-The integrator core's two leaves, `misca_ota` and `misca_capsw`, are drawn
+The figures below come from the clean-clone CI run of commit d6cd81a: `.ci/run` in a fresh clone
+in an empty folder with a copy of `shared/` beside it (8 cores, env -i, empty HOME, CI=true) under
+bash's `time`, which ran the whole of `signoff run signoff/misca.toml` and
+`signoff run signoff/misca_core.toml` and ended with exit 0 and SIGNOFF PASS on both (the lock
+check passed), in 3681 s (61 minutes) and 297 CPU minutes. The integrator core's two leaves, `misca_ota` and `misca_capsw`, are drawn
 (`layout/misca_core.py`) and simulated extracted (capacitance only) in every bench that holds
 the core. The swing bench has no core and is schematic, as are all other blocks in every bench,
 with estimated wire loads. The model rows come from the Python model, whose parameters the model
@@ -54,15 +53,15 @@ the row with the averaging by `benches/noise.py`, because ngspice has no periodi
 | Gain decision threshold | decision | extracted core | 20 to 50 mV | 34.6 mV | 35.1 mV | 33.8 mV | met |
 | Decision threshold, 30 mismatch samples | decision | extracted core | 20 to 50 mV | 27.1 to 40.4 mV | | | met |
 | Column offset sigma, 30 samples | offset | extracted core | at most 0.5 mV | 0.133 mV | | | met |
-| Model INL, fixed-seed capacitor mismatch | model | model | within 1.56 mV | 0.45 mV | 0.43 mV | 0.51 mV | met |
-| Model INL, stretch | model | model | within 0.391 mV | 0.45 mV | 0.43 mV | 0.51 mV | printed, unmet |
+| Model INL, fixed-seed capacitor mismatch | model | model | within 1.56 mV | 0.45 mV | 0.44 mV | 0.51 mV | met |
+| Model INL, stretch | model | model | within 0.391 mV | 0.45 mV | 0.44 mV | 0.51 mV | printed, unmet |
 | Model 16x noise against the transistor estimate | model | model | within 15 % | 6.8 % | 7.2 % | 6.8 % | met |
-| Column power, 16x row (analog, phase generator, sequencer) | power | extracted core | at most 420 uW | 260.5 uW (226.8 + 8.4 + 25.3) | | | met |
+| Column power, 16x row (analog, phase generator, sequencer) | power | extracted core | at most 420 uW | 260.4 uW (226.8 + 8.4 + 25.2) | | | met |
 | Sequencer testbench failures | logic | RTL | 0 | 0 (39 cases) | | | met |
 | Outputs unknown after reset | logic | RTL | 0 | 0 | | | met |
 | Routing violations, stock flow | flow | routed | 0 | 0 | | | met |
-| Setup slack, slow and fast, 5 % derate | flow | routed | at least 0 | 240.8 ns | | | met |
-| Hold slack, slow and fast, 5 % derate | flow | routed | at least 0 | 0.103 ns | | | met |
+| Setup slack, slow and fast, 5 % derate | flow | routed | at least 0 | 240.9 ns | | | met |
+| Hold slack, slow and fast, 5 % derate | flow | routed | at least 0 | 0.104 ns | | | met |
 | DRC errors, LVS (misca_core.toml) | drc, lvs | layout | 0, match | 0, match for both leaves | | | met |
 | Settling residue on the drawn core alone (misca_core.toml) | core_settle | extracted core | at most 0.1 mV | 0.006 mV | 0.010 mV | 0.028 mV | met |
 
@@ -71,7 +70,8 @@ corrected by fixed constants taken once from the typical extracted core: VR = 0.
 bench references, and offsets of -190 LSB at 1x (which also adds back the 1x pedestal) and 74 LSB
 at 16x in the sequencer (`doc/design_notes.rst`). They were not taken again for this revision,
 whose row starts at 0.75 us and whose switch lines come from the sequencer's registers, so the
-codes moved a little (the design notes' Run time section has them lever by lever). The flow
+codes moved a little (the design notes' Run time section has them lever by lever). The circuits
+are those of 87f77e6, and every column code is the same as in that commit's run. The flow
 bench runs once, so its figures stand in the tt column. The crossings of the supply, temperature
 and process ranges are in `doc/crossings.rst`. The OTA gain at ff, 3.0 V and 85 C (71.93 dB
 against 72 dB, a crossing outside CI) and the two unmet stretch rows stand in `signoff/pending`
@@ -80,28 +80,39 @@ with their reasons. The datasheet is `doc/datasheet.rst`.
 ## Run time
 
 CI must land inside 120 minutes on a machine that may have two cores, so the aim is a whole
-`.ci/run` under 180 CPU minutes. It is not reached yet: the clean-clone run of 87f77e6 above took
-283.9 minutes of user and 1.4 of system time (bash's `time`), against 306 for commit 23aff37, and
-so about 143 minutes or more on two cores. CPU a bench, from the file times of each run folder of
-that run (one thread a run, eight runs on the eight cores, so a folder's wall time is its run's
-CPU time):
+`.ci/run` under 180 CPU minutes. It is not reached: the clean-clone run of d6cd81a above took
+295.3 minutes of user and 1.6 of system time (bash's `time`), against 285 for 87f77e6 with the
+same circuits. That run was slow throughout: the same decks took 22 to 43 % more CPU than in the
+clean-clone run of f02646e two hours before it (offset 8.3 against 5.8 minutes, core_loop 6.1
+against 4.3, model 8.9 against 6.8) and the column runs 22 % more than in the run of 87f77e6
+with the same circuits, so CPU minutes measured here move by a fifth from run to run. Scaled by
+the column's 1.22, the run is about 243 minutes. CPU a bench, from the file times of each run
+folder of the run of d6cd81a (one thread a run, eight runs on the eight cores):
 
 | Bench | Runs | CPU each | CPU total |
 |---|---|---|---|
-| column | 3 levels x 3 corners + 0.85 V at tt | 21 to 22 min at 16x, 13 to 15 min at 1x | 168 min |
-| power | one 16x row, a whole-column run | 19 min | 19 min |
-| core_loop | 3 corners | 7 min | 21 min |
-| decision | 3 corners + 30 samples | 0.5 min | 16 min |
-| offset | 30 samples | 0.4 min | 13 min |
-| planted faults | the decision fault's 3 corners, the model fault, the logic fault | | 9 min |
-| core_settle | 3 corners in each configuration | 1.4 to 1.8 min | 10 min |
-| noise, model, swing, logic, flow, layout, DRC, LVS, pytest | 1 or 3 each | | about 28 min (the rest of the total) |
+| column | 3 levels x 3 corners + 0.85 V at tt | 27.4 min at 16x, 14.5 to 18.7 min at 1x | 205 min |
+| power | one 16x row, a whole-column run | 23 min | 23 min |
+| decision | 3 corners + 30 samples | 0.6 to 0.8 min | 23 min |
+| model | 3 corners | 3 min | 9 min |
+| offset | 30 samples | 0.3 min | 8 min |
+| core_loop | 3 corners | 2 min | 6 min |
+| planted faults | the model fault, the decision fault's 3 corners, the logic fault | | 6 min |
+| core_settle | 3 corners in each configuration | 0.6 to 1 min | 5 min |
+| noise | 3 corners | 1.2 min | 4 min |
+| flow, swing, logic, layout, DRC, LVS, pytest, set-up | 1 or 3 each | | about 8 min (the rest of the total; the flow 4.7) |
 
-The whole-column runs are two thirds of it. The levers taken (a row at 0.75 us behind a bias
-start-up boost, the line multiplexers in the sequencer's RTL, a run that ends once VALID rises,
-KLU with a 5 ns step, a decision bench that searches in ten strobes) and those that failed are
-in `doc/design_notes.rst` (Run time), with the codes before and after each. `make sweep` runs the
-column at 17 CDS differences that no row names (outside CI, about 290 CPU minutes).
+The whole-column runs are three quarters of it, and a column run is almost all device
+evaluation (PSP103 about three quarters of it), about 3.2 Newton iterations a time point, a
+quarter of the time points rejected by the truncation-error test, and in CONV about 1,200 time
+points a clock. The levers taken (a row at 0.75 us behind a bias start-up boost, the line
+multiplexers in the sequencer's RTL, a run that ends once VALID rises, KLU with a 5 ns step, a
+decision bench that searches in ten strobes, three operating points in place of five in
+core_loop, the 5 ns step in offset, core_settle and the model, the CLK pin placed away from the
+power grid in the flow) and those that failed (strobes that end with the dead time, which
+stalled one CI column run; looser step tolerances, which stall most runs) are in
+`doc/design_notes.rst` (Run time), with the codes before and after each. `make sweep` runs the
+column at 17 CDS differences that no row names (outside CI, about 250 to 290 CPU minutes).
 
 ## Use
 

@@ -393,8 +393,9 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   latch see, ran through as well (code 1550, 0.02 LSB), so the timers' slow edges are a likely
   cause. That change is not taken here: the timers stay as they are, and the column runs with KLU
   and 5 ns, which the sweep below ran at every level.
-- **Where a half-period's time points go.** A copy of the CI's tt run at 0.3 V (commit 87f77e6)
-  run to 4 us with its time points written out: about 272 accepted points in each 250 ns
+- **Where a half-period's time points go.** These and the next bullets come from copies of CI
+  column run folders (extracted core, every other block on its schematic), rerun with one change
+  each. A copy of the CI's tt run at 0.3 V (commit 87f77e6) run to 4 us with its time points written out: about 272 accepted points in each 250 ns
   half-period of the INT rows, where the 5 ns cap alone would take 50. About 90 lay in the first
   2 ns after an edge, in steps of 4 to 20 ps while the clock buffers, the dead-time XOR, the DTB
   driver and the strobe latches of ``misca_phase`` switched one after another, 54 at the end of
@@ -448,6 +449,12 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   which caps the step at 1 ns; they now take the column's 5 ns: offset sigma 0.1333 against
   0.1334 mV, settling residues within 3 uV, model INL 0.4531 against 0.4528 mV at tt, 11 against
   24 s an offset sample and 139 against 245 s a model corner.
+- **The flow's detailed routing fought one violation.** In the CI run of 87f77e6 detailed routing
+  took 4.6 of the flow's 8.8 CPU minutes, about 25 of its iterations on a single Metal3 spacing
+  violation between the CLK pin and a VDD via stack of the power grid: the pin placer had put
+  CLK on the right edge beside it. ``flow/io.tcl`` places CLK on the bottom edge, and routing now
+  ends after 3 iterations (flow 4.7 CPU minutes in the CI run of d6cd81a; slacks and power in
+  ``doc/sequencer.rst``, routed).
 - **1x runs end early.** A 1x row has its code at 12.25 us, but the bench ran every level to
   20.5 us. The deck now stops 100 ns after VALID rises, reads the code there and measures only the
   samples that lie inside the run. A run whose VALID never rises still runs to 20.5 us and fails

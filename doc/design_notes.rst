@@ -450,7 +450,7 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   0.1334 mV, settling residues within 3 uV, model INL 0.4531 against 0.4528 mV at tt, 11 against
   24 s an offset sample and 139 against 245 s a model corner.
 - **The flow's detailed routing fought one violation.** In the CI run of 87f77e6 detailed routing
-  took 4.6 of the flow's 8.8 CPU minutes, about 25 of its iterations on a single Metal3 spacing
+  took 7.6 of the flow's 8.8 CPU minutes, about 25 of its iterations on a single Metal3 spacing
   violation between the CLK pin and a VDD via stack of the power grid: the pin placer had put
   CLK on the right edge beside it. ``flow/io.tcl`` places CLK on the bottom edge, and routing now
   ends after 3 iterations (flow 4.7 CPU minutes in the CI run of d6cd81a; slacks and power in

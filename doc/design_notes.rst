@@ -393,6 +393,34 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   latch see, ran through as well (code 1550, 0.02 LSB), so the timers' slow edges are a likely
   cause. That change is not taken here: the timers stay as they are, and the column runs with KLU
   and 5 ns, which the sweep below ran at every level.
+- **Why a stall never recovers.** A stalled run's last message, "timestep too small ... cause
+  unrecorded", gives a step of exactly one eighth of the minimum step (6.25e-21 s with the 5 ns
+  cap), so it is a Newton failure at the minimum step, not the truncation-error test. Copies of
+  two stalled runs (the circuits of 7689bdd, whose strobes ended with the dead time, with
+  ``chgtol`` at 1e-12: ss_cold at 20 mV, stopped at 51.1 ns in the supply ramp, and tt at 0.85 V,
+  stopped at 5.26 us, 9.8 ns after an edge) were rerun under gdb with the floating-point
+  invalid-operation trap armed late in the run: each trapped inside the kit's PSP103 model (a
+  square root of a negative argument in an NMOS switch of ``misca_capsw``, and a logarithm of
+  -8.47 in a PMOS of ``misca_bias``). At the first trap of the ss_cold copy the Newton iterate held
+  2,877 of the 4,411 unknowns beyond 5 V, up to 7e7 V: the iterations of one step had diverged.
+  With ``set ngdebug`` every later attempt reports its solution as NaN. The OSDI load routine of
+  an ngspice source tree (read here; the sources of ngspice 45 were not) hands the compiled models
+  ``CKTrhsOld``, the last iterate, with no prediction from the accepted points such as the
+  built-in models make when a step is retried, and PSP103's Verilog-A has no limiting. So one
+  step whose iterations diverge stops the run, whatever the step is then cut to, and looser
+  tolerances, which take longer steps through the fast edges, stall more often.
+- **Breakpoints at the risky instants (tried, not taken).** The copy of the tt 0.85 V stall with
+  zero-valued PWL corners every 1 ns from 6 to 14 ns after each edge ran through to 6 us with
+  ``chgtol`` at 1e-12: 15,220 Newton iterations and 98 s, against 34,077 and 235 s with the
+  configuration's tolerances and no corners (35,032 with the corners). The ss_cold copy ran
+  through the supply ramp with corners every 2 ns. The whole column bench with ``chgtol`` at
+  1e-12 and zero-valued sources whose corners fall every 2 ns from 5 to 19 ns and every 5 ns from
+  50 to 85 ns after each edge and every 4 ns through the supply ramp (``signoff sim`` of the ten
+  CI levels and corners on a copy of commit 6f9bede) still stopped in 6 of 10 runs, 8.4 to
+  13.8 ns after an edge (the end of the dead time) and once 72 ns after one (the end of the strobe
+  timer); the 0.85 V run that ended read 1.46 LSB against 0.71. The looser tolerance takes longer
+  steps inside the fast edges themselves, so a diverging step stays likely however the steps
+  ahead of an edge are held. Neither is taken.
 - **Where a half-period's time points go.** These and the next bullets come from copies of CI
   column run folders (extracted core, every other block on its schematic), rerun with one change
   each. A copy of the CI's tt run at 0.3 V (commit 87f77e6) run to 4 us with its time points written out: about 272 accepted points in each 250 ns

@@ -100,14 +100,29 @@ def switch_subcircuit(name="misca_capsw_sw"):
 
 
 def wiring(text, node):
-    """Extracted wiring capacitance on one net of misca_capsw, F (none in a schematic run)."""
+    """Extracted wiring capacitance on one net of misca_capsw, F (none in a schematic run).
+
+    Every capacitor card of the subcircuit must read as NAME NODE NODE VALUE with a plain number;
+    a card that does not is an error, never a capacitance of zero."""
     body = re.search(r"(?ims)^\.subckt\s+misca_capsw\b(.*?)^\.ends", text)
     if not body:
         raise ValueError("no .subckt misca_capsw in the netlist")
     total = 0.0
-    for first, second, value in re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", body[1]):
-        if node.lower() in (first.lower(), second.lower()):
-            total += float(value)
+    # the first line is the rest of the .subckt card: its ports, not a capacitor
+    for line in body[1].splitlines()[1:]:
+        fields = line.split()
+        if not fields or fields[0][0] not in "cC":
+            continue
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            value = float(fields[3])
+        except ValueError:
+            raise ValueError(f"capacitor card not read: {line.strip()}") from None
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"capacitor card not read: {line.strip()}")
+        if node.lower() in (fields[1].lower(), fields[2].lower()):
+            total += value
     return total
 
 
@@ -487,6 +502,13 @@ def parameters(header, netlist, folder, temp_c):
                    "step_fit_error_uv": steps["fit_error"] * 1e6, "step_residue_mv": steps["residue"] * 1e3}
 
 
+def noise_error_pct(model, transistor):
+    """Model noise against the transistor estimate, percent of the estimate, either side."""
+    if not (math.isfinite(model) and math.isfinite(transistor)) or model < 0 or transistor <= 0:
+        raise ValueError(f"noise figures not usable: model {model}, transistor {transistor}")
+    return 100 * abs(model - transistor) / transistor
+
+
 def main():
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -521,7 +543,7 @@ def main():
         for samples in (16, 1):
             print(f"model_{samples}x_uvrms = {model[samples] * 1e6:.2f}")
             print(f"transistor_{samples}x_uvrms = {rows[samples] * 1e6:.2f}")
-        print(f"noise16_error_pct = {100 * abs(model[16] - rows[16]) / rows[16]:.2f}")
+        print(f"noise16_error_pct = {noise_error_pct(model[16], rows[16]):.2f}")
     except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"model.py: {error}")
 

@@ -458,3 +458,53 @@ def test_sequencer_without_offsets_fails(text):
 def test_sequencer_offsets_of_the_project():
     assert bench.sequencer_offsets((ROOT / "rtl" / "misca_seq.sv").read_text()) == (
         Parameters.typical().offset_1x, Parameters.typical().offset_16x)
+
+
+# WIRING AND NOISE AGREEMENT
+CAPSW = """.subckt misca_other OUT G
+Cw0 OUT G 5e-15
+.ends misca_other
+.subckt misca_capsw COL OUT G
+Cw0 OUT G 1.5e-16
+Cw1 g out 2.5e-16
+Cw2 OUTB G 4e-16
+Cw3 COL OUT 1e-16
+XM1 OUT SA COL VSSA sg13_hv_nmos w=0.6u l=0.45u
+.ends misca_capsw
+"""
+
+
+def test_wiring_sums_every_card_on_the_net():
+    # either terminal, either case; OUTB is another net and misca_other another cell
+    assert bench.wiring(CAPSW, "OUT") == pytest.approx(5e-16, rel=1e-12)
+    assert bench.wiring(CAPSW, "g") == pytest.approx(8e-16, rel=1e-12)
+    assert bench.wiring(CAPSW, "X") == 0.0
+
+
+def test_wiring_of_a_schematic_is_zero():
+    assert bench.wiring(".subckt misca_capsw OUT G\nXP OUT 0 cparasitic c=2f\n.ends\n", "OUT") == 0.0
+
+
+@pytest.mark.parametrize("card", ["Cw4 OUT G 1.5f", "Cw4 OUT G", "Cw4 OUT G nan", "Cw4 OUT G -1e-16",
+                                  "Cw4 OUT G 1e-16 m=2"])
+def test_wiring_garbled_card_fails(card):
+    with pytest.raises(ValueError):
+        bench.wiring(CAPSW.replace("Cw3 COL OUT 1e-16", card), "OUT")
+
+
+def test_wiring_without_the_cell_fails():
+    with pytest.raises(ValueError):
+        bench.wiring(".subckt misca_ota OUT G\nCw0 OUT G 1e-16\n.ends\n", "OUT")
+
+
+@pytest.mark.parametrize("model, transistor, percent", [(110e-6, 100e-6, 10.0), (90e-6, 100e-6, 10.0),
+                                                        (200e-6, 100e-6, 100.0), (100e-6, 200e-6, 50.0)])
+def test_noise_error_is_against_the_transistor_estimate(model, transistor, percent):
+    assert bench.noise_error_pct(model, transistor) == pytest.approx(percent, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, transistor", [(100e-6, 0.0), (100e-6, -1e-4), (float("nan"), 1e-4),
+                                               (1e-4, float("inf")), (-1e-6, 1e-4)])
+def test_noise_error_of_unusable_figures_fails(model, transistor):
+    with pytest.raises(ValueError):
+        bench.noise_error_pct(model, transistor)

@@ -241,10 +241,9 @@ foreach c azr azc dec inta intb amp samp
 end
 
 * MEASURES
-* A failed meas keeps its old value, so each starts from an impossible one.
+* A failed meas keeps its old value, so each starts from an impossible one. The worst gain and
+* margin over the configurations are taken by benches/core_loop_post.py.
 set measfail = 0
-let gain_db = 1e3
-let phase_margin_deg = 1e3
 foreach c azr azc dec inta intb amp samp
   let a_$c = -1
   let fc_$c = -1
@@ -257,12 +256,6 @@ foreach c azr azc dec inta intb amp samp
   end
   let pm_$c = 180 + ph_$c
   let fm_$c = fc_$c / 1e6
-  if a_$c lt gain_db
-    let gain_db = a_$c
-  end
-  if pm_$c lt phase_margin_deg
-    let phase_margin_deg = pm_$c
-  end
 end
 
 * FIGURES
@@ -275,8 +268,6 @@ if $opfail = 0 and $measfail = 0
     let figure = fm_$c
     echo "fc_mhz_$c = $&figure"
   end
-  echo "gain_db = $&gain_db"
-  echo "phase_margin_deg = $&phase_margin_deg"
 else
   echo "core_loop failed: operating point flag $opfail, measure flag $measfail"
 end

@@ -181,7 +181,12 @@ Schematic
 ~~~~~~~~~
 
 The column swing bench holds the pixel, the column line, the load and its bias, all schematic.
-The swing is 1.27 V at tt, 1.22 V at ss_cold and 1.31 V at ff_hot, against at least 1.0 V.
+The swing runs from the reset level down to the column level where the follower's gain has
+fallen to 90 % of its value at the reset level. It is 1.27 V at tt, 1.22 V at ss_cold and 1.31 V
+at ff_hot, against at least 1.0 V. At the bottom of the swing the load carries 5.6, 6.1 and
+4.9 % less current than at the reset level (``signoff sim`` of the swing bench at commit
+dcf06f3 with its current measure added), because its drain voltage is then near the edge of
+saturation.
 
 Model
 ~~~~~

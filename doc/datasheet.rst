@@ -185,7 +185,7 @@ The swing runs from the reset level down to the column level where the follower'
 fallen to 90 % of its value at the reset level. It is 1.27 V at tt, 1.22 V at ss_cold and 1.31 V
 at ff_hot, against at least 1.0 V. At the bottom of the swing the load carries 5.6, 6.1 and
 4.9 % less current than at the reset level (``signoff sim`` of the swing bench at commit
-dcf06f3 with its current measure added), because its drain voltage is then near the edge of
+6bb2a44), because its drain voltage is then near the edge of
 saturation.
 
 Model

@@ -583,7 +583,9 @@ INT phase B now has VPI on VCMD as the sequencer gives it. Its 30 samples at tt 
 -39.9 mV, the pedestal referred to the column, and a sigma of 0.133 mV, where the same bench
 without the pedestal had read 0.121 mV in the clean-clone CI run of commit 3a206bb. The pedestal's
 own mismatch adds about 55 uV. The model takes this sigma as the column offset at both gains, so
-its 16x FPN is somewhat high. ``core_settle`` keeps VPI on VCM in its INT phase B, because its
+its 16x FPN is somewhat high. The model's comparator and offset sigmas (``comparator_sigma_tt``
+and ``offset_sigma_tt``) are these tt figures at every corner, because the mismatch rows run at
+tt only. ``core_settle`` keeps VPI on VCM in its INT phase B, because its
 ``int_step_ratio`` is the integrator gain that VR is taken from.
 
 Model

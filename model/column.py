@@ -51,11 +51,11 @@ class Parameters:
     step_offset_up: float       # V, the same with D = +1
     settle_sample: float        # share of the CFB charge step left after a 250 ns sample
     settle_amplify: float       # share of the OUT step left after a 250 ns amplify
-    comparator_sigma: float     # V, offset of each comparator
+    comparator_sigma_tt: float  # V, offset of each comparator, at tt for every corner
 
     # MISMATCH
     cmim_sigma: float           # relative sigma of a 1 um2 cap_cmim
-    offset_sigma: float         # V, column-referred sigma of the offset that a column holds
+    offset_sigma_tt: float      # V, column-referred sigma of a column's offset, at tt for every corner
     half_area_um2: float        # um2, one half of a unit
 
     # NOISE
@@ -125,9 +125,9 @@ class Parameters:
             step_offset_up=-0.000393324,         # cyclic steps
             settle_sample=-2.43757e-07,            # cyclic steps, 250 ns against 750 ns
             settle_amplify=-3.66095e-07,           # cyclic steps, 250 ns against 750 ns
-            comparator_sigma=3.1e-3,          # decision bench, 30 samples at tt
+            comparator_sigma_tt=3.1e-3,       # decision bench, 30 samples at tt
             cmim_sigma=0.01,                  # capacitors_mod_mismatch.lib, agauss(1, 0.01)
-            offset_sigma=0.133e-3,            # offset bench, 30 samples at tt, through the test input
+            offset_sigma_tt=0.133e-3,         # offset bench, 30 samples at tt, through the test input
             half_area_um2=18.2 * 18.2,        # circuits/misca_capsw.sp
             temp_c=27.0,                      # tt corner
             ota_gm=0.000250012,                  # OTA block at 1 MHz
@@ -146,7 +146,7 @@ class Parameters:
             gain_error=0.0, int_offset=0.0, sample_offset=0.0,
             ratio=1.0, ota_gain=1e30, azc_offset=0.0, azc_slope=0.0, return_offset=0.0, first_step_offset=0.0,
             step_offset_down=0.0, step_offset_zero=0.0, step_offset_up=0.0,
-            settle_sample=0.0, settle_amplify=0.0, comparator_sigma=0.0, offset_sigma=0.0,
+            settle_sample=0.0, settle_amplify=0.0, comparator_sigma_tt=0.0, offset_sigma_tt=0.0,
             cmim_sigma=0.01, half_area_um2=18.2 * 18.2,
             temp_c=27.0, ota_gm=252e-6, ota_density=2.36e-16, ota_corner=60e3,
             column_noise_reset=0.0, column_noise_sample=0.0,
@@ -285,8 +285,8 @@ class Column:
         if rng is not None:
             sigma = p.cmim_sigma / math.sqrt(p.half_area_um2)
             units = {name: float(np.mean(rng.normal(1.0, sigma, HALVES))) for name in units}
-            offsets = rng.normal(0.0, p.comparator_sigma, 2)
-            self.offset = float(rng.normal(0.0, p.offset_sigma))
+            offsets = rng.normal(0.0, p.comparator_sigma_tt, 2)
+            self.offset = float(rng.normal(0.0, p.offset_sigma_tt))
         self.ratio = p.ratio * units["cfb"] / units["cfa"]
         feedback = p.cfa * units["cfa"] + p.cfb * units["cfb"]
         self.gain_ratio = p.cs * units["cs"] / feedback * (1 + p.gain_error)

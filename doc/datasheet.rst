@@ -32,7 +32,7 @@ Block            Function                                                       
 ``misca_load``   long-channel NMOS current sink of the column line                    schematic
 ``misca_testsw`` transmission gate from the tester pin TIN to COL                     schematic
 ``misca_ota``    single-ended folded-cascode OTA, sg13_hv                             drawn
-``misca_capsw``  CAZ, CS, CFA and CFB with their charge-matched switches              drawn
+``misca_capsw``  CAZ, CS, CFA and CFB, switches charge-matched on X, G and top plates drawn
 ``misca_core``   joins the two drawn leaves at G, VPI and OUT                         schematic
 ``misca_bias``   bias lines of the OTA and the load from IREF                         schematic
 ``misca_cmp``    StrongARM comparator with a NOR hold latch (H and L)                 schematic
@@ -213,7 +213,7 @@ and 128.8 uV and 347.0 uV at 1x. Its FPN takes the offset bench's 1x sigma at bo
 Logic
 ~~~~~
 
-The sequencer testbench passes its 38 cases with no unknown output after reset (Icarus 13). The
+The sequencer testbench passes its 39 cases with no unknown output after reset (Icarus 13). The
 stock OpenROAD flow routes ``misca_seq`` with no violation, with 238.7 ns of setup slack and
 0.105 ns of hold slack over the slow and fast corners with a 5 % derate.
 

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each failure met while the first cut of the column was built, with its cause and the fix. All runs
-are schematic runs of ``signoff sim`` at the corner named, unless the note says otherwise.
+Each failure met while the column was built, with its cause and the fix. The runs are
+``signoff sim`` runs at the corner named, on the schematic until the core was drawn and on the
+extracted core (``misca_ota`` and ``misca_capsw``) since, unless the note says otherwise.
 
 Core and column
 ---------------
@@ -17,16 +18,19 @@ Core and column
   strobe of comparator H and while CLR still shorts CF. The ``offset`` bench went from 2.4 mV to
   0.28 mV column-referred at tt.
 - **Injection on X.** Plain gates on the switches that touch X left about 0.4 mV on v0. Every
-  switch on X, G, the CS top plate and the floating plates of CFA and CFB is now a charge-matched
-  gate with half-size dummies on both sides (``misca_core_swd``).
+  switch on X and G, the CS switches to COL and X, and the top-plate switches of CFA and CFB are
+  now charge-matched gates with half-size dummies on both sides (``misca_capsw_swd``, and
+  ``misca_capsw_swdw`` for CFB). The CS switch to OUT and the bottom-plate switches stay plain
+  gates, because what they inject moves no charge onto an isolated plate.
 - **Wrong gain decision at 10 mV.** In the held DEC the comparator's strobe pulled COL, through
   the 4 kOhm input gate, 190 mV down and OUT only 100 mV, so comparator H saw OUT above COL. The
   kick comes from the input pair's gates when the tail falls. Each comparator input now has the
-  same 10 kOhm and 0.1 pF in front of its gate, so the kick is common mode. The threshold moved from
-  wrong at every strobe to 36.8 mV at tt. A first try with 0.22 pF loaded OUT enough to slow the
-  CONV amplify phase to a 0.17 mV residue, so the capacitor was halved.
-- **No operating point for the whole column.** Twenty level-shifter latches, the phase lines and
-  the comparator latches are bistable, and gmin and source stepping both failed. The column bench
+  same RC in front of its gate, so the kick is common mode. With 10 kOhm and 0.1 pF the threshold
+  moved from wrong at every strobe to 36.8 mV at tt. A first try with 0.22 pF loaded OUT enough to
+  slow the CONV amplify phase to a 0.17 mV residue, so the capacitor was halved. The resistors
+  were later raised to 50 kOhm (commit 2ed9549), so that the RC outlasts a decision.
+- **No operating point for the whole column.** The 22 up-shifter latches, the self-holding phase
+  lines, the strobe latches and the comparator latches are bistable, and gmin and source stepping both failed. The column bench
   ramps its supplies in 100 ns and starts from zero (``uic``).
 - **Reset level of 1.95 V.** A soft reset from the 3.6 V row rail left the floating diffusion near
   3.0 V. The bench pixel now resets hard to a fixed 2.5 V drain, which puts VP at 1.44 V (ss_cold),
@@ -42,9 +46,10 @@ Core and column
   is 0.033 mV.
 - **Column runs stopped with "timestep too small"** (cause unrecorded, or a level-shifter latch
   node) about 0.3 ns after a clock edge, in 16x rows only, at a different edge in each run. The
-  mux select of ``misca_phase`` switched within tens of picoseconds of the dead-time signal, so an
-  enable about to rise could slip a runt pulse onto SA or SB, which toggle at every edge of INT.
-  The select now follows the timer clock through a delay cell, and the shifter latch nodes and
+  mux select, then in ``misca_phase``, switched within tens of picoseconds of the dead-time
+  signal, so an enable about to rise could slip a runt pulse onto SA or SB, which toggle at every
+  edge of INT. A delay cell in front of the select mended it (the multiplexers have since moved
+  into the sequencer, commit 5b2f5e3), and the shifter latch nodes and
   the comparator outputs carry their estimated wire loads. A 16x row at ss_cold still stopped
   13 ns after the first INT edge, when SB closes. More transient iterations (itl4) did not help
   and a larger gmin did not either. Looser absolute tolerances did: abstol = 1e-11 A and
@@ -78,8 +83,8 @@ runs the first cyclic step on CFB's own charge. Runs are ``signoff sim`` at tt u
 - **+36 LSB of offset at 1x in the column, -0.3 mV in the offset bench.** Two causes were found
   with copies of the offset bench. First, the comparators' reset at the end of each CONV sample
   phase kicked OUT just as FBO opened, so CFB sampled the kick (+1.2 mV at the column in the copy).
-  The strobes now end with a second RC timer in ``misca_phase``, 55 to 75 ns after their edge
-  (``phase_block``: 63 to 65 ns at tt). That alone left the column at +36 LSB. Second, OUT of each
+  The strobes now end with a second RC timer in ``misca_phase``, about 65 ns after their edge
+  (63 to 65 ns at tt in ``phase_block``). That alone left the column at +36 LSB. Second, OUT of each
   up-shifter came one inverter after OUTB. With 0.3 ns edges one half of a charge-matched gate
   opened while the other half still conducted, and the dummies' charge of the late half was left
   on X. Delaying ON by 0.25 ns in the vector bench moved its offset from -0.3 mV to +5.1 mV with
@@ -138,8 +143,9 @@ Drawn core
 - **The planted VPI fault caught nothing once the core was drawn.** It swapped the gates of the
   two reference switches in the schematic of ``misca_capsw``, but the benches now simulate the
   extracted layout, so the copy ran unchanged. The circuit fault now swaps the input resistors of
-  ``misca_cmp``, which is still simulated from its schematic: the decision threshold then reads
-  4.6 mV at ss_cold.
+  ``misca_cmp``, which is still simulated from its schematic: the decision threshold then read
+  4.6 mV at ss_cold with the walking decision bench, and the search bench that replaced it finds
+  no threshold at all (below).
 
 - **The noise bench found no capacitors in the extracted capsw.** The extraction writes ``l=``
   before ``w=`` on each cap_cmim, and the bench read them in one order only. It now reads both
@@ -199,8 +205,9 @@ OTA and bias
 - **Open-loop gain read 10 dB low.** The 1 MH inductor that closed the DC loop loaded OUT with about
   63 MOhm at 10 Hz. The loop bench uses 1e12 H and reads the gain between 1 and 100 Hz.
 - **50 degrees of margin in DEC and INT phase A.** There the load is light and the loop crossed at
-  44 MHz, above the fold and mirror poles. A 12/1 cascode, an 8/0.7 mirror and 0.1 pF on OUT give
-  65 degrees or more at every corner.
+  44 MHz, above the fold and mirror poles. On the first-cut OTA a 12/1 cascode, an 8/0.7 mirror
+  and 0.1 pF on OUT gave 65 degrees or more at every corner. Those sizes were replaced later
+  (below).
 - **An rppd between IREF and VBN** gave "voltage greater than vmax" warnings and once an operating
   point with VBN near -4.5e17 V. An always-on hv NMOS replaced it.
 - **Failed measures kept old values** and vectors made after ``op`` vanished once ``ac`` opened a
@@ -235,9 +242,9 @@ Comparator, shifters and phases
 - **Gain decision threshold of 13 mV at ss_cold.** The decision bench strobed comparator H at
   20 MHz, ten times a clock, so the kick charge of the input pair became a mean current into COL
   through the test gate, and at ss_cold the comparator called OUT above COL with COL 22 mV higher.
-  In a row H strobes once in DEC and COL then has 500 ns to recover. The bench now strobes once a
-  clock, high for the second half as in DEC, and steps COL by 1 mV through the test input 200 ns
-  ahead of each strobe. The threshold reads 35.9 mV (tt), 35.7 mV (ss_cold) and 35.4 mV (ff_hot)
+  In a row H strobes once in DEC and COL then has 500 ns to recover. The bench then strobed once a
+  clock, 250 ns into DEC as in the row (high for 63 ns, as the strobe timer gives it), and stepped
+  COL by 1 mV through the test input 200 ns ahead of each strobe. The threshold reads 35.9 mV (tt), 35.7 mV (ss_cold) and 35.4 mV (ff_hot)
   with OUT 35.6 to 35.7 mV below the reset level, and 29.1 to 41.8 mV over the 30 samples at tt
   (sigma 3.1 mV). A copy of the bench that walks down from a held 1x decision turned within the
   same 1 mV step at every corner, so the held state adds no hysteresis and the comparator was
@@ -439,23 +446,23 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   Schmitt trigger in place of each timer inverter stalled at 2.26 us. The cost is in the gates
   that switch one after another once a threshold is crossed, not in the slow crossing itself.
 - **Strobes that ended with the dead time stalled a column run (taken back).** The strobe timer
-  (105 kOhm and 1 pF) ends the strobes 63 to 65 ns after their edge, to keep the comparators'
-  reset kick away from the phase end (Row steps above). Commit 713efd8 ended them with the dead
-  time instead, while every switch is open and OUT holds, dropped the strobe timer and the second
-  clock inverter (the dead-time XOR takes either polarity of CLK), and cut ``misca_phase`` from 246
-  to 230 transistors. ``phase_block`` (``signoff sim benches/crossings.toml``, schematic, the three
-  corners and the five crossings) gave strobes 6.4 to 12.1 ns wide, no runt above 0.7 mV and the
-  dead time 6.6 to 12.0 ns as before; ``cmp_block`` (a block bench of the crossings since then)
-  a decision 2.0 to 2.6 ns after the strobe at 1 mV and up to 4.1 ns at 10 mV with the common
-  mode at 1.1 V; the decision bench with an 8.5 ns strobe read 34.72, 35.14 and 33.76 mV. The
-  first 4 us of the 0.3 V run took 19 % fewer iterations without the strobe timer and 9 % fewer
-  again with one clock inverter (none at all changed nothing more), and the four tt levels and
-  the 17 levels of the sweep below ran through. The clean-clone CI run of f02646e then stopped at
-  ss_cold and 0.7 V with a time step too small at 8.763 us, 13 ns after an edge: the end of the
-  dead time at ss_cold, where the comparators' reset now fell together with the lines that
-  close there and with the down-shifters that follow the comparators. The phase generator, the
-  decision bench's 63 ns strobe and the documents went back to 374a6f4. Moving the reset away
-  from the line edges without the timer's RC is the lever left here.
+  (105 kOhm and 1 pF) ends the strobes about 65 ns after their edge (63 to 65 ns at tt), to keep
+  the comparators' reset kick away from the phase end (Row steps above). Commit 713efd8 ended them
+  with the dead time instead, while every switch is open and OUT holds, dropped the strobe timer
+  and the second clock inverter (the dead-time XOR takes either polarity of CLK), and cut
+  ``misca_phase`` from 246 to 230 transistors. ``phase_block`` (``signoff sim
+  benches/crossings.toml``, schematic, the three corners and the five crossings) gave strobes 6.4
+  to 12.1 ns wide, no runt above 0.7 mV and the dead time 6.6 to 12.0 ns as before; ``cmp_block``
+  (a block bench of the crossings since then) a decision 2.0 to 2.6 ns after the strobe at 1 mV and
+  up to 4.1 ns at 10 mV with the common mode at 1.1 V; the decision bench with an 8.5 ns strobe
+  read 34.72, 35.14 and 33.76 mV. The first 4 us of the 0.3 V run took 19 % fewer iterations
+  without the strobe timer and 9 % fewer again with one clock inverter (none at all changed nothing
+  more), and the four tt levels and the 17 levels of the sweep below ran through. The clean-clone
+  CI run of f02646e then stopped at ss_cold and 0.7 V with a time step too small at 8.763 us, 13 ns
+  after an edge: the end of the dead time at ss_cold, where the comparators' reset now fell
+  together with the lines that close there and with the down-shifters that follow the comparators.
+  The phase generator, the decision bench's 63 ns strobe and the documents went back to 374a6f4.
+  Moving the reset away from the line edges without the timer's RC is the lever left here.
 - **Step controls tried and left.** On the same 4 us: reltol 2e-4 and 5e-4 took 15 and 25 %
   fewer iterations, xtrtol 2 and 3 took 14 and 18 %, a 10 ns cap 2.5 % fewer and a 3 ns cap 4 %
   more; maxord 3, bypass, itl4, a 0.2 ns CLK edge and 100 ps bridge edges changed nothing, and

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Each finding below was worked by hand on a
 concrete case, the plan was changed, and the change is covered by the test or run named in the last
-column. The figures quoted in that column come from the schematic (no layout exists yet), from the
-run named in the README's results table.
+column. The figures in the failing cases are the review's hand estimates on the plan, made before
+any circuit was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -46,10 +46,12 @@ run named in the README's results table.
      - Switch charge injection on CS's top plate is integrated every sample, and the AZC step moves
        CF's floating plate. Together 8 to 34 LSB at 16x.
      - breaks code rows at 16x
-     - Charge-matched gates with half-size dummies on every switch that touches X, G or a floating
-       plate, plates placed so that only small parasitics move, VCM near the typical VP.
+     - Charge-matched gates with half-size dummies on every switch that touches X or G and on the
+       top-plate switches of CS, CFA and CFB, plain gates on the bottom plates and on the CS switch
+       to OUT, plates placed so that only small parasitics move, VCM near the typical VP.
      - ``column`` bench at 20 mV (rows code_error_typical and code_error_corners), ``offset`` bench.
-       The crossing run at the VP extremes has not been run yet and is listed in signoff/pending.
+       The column at the VP extremes ran at sf_cold_3v0 and fs_hot_3v6 (commit 3a206bb,
+       ``doc/crossings.rst``); the crossings not run since are listed in ``signoff/pending``.
    * - 6
      - The switched top plate of CS carries 7 to 9 fF, a gain error of 0.5 to 0.8 %, 29 LSB at 0.7 V
        and 1x.
@@ -61,7 +63,8 @@ run named in the README's results table.
      - The CONV sample phase was missing from the settling budget. CFB swings up to 1.2 V, which
        filled the whole 250 ns at ss_cold.
      - degrades margin
-     - VR = 0.4 V halves the steps, 25 uA of slew current, and the sample phase is in the budget.
+     - VR = 0.4 V halves the steps, the OTA tail carries 30 uA, and the sample phase is in the
+       budget.
      - ``core_settle``: row ota_residue at every corner, sample phases included.
    * - 8
      - The CPU time was never summed. Bisection over truncated rows costs hours.

@@ -631,6 +631,14 @@ load and its bias) with .noise. These notes come from ``signoff sim`` of that be
   gates filter part of it before it reaches CAZ and CS. The device contributions of the AZR .noise
   run at tt put about 60 uV of the held reset's 104 uV in the load's bias (XN4, XP4 and XP1 of
   ``misca_bias``).
+- **A planted fault in a schematic block.** ``cfb_size`` edits the layout script, so a second
+  fault that the model must catch sits in a schematic block: ``bias_tail_mirror`` draws the PMOS
+  diode on VBP in ``misca_bias`` wider, which cuts the OTA tail and every other PMOS mirror on VBP.
+  ``signoff sim`` of the model bench at tt on a patched copy of 1cd0563 read a model INL of
+  1.02 mV with the diode twice as wide (the tail at half its current, not caught), 3.47 mV with it
+  three times as wide (OTA gain from X to OUT 797 against 1849, caught by the 1.56 mV row), and at
+  four times the transfer no longer reached full scale (3,975 transition levels) and the bench
+  stopped. The fault draws the diode three times as wide.
 - **A step bench that ran away.** The first bench held eight later steps a row with the digits set
   ahead of time. With the planted CFB fault (CFB halves 18.5 um square) OUT left its range, because
   an error doubles in every step, and the fit read a gain of 5. The rows now stop after three later

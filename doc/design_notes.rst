@@ -636,7 +636,7 @@ load and its bias) with .noise. These notes come from ``signoff sim`` of that be
   diode on VBP in ``misca_bias`` wider, which cuts the OTA tail and every other PMOS mirror on VBP.
   ``signoff sim`` of the model bench at tt on a patched copy of 1cd0563 read a model INL of
   1.02 mV with the diode twice as wide (the tail at half its current, not caught), 3.47 mV with it
-  three times as wide (OTA gain from X to OUT 797 against 1849, caught by the 1.56 mV row), and at
+  three times as wide (OTA gain from X to OUT 459 against 1849, caught by the 1.56 mV row), and at
   four times the transfer no longer reached full scale (3,975 transition levels) and the bench
   stopped. The fault draws the diode three times as wide.
 - **A step bench that ran away.** The first bench held eight later steps a row with the digits set

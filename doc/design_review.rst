@@ -209,6 +209,34 @@ revision covers; the others stay open for the revisions that build them.
      - Severity
      - Fix
      - Covered by
+   * - 29
+     - The pending list's header said that signoff runs every row, which the crossings and the CI
+       run time are not, and the crossings not run since the circuits changed were not listed.
+     - hides an open item
+     - A header that says every key is the project's own and how each kind is run, and a row for
+       each crossing not run on this revision with the run its figures come from.
+     - ``signoff/pending`` against ``doc/crossings.rst`` and the git history of its figures;
+       ``signoff validate`` of the configuration.
+   * - 30
+     - The only planted fault that must move a model figure edited the layout script.
+     - misses a required fault
+     - ``tests/faults/bias_tail_mirror.patch`` draws the VBP diode of ``misca_bias`` three times
+       too wide, so the OTA tail and every PMOS mirror on VBP carry about a third of their current.
+     - The model INL row: 3.47 mV against 1.56 at tt on a patched copy (``doc/design_notes.rst``,
+       Model), and the fault run of ``.ci/run``.
+   * - 32
+     - Minor gaps in benches and documents (the parts covered here).
+     - degrades trust
+     - ``wiring()`` fails on a capacitor card it cannot read and the 16x noise agreement is a
+       function; the loop bench's worst gain and margin are picked in ``benches/core_loop_post.py``;
+       the swing bench prints the load's current drop at the bottom of the swing; the model's
+       comparator and offset sigmas are named as tt figures; the documents follow the circuits
+       (dummies, comparator inputs, strobe width, up-shifter count).
+     - ``tests/test_model.py`` and ``tests/test_core_loop_post.py`` (known answers, both orders,
+       missing and garbled input); ``signoff sim`` of swing and core_loop at tt gave the figures of
+       the CI run unchanged. Still open: the noise bench's capacitors from the extracted netlist,
+       VPI in the noise and core_settle benches' INT phase B, and the crossings not run since the
+       circuits changed.
    * - 31
      - CI took 56 minutes on 8 cores and 306 CPU minutes, so on a two-core machine it would pass
        the 120-minute limit of a CI run. Each column run took 14 to 22 CPU minutes.
@@ -217,25 +245,26 @@ revision covers; the others stay open for the revisions that build them.
        a bias start-up boost, the line multiplexers moved into the sequencer, a column run ends
        once VALID rises, KLU with a 5 ns step, and a decision bench that searches its threshold
        in ten strobes. No row, corner, level or sample was removed.
-     - ``.ci/run`` on a clean clone under bash's ``time`` (README, Run time): 285 CPU minutes
-       and 61 minutes on 8 cores at commit 87f77e6, against 306 and 56. The aim of 180 is not
-       reached, so the run would still take about 143 minutes on two cores. The pinned two-core
-       run was not made.
+     - ``.ci/run`` on a clean clone of 4af7333 pinned to two cores (``taskset -c 0,1``): SIGNOFF
+       PASS on both configurations in 111.9 minutes and 209.5 CPU minutes (README, Run time). It
+       lands on two cores, but the budget of 180 CPU minutes is not reached and stays in
+       ``signoff/pending``.
    * - 36
      - The plan's CPU table was stale, and its levers did not reach 180 CPU minutes.
      - blocks landing
      - A table of measured costs a bench (README) and the levers measured one by one
        (``doc/design_notes.rst``, Run time).
-     - The same clean-clone run, with the CPU of each bench in the README; the design notes'
-       table of codes and CPU a lever. Still open: the levers reach 285, not 180.
+     - The two-core run above, with the CPU of each bench in the README; the design notes' table
+       of codes and CPU a lever. Still open: the levers reach 209.5, not 180.
    * - 38
      - A whole-column run at tt below 20 mV stopped at 20.56 us in CONV with a time step too
        small. With the new sequencer lines the 20 mV row itself stopped at 16.56 us with Sparse
        and 2 ns.
      - a run that cannot finish fails its row
-     - KLU with a 5 ns maximum step, which ran that row through. Every stall met lies where a
-       timer's RC node crosses its inverter's threshold; sharpening those edges ran it through
-       too, and is left for a later revision.
+     - KLU with a 5 ns maximum step, which ran that row through. A stall is one step whose Newton
+       iterations diverge (into NaN inside PSP103), which ngspice retries from that iterate, so no
+       smaller step mends it; the stalls met lie at the ends of the dead time and the strobe timer
+       and in the supply ramp (``doc/design_notes.rst``, Run time).
      - ``make sweep`` at b958681: 17 CDS differences from 0 to 0.8 V at tt, every one converted
        with the right gain, errors 0.24 to 3.88 LSB (``doc/design_notes.rst``, Run time); the ten
        column runs and the power run of the CI run of 87f77e6 ran through.

@@ -80,39 +80,42 @@ with their reasons. The datasheet is `doc/datasheet.rst`.
 ## Run time
 
 CI must land inside 120 minutes on a machine that may have two cores, so the aim is a whole
-`.ci/run` under 180 CPU minutes. It is not reached: the clean-clone run of d6cd81a above took
-295.3 minutes of user and 1.6 of system time (bash's `time`), against 285 for 87f77e6 with the
-same circuits. That run was slow throughout: the same decks took 22 to 43 % more CPU than in the
-clean-clone run of f02646e two hours before it (offset 8.3 against 5.8 minutes, core_loop 6.1
-against 4.3, model 8.9 against 6.8) and the column runs 22 % more than in the run of 87f77e6
-with the same circuits, so CPU minutes measured here move by a fifth from run to run. Scaled by
-the column's 1.22, the run is about 243 minutes. CPU a bench, from the file times of each run
-folder of the run of d6cd81a (one thread a run, eight runs on the eight cores):
+`.ci/run` under 180 CPU minutes. A clean-clone run of 4af7333 pinned to two cores
+(`taskset -c 0,1`, so that signoff and the flow see two cores) passed with SIGNOFF PASS on both
+configurations in 111.9 minutes, with 208.5 minutes of user and 1.1 of system time (bash's
+`time`). So CI lands on a two-core machine of this speed, with 8 minutes to spare, while the CPU
+aim of 180 is not reached. The eight-core run of d6cd81a (the same circuits and decks) took
+61 minutes and 297 CPU minutes: a run here takes about 30 % more CPU beside seven others than
+alone (a 1.5 us column deck took 47 to 50 s alone, 52 s beside one other, 57 to 62 s beside three
+and 60 to 64 s beside seven), and CPU figures on this machine move by about a fifth between runs.
+CPU a bench in the two-core run, from the file times of each run folder (one thread a run):
 
 | Bench | Runs | CPU each | CPU total |
 |---|---|---|---|
-| column | 3 levels x 3 corners + 0.85 V at tt | 27.4 min at 16x, 14.5 to 18.7 min at 1x | 205 min |
-| power | one 16x row, a whole-column run | 23 min | 23 min |
-| decision | 3 corners + 30 samples | 0.6 to 0.8 min | 23 min |
-| model | 3 corners | 3 min | 9 min |
-| offset | 30 samples | 0.3 min | 8 min |
-| core_loop | 3 corners | 2 min | 6 min |
-| planted faults | the model fault, the decision fault's 3 corners, the logic fault | | 6 min |
-| core_settle | 3 corners in each configuration | 0.6 to 1 min | 5 min |
-| noise | 3 corners | 1.2 min | 4 min |
-| flow, swing, logic, layout, DRC, LVS, pytest, set-up | 1 or 3 each | | about 8 min (the rest of the total; the flow 4.7) |
+| column | 3 levels x 3 corners + 0.85 V at tt | 11.1 to 20.5 min | 144.7 min |
+| power | one 16x row, a whole-column run | 17.7 min | 17.7 min |
+| decision | 3 corners + 30 samples | 0.3 to 0.4 min | 12.6 min |
+| model | 3 corners | 2.0 min | 6.1 min |
+| planted faults | the model fault, the decision fault, the logic fault | | 7.0 min |
+| offset | 30 samples | 0.1 to 0.2 min | 4.9 min |
+| core_loop | 3 corners | 1.2 min | 3.5 min |
+| noise | 3 corners | 0.9 min | 2.7 min |
+| core_settle | 3 corners in each configuration | 0.5 min | 3.0 min |
+| flow, swing, logic, layout, DRC, LVS, pytest, set-up | 1 or 3 each | | about 7 min (the rest of the total) |
 
-The whole-column runs are three quarters of it, and a column run is almost all device
-evaluation (PSP103 about three quarters of it), about 3.2 Newton iterations a time point, a
-quarter of the time points rejected by the truncation-error test, and in CONV about 1,200 time
-points a clock. The levers taken (a row at 0.75 us behind a bias start-up boost, the line
-multiplexers in the sequencer's RTL, a run that ends once VALID rises, KLU with a 5 ns step, a
-decision bench that searches in ten strobes, three operating points in place of five in
-core_loop, the 5 ns step in offset, core_settle and the model, the CLK pin placed away from the
-power grid in the flow) and those that failed (strobes that end with the dead time, which
-stalled one CI column run; looser step tolerances, which stall most runs) are in
-`doc/design_notes.rst` (Run time), with the codes before and after each. `make sweep` runs the
-column at 17 CDS differences that no row names (outside CI, about 250 to 290 CPU minutes).
+The whole-column runs are four fifths of it, and a column run is almost all device evaluation
+(PSP103 about three quarters of it), about 3.2 Newton iterations a time point, a quarter of the
+time points rejected by the truncation-error test, and in CONV about 1,200 time points a clock.
+The levers taken (a row at 0.75 us behind a bias start-up boost, the line multiplexers in the
+sequencer's RTL, a run that ends once VALID rises, KLU with a 5 ns step, a decision bench that
+searches in ten strobes, three operating points in place of five in core_loop, the 5 ns step in
+offset, core_settle and the model, the CLK pin placed away from the power grid in the flow) and
+those that failed are in `doc/design_notes.rst` (Run time), with the codes before and after
+each. Looser step tolerances would halve a column run, but they stall most runs: ngspice retries
+a rejected step from its last Newton iterate, which the compiled PSP103 models read as it is, so
+one step whose iterations diverge stops the run (the design notes give the evidence).
+`make sweep` runs the column at 17 CDS differences that no row names (outside CI, about 250 to
+290 CPU minutes).
 
 ## Use
 

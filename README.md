@@ -84,8 +84,9 @@ CI must land inside 120 minutes on a machine that may have two cores, so the aim
 (`taskset -c 0,1`, so that signoff and the flow see two cores) passed with SIGNOFF PASS on both
 configurations in 111.9 minutes, with 208.5 minutes of user and 1.1 of system time (bash's
 `time`). So CI lands on a two-core machine of this speed, with 8 minutes to spare, while the CPU
-aim of 180 is not reached. The eight-core run of d6cd81a (the same circuits and decks) took
-61 minutes and 297 CPU minutes: a run here takes about 30 % more CPU beside seven others than
+aim of 180 is not reached. The eight-core clean-clone run of 37ba1e3 (the same circuits, with the
+planted bias fault added) passed with SIGNOFF PASS on both configurations in 53.8 minutes and
+262.2 CPU minutes, and the run of d6cd81a had taken 61 minutes and 297 CPU minutes: a run here takes about 30 % more CPU beside seven others than
 alone (a 1.5 us column deck took 47 to 50 s alone, 52 s beside one other, 57 to 62 s beside three
 and 60 to 64 s beside seven), and CPU figures on this machine move by about a fifth between runs.
 CPU a bench in the two-core run, from the file times of each run folder (one thread a run):

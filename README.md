@@ -28,7 +28,9 @@ The figures below come from the clean-clone CI run of commit d6cd81a: `.ci/run` 
 in an empty folder with a copy of `shared/` beside it (8 cores, env -i, empty HOME, CI=true) under
 bash's `time`, which ran the whole of `signoff run signoff/misca.toml` and
 `signoff run signoff/misca_core.toml` and ended with exit 0 and SIGNOFF PASS on both (the lock
-check passed), in 3681 s (61 minutes) and 297 CPU minutes. The integrator core's two leaves, `misca_ota` and `misca_capsw`, are drawn
+check passed), in 3681 s (61 minutes) and 297 CPU minutes. The clean-clone runs of 4af7333 (two
+cores) and 37ba1e3 (eight cores, with the planted bias fault caught) read every column code and
+the power the same. The integrator core's two leaves, `misca_ota` and `misca_capsw`, are drawn
 (`layout/misca_core.py`) and simulated extracted (capacitance only) in every bench that holds
 the core. The swing bench has no core and is schematic, as are all other blocks in every bench,
 with estimated wire loads. The model rows come from the Python model, whose parameters the model
@@ -80,16 +82,17 @@ with their reasons. The datasheet is `doc/datasheet.rst`.
 ## Run time
 
 CI must land inside 120 minutes on a machine that may have two cores, so the aim is a whole
-`.ci/run` under 180 CPU minutes. A clean-clone run of 4af7333 pinned to two cores
-(`taskset -c 0,1`, so that signoff and the flow see two cores) passed with SIGNOFF PASS on both
-configurations in 111.9 minutes, with 208.5 minutes of user and 1.1 of system time (bash's
-`time`). So CI lands on a two-core machine of this speed, with 8 minutes to spare, while the CPU
-aim of 180 is not reached. The eight-core clean-clone run of 37ba1e3 (the same circuits, with the
-planted bias fault added) passed with SIGNOFF PASS on both configurations in 53.8 minutes and
-262.2 CPU minutes, and the run of d6cd81a had taken 61 minutes and 297 CPU minutes: a run here takes about 30 % more CPU beside seven others than
-alone (a 1.5 us column deck took 47 to 50 s alone, 52 s beside one other, 57 to 62 s beside three
-and 60 to 64 s beside seven), and CPU figures on this machine move by about a fifth between runs.
-CPU a bench in the two-core run, from the file times of each run folder (one thread a run):
+`.ci/run` under 180 CPU minutes. A clean-clone run of 4af7333 pinned to two cores (`taskset -c
+0,1`, so that signoff and the flow see two cores) passed with SIGNOFF PASS on both configurations
+in 111.9 minutes, with 208.5 minutes of user and 1.1 of system time (bash's `time`). So CI lands
+on a two-core machine of this speed, with 8 minutes to spare, while the CPU aim of 180 is not
+reached. The eight-core clean-clone run of 37ba1e3 (the same circuits, with the planted bias
+fault added) passed with SIGNOFF PASS on both configurations in 53.8 minutes and 262.2 CPU
+minutes, and the run of d6cd81a had taken 61 minutes and 297 CPU minutes: a run here takes about
+30 % more CPU beside seven others than alone (a 1.5 us column deck took 47 to 50 s alone, 52 s
+beside one other, 57 to 62 s beside three and 60 to 64 s beside seven), and CPU figures on this
+machine move by about a fifth between runs. CPU a bench in the two-core run, from the file times
+of each run folder (one thread a run):
 
 | Bench | Runs | CPU each | CPU total |
 |---|---|---|---|

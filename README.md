@@ -83,8 +83,8 @@ with their reasons. The datasheet is `doc/datasheet.rst`.
 
 CI must land inside 120 minutes on a machine that may have two cores, so the aim is a whole
 `.ci/run` under 180 CPU minutes. A clean-clone run of 4af7333 pinned to two cores
-(`taskset -c 0,1`, so that signoff and the flow see two cores) passed with SIGNOFF PASS on both configurations
-in 111.9 minutes, with 208.5 minutes of user and 1.1 of system time (bash's `time`). So CI lands
+(`taskset -c 0,1`, so that signoff and the flow see two cores) passed with SIGNOFF PASS on both
+configurations in 111.9 minutes, with 208.5 minutes of user and 1.1 of system time (bash's `time`). So CI lands
 on a two-core machine of this speed, with 8 minutes to spare, while the CPU aim of 180 is not
 reached. The eight-core clean-clone run of 37ba1e3 (the same circuits, with the planted bias
 fault added) passed with SIGNOFF PASS on both configurations in 53.8 minutes and 262.2 CPU

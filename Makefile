@@ -25,7 +25,7 @@ test: pytest signoff
 ci: test
 
 # One bench at one corner while designing: make sim BENCH=column CORNER=tt
-sim: rtl layout
+sim: rtl layout flow
 	signoff sim signoff/misca.toml $(BENCH) --corner $(CORNER)
 
 # Crossings of the supply, temperature and process ranges outside CI (doc/crossings.rst)

@@ -17,7 +17,7 @@ VDCDS dcds_level 0 {dcds}
 
 .control
 set num_threads=1
-save v(col) v(vddd) v(dcds_level) v(valid) v(gain16) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+save i(vddas) i(vddds) v(vdda_s) v(vddd_s) v(col) v(vddd) v(dcds_level) v(valid) v(gain16) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
 
 * The run stops 100 ns after VALID rises, when the row's code is in its register: a 1x row ends
 * near 12.4 us and a 16x row near 19.9 us. 0.8 V lies above the bridge's unknown level (VDDD/2)
@@ -42,6 +42,16 @@ if (t_valid lt 20.4u) & (valid_now gt 0.8)
 end
 let valid_us = 1e6 * t_valid
 echo "valid_at_us = $&valid_us"
+
+* ROW POWER
+* supplies averaged from the START edge to VALID; VDDA carries the pixel's follower, whose
+* current is the column load's
+meas tran analog_a avg i(vddas) from=0.75u to=$&t_valid
+meas tran digital_a avg i(vddds) from=0.75u to=$&t_valid
+let analog = -1e6 * analog_a * v(vdda_s)[length(v(vdda_s)) - 1]
+let phases = -1e6 * digital_a * v(vddd_s)[length(v(vddd_s)) - 1]
+echo "analog_uw = $&analog"
+echo "phase_logic_uw = $&phases"
 
 * CDS DIFFERENCE ON COL
 * reset level at the end of AZR, signal level at the end of each INT phase A (the samples)

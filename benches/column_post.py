@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gain decision and code error of one column run, from the levels that benches/column.sp prints."""
+"""Gain decision, code error and row power of one column run, from what benches/column.sp prints."""
 
 import os
 import re
@@ -7,8 +7,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from codeword import code_from_voltages, expected_code  # noqa: E402
+from flow_reports import POWER_CORNER, STAGE, ReportError, read, total_power_uw  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
 
 THRESHOLD = 0.035  # V, VCM - VCMD
 # The deck prints only the samples that lie inside its run: a 1x row stops before the last ones.
@@ -62,9 +66,43 @@ def figures(found):
             "ideal_code": ideal, "gain": gain, "cds_mv": 1000 * measured}
 
 
+# POWER
+SUPPLIES = ("analog_uw", "phase_logic_uw")
+
+
+def supplies(text):
+    """{analog_uw, phase_logic_uw} averaged by the deck from START to VALID; missing or garbled raises."""
+    found = {}
+    for name in SUPPLIES:
+        values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+        if len(values) != 1:
+            raise ReportError(f"the column run printed {name} {len(values)} times")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise ReportError(f"{name} is not a number: {values[0]!r}") from None
+        if not found[name] > 0:
+            raise ReportError(f"{name} is {found[name]}, not a positive power")
+    return found
+
+
+def power(run_log, power_report):
+    """Analog supply, the phase generator's 1.2 V supply and the sequencer's total from the flow, in uW."""
+    parts = supplies(run_log)
+    parts["sequencer_uw"] = total_power_uw(power_report)
+    parts["total_uw"] = sum(parts.values())
+    return parts
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in figures(levels((folder / "run.log").read_text())).items():
+    report = ROOT / "build" / "flow" / "reports" / STAGE / f"7_corner_{POWER_CORNER}.rpt"
+    try:
+        text = read(folder / "run.log")
+        found = figures(levels(text)) | power(text, read(report))
+    except (ValueError, ReportError) as error:
+        sys.exit(f"column: {error}")
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -5,7 +5,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from column_post import figures, levels  # noqa: E402
+from column_post import figures, levels, power  # noqa: E402
+from flow_reports import ReportError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def run_log(code, reset=1.5, signal=1.2, dcds=0.3, gain16=False, valid=True, vddd=1.2, drop=None, extra="",
@@ -114,9 +117,40 @@ def test_bit_between_levels_fails():
 # A WHOLE RUN LOG
 def test_recorded_run_log():
     # tests/cases/column_tt_0p3_untrimmed.log: the column bench at tt and 0.3 V, sequencer without constants
-    text = (Path(__file__).parent / "cases" / "column_tt_0p3_untrimmed.log").read_text()
+    text = (CASES / "column_tt_0p3_untrimmed.log").read_text()
     result = figures(levels(text))
     assert result["gain"] == 1 and result["gain_ok"] == 1
     assert result["code"] == 1497
     assert result["cds_mv"] == pytest.approx(283.18, abs=0.01)
     assert result["code_error_lsb"] == pytest.approx(47.1, abs=0.05)
+
+
+# ROW POWER
+SUPPLIES = "Doing analysis at TEMP = 27\nanalog_uw = 205.5\nphase_logic_uw = 12.25\n"
+
+
+def test_power_sums_the_three_supplies():
+    parts = power(SUPPLIES, (CASES / "flow_corner_typ.rpt").read_text())
+    assert parts["sequencer_uw"] == pytest.approx(17.54763)
+    assert parts["total_uw"] == pytest.approx(205.5 + 12.25 + 17.54763)
+
+
+def test_sequencer_power_counted_in_microwatts_not_watts():
+    parts = power(SUPPLIES, (CASES / "flow_corner_typ.rpt").read_text())
+    assert 200 < parts["total_uw"] < 300
+
+
+@pytest.mark.parametrize("run", [
+    "analog_uw = 205.5\n",
+    "analog_uw = 205.5\nphase_logic_uw = nan-ish\n",
+    "analog_uw = 205.5\nphase_logic_uw = 12.25\nphase_logic_uw = 12.25\n",
+    "analog_uw = -205.5\nphase_logic_uw = 12.25\n",
+])
+def test_missing_or_garbled_supply_fails(run):
+    with pytest.raises(ReportError):
+        power(run, (CASES / "flow_corner_typ.rpt").read_text())
+
+
+def test_garbled_flow_report_fails():
+    with pytest.raises(ReportError):
+        power(SUPPLIES, (CASES / "flow_corner_garbled.rpt").read_text())

@@ -92,8 +92,8 @@ VXS xs 0 1.5
 * CONFIGURATIONS
 * VINJ* carries the voltage injection and IINJ* the current injection at the break. Where G or X
 * is an island, a 1e12 H servo sets the level that the row leaves there and is open at every
-* analysed frequency. INT holds OUT at the top of its swing (2.05 V) and CONV amplify at the
-* bottom (1.05 V). The X servos reach the island by its name inside misca_capsw (x), which the
+* analysed frequency. INT holds OUT at the top of its swing (2.05 V), CONV amplify at the
+* bottom (1.05 V) and the hold at VCM + VR (1.91 V). The X servos reach the island by its name inside misca_capsw (x), which the
 * drawn leaf must keep as a labelled net.
 
 * AZR: OUT on G, X on COL, CF from X to OUT
@@ -144,6 +144,15 @@ LSSAMP out_samp srv_samp 1e12
 VSSAMP srv_samp gn_samp 0.55
 LXSAMP xsamp.xcapsw.x xs 1e12
 
+* HOLD: CFA alone from X to OUT, CFB floating, CS on COL
+* AZC phase 2 and CONV 0 phase 1. OUT sits at the top of a conversion's range (VCM + VR).
+XHOLD out_hold ga_hold gn_hold vpi_hold vdda 0 loop_core sa=1 fa=1 vpc=1
+VINJHOLD ga_hold gn_hold dc 0 ac 0
+IINJHOLD 0 ga_hold dc 0 ac 0
+LSHOLD out_hold srv_hold 1e12
+VSHOLD srv_hold gn_hold 0.41066
+LXHOLD xhold.xcapsw.x xs 1e12
+
 * EXCESS NOISE FACTOR
 * A separate OTA with its own bias, every port at AC ground through 1 F. A unit excitation on VPI
 * and then on VBN moves the current into the PMOS mirror, which is read at its gate (mir). The first
@@ -161,12 +170,12 @@ CNFG gnf 0 1
 CNFO outn 0 1
 
 * STARTING LEVELS
-* At ff_hot the operating point of the seven loops needs more than the default 100 Newton
+* At ff_hot the operating point of the loops needs more than the default 100 Newton
 * iterations. Without them ngspice fell back to a transient op, which the servos never let settle.
 * The direct Newton attempt ran all 1000 at tt and then gave way to gmin stepping, which found the
 * point; noopiter goes to gmin stepping at once and saves about half of each operating point.
 .option itl1=1000 noopiter
-* The seven copies leave plates and inner gate nodes that only capacitors reach, and without a path
+* The copies leave plates and inner gate nodes that only capacitors reach, and without a path
 * to ground the operating point fails at ss_cold and never finishes at tt. 1 TOhm on every node gives
 * them one; the servos hold G and X against its leak, and at the analysed frequencies it is open.
 .option rshunt=1e12
@@ -174,22 +183,24 @@ CNFO outn 0 1
 .nodeset v(out_dec)=1.465 v(ga_dec)=1.465 v(gn_dec)=1.465
 .nodeset v(out_inta)=2.05 v(ga_inta)=1.5 v(gn_inta)=1.5 v(out_intb)=2.05 v(ga_intb)=1.5 v(gn_intb)=1.5
 .nodeset v(out_amp)=1.05 v(ga_amp)=1.5 v(gn_amp)=1.5 v(out_samp)=2.05 v(ga_samp)=1.5 v(gn_samp)=1.5
+.nodeset v(out_hold)=1.91 v(ga_hold)=1.5 v(gn_hold)=1.5
 .nodeset v(outn)=1.5 v(gnf)=1.5
 
 .control
 set num_threads=1
-save v(out_azr) v(out_azc) v(out_dec) v(out_inta) v(out_intb) v(out_amp) v(out_samp)
+save v(out_azr) v(out_azc) v(out_dec) v(out_inta) v(out_intb) v(out_amp) v(out_samp) v(out_hold)
 + v(ga_azr) v(gn_azr) v(vpi_azr) i(vinjazr) v(ga_azc) v(gn_azc) v(vpi_azc) i(vinjazc)
 + v(ga_dec) v(gn_dec) v(vpi_dec) i(vinjdec) v(ga_inta) v(gn_inta) v(vpi_inta) i(vinjinta)
 + v(ga_intb) v(gn_intb) v(vpi_intb) i(vinjintb) v(ga_amp) v(gn_amp) v(vpi_amp) i(vinjamp)
-+ v(ga_samp) v(gn_samp) v(vpi_samp) i(vinjsamp) i(vddn)
-+ v(xinta.xcapsw.x) v(xintb.xcapsw.x) v(xamp.xcapsw.x) v(xsamp.xcapsw.x) v(xotan.mir) v(xotan.tail)
++ v(ga_samp) v(gn_samp) v(vpi_samp) i(vinjsamp) v(ga_hold) v(gn_hold) v(vpi_hold) i(vinjhold) i(vddn)
++ v(xinta.xcapsw.x) v(xintb.xcapsw.x) v(xamp.xcapsw.x) v(xsamp.xcapsw.x) v(xhold.xcapsw.x)
++ v(xotan.mir) v(xotan.tail)
 
 * OPERATING POINT
 op
 let ota_supply_ua = -1e6 * i(vddn)
-print v(out_azr) v(out_azc) v(out_dec) v(out_inta) v(out_intb) v(out_amp) v(out_samp)
-print v(xinta.xcapsw.x) v(xintb.xcapsw.x) v(xamp.xcapsw.x) v(xsamp.xcapsw.x)
+print v(out_azr) v(out_azc) v(out_dec) v(out_inta) v(out_intb) v(out_amp) v(out_samp) v(out_hold)
+print v(xinta.xcapsw.x) v(xintb.xcapsw.x) v(xamp.xcapsw.x) v(xsamp.xcapsw.x) v(xhold.xcapsw.x)
 set opfail = 0
 foreach c azr azc dec
   if v(out_$c) lt 1.4 or v(out_$c) gt 1.6
@@ -201,7 +212,7 @@ foreach c inta intb samp
     set opfail = 1
   end
 end
-if abs(v(out_amp) - 1.05) gt 0.02
+if abs(v(out_amp) - 1.05) gt 0.02 or abs(v(out_hold) - 1.9107) gt 0.02
   set opfail = 1
 end
 if abs(v(xinta.xcapsw.x) - 1.5) gt 0.01 or abs(v(xintb.xcapsw.x) - 1.5) gt 0.01
@@ -210,18 +221,21 @@ end
 if abs(v(xamp.xcapsw.x) - 1.5) gt 0.01 or abs(v(xsamp.xcapsw.x) - 1.5) gt 0.01
   set opfail = 1
 end
+if abs(v(xhold.xcapsw.x) - 1.5) gt 0.01
+  set opfail = 1
+end
 
 * VOLTAGE INJECTION
 * Each sweep repeats the operating point, so the noise factor's two excitations ride on the two
 * sweeps: its OTA shares only the ideal VDD and ground with the loops, and it is read at 100 Hz.
-foreach c azr azc dec inta intb amp samp
+foreach c azr azc dec inta intb amp samp hold
   alter vinj$c acmag = 1
 end
 alter vnfp acmag = 1
 ac dec 40 10 1g
 
 * CURRENT INJECTION
-foreach c azr azc dec inta intb amp samp
+foreach c azr azc dec inta intb amp samp hold
   alter vinj$c acmag = 0
   alter iinj$c acmag = 1
 end
@@ -231,7 +245,7 @@ ac dec 40 10 1g
 
 * LOOP GAIN
 * Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
-foreach c azr azc dec inta intb amp samp
+foreach c azr azc dec inta intb amp samp hold
   let tv = -ac1.v(gn_$c) / ac1.v(ga_$c)
   let ti = i(vinj$c) / (1 - i(vinj$c))
   let t_$c = (tv * ti - 1) / (tv + ti + 2)
@@ -244,7 +258,7 @@ end
 * A failed meas keeps its old value, so each starts from an impossible one. The worst gain and
 * margin over the configurations are taken by benches/core_loop_post.py.
 set measfail = 0
-foreach c azr azc dec inta intb amp samp
+foreach c azr azc dec inta intb amp samp hold
   let a_$c = -1
   let fc_$c = -1
   let ph_$c = 1e3
@@ -260,7 +274,7 @@ end
 
 * FIGURES
 if $opfail = 0 and $measfail = 0
-  foreach c azr azc dec inta intb amp samp
+  foreach c azr azc dec inta intb amp samp hold
     let figure = a_$c
     echo "gain_db_$c = $&figure"
     let figure = pm_$c

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 # benches/core_loop.sp prints one gain and one phase margin for each of these
-CONFIGURATIONS = ("azr", "azc", "dec", "inta", "intb", "amp", "samp")
+CONFIGURATIONS = ("azr", "azc", "dec", "inta", "intb", "amp", "samp", "hold")
 
 
 class LoopLogError(Exception):

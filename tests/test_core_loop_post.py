@@ -12,8 +12,8 @@ LOG = (ROOT / "tests" / "cases" / "core_loop_tt.log").read_text()
 
 
 def test_worst_of_a_run():
-    # the amplify phase has the lowest gain and DEC the lowest margin in this run
-    assert worst(LOG) == {"gain_db": pytest.approx(80.1488), "phase_margin_deg": pytest.approx(69.4519)}
+    # the amplify phase has the lowest gain and the hold the lowest margin in this run
+    assert worst(LOG) == {"gain_db": pytest.approx(80.1488), "phase_margin_deg": pytest.approx(66.1822)}
 
 
 def lines(gains, margins):
@@ -23,14 +23,14 @@ def lines(gains, margins):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_in_both_orders(order):
-    gains = [90.0, 75.0, 80.0, 85.0, 88.0, 86.0, 87.0][::order]
-    margins = [70.0, 80.0, 55.0, 65.0, 75.0, 85.0, 90.0][::order]
+    gains = [90.0, 75.0, 80.0, 85.0, 88.0, 86.0, 87.0, 89.0][::order]
+    margins = [70.0, 80.0, 55.0, 65.0, 75.0, 85.0, 90.0, 62.0][::order]
     assert worst(lines(gains, margins)) == {"gain_db": 75.0, "phase_margin_deg": 55.0}
 
 
 def test_worst_is_at_the_ends():
-    gains = [71.0] + [80.0] * 6
-    margins = [80.0] * 6 + [59.0]
+    gains = [71.0] + [80.0] * 7
+    margins = [80.0] * 7 + [59.0]
     assert worst(lines(gains, margins)) == {"gain_db": 71.0, "phase_margin_deg": 59.0}
 
 

@@ -144,9 +144,9 @@ LSSAMP out_samp srv_samp 1e12
 VSSAMP srv_samp gn_samp 0.55
 LXSAMP xsamp.xcapsw.x xs 1e12
 
-* HOLD: CFA alone from X to OUT, CFB floating, CS on COL
+* HOLD: CFA alone from X to OUT, CFB floating, CS on OUT
 * AZC phase 2 and CONV 0 phase 1. OUT sits at the top of a conversion's range (VCM + VR).
-XHOLD out_hold ga_hold gn_hold vpi_hold vdda 0 loop_core sa=1 fa=1 vpc=1
+XHOLD out_hold ga_hold gn_hold vpi_hold vdda 0 loop_core so=1 fa=1 vpc=1
 VINJHOLD ga_hold gn_hold dc 0 ac 0
 IINJHOLD 0 ga_hold dc 0 ac 0
 LSHOLD out_hold srv_hold 1e12
@@ -176,9 +176,11 @@ CNFO outn 0 1
 * point; noopiter goes to gmin stepping at once and saves about half of each operating point.
 .option itl1=1000 noopiter
 * The copies leave plates and inner gate nodes that only capacitors reach, and without a path
-* to ground the operating point fails at ss_cold and never finishes at tt. 1 TOhm on every node gives
-* them one; the servos hold G and X against its leak, and at the analysed frequencies it is open.
-.option rshunt=1e12
+* to ground the operating point fails at ss_cold and never finishes at tt. 100 GOhm on every node
+* gives them one; the servos hold G and X against its leak, and at the analysed frequencies it is
+* open. With 1 TOhm, gmin stepping failed at ff_hot once the hold copy was added; 100 GOhm reads
+* the gain at 100 Hz about 0.05 dB lower.
+.option rshunt=1e11
 .nodeset v(out_azr)=1.5 v(ga_azr)=1.5 v(gn_azr)=1.5 v(out_azc)=1.5 v(ga_azc)=1.5 v(gn_azc)=1.5
 .nodeset v(out_dec)=1.465 v(ga_dec)=1.465 v(gn_dec)=1.465
 .nodeset v(out_inta)=2.05 v(ga_inta)=1.5 v(gn_inta)=1.5 v(out_intb)=2.05 v(ga_intb)=1.5 v(gn_intb)=1.5

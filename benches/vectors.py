@@ -18,7 +18,7 @@ DEC_2 = "CLR SA FAV FBV DZ VPC"  # VPI back on VCM while CF is still cleared
 INT_B = "SB FA FBX FBO VPC"
 INT_B_1X = "SB FA FBX FBO VPD"  # a 1x row transfers with VPI on VCMD
 AZC_1 = "AZO AZV SO VPC"
-AZC_2 = "SA FA VPC"  # CFA back in feedback, CFB floating with its charge from INT
+AZC_2 = "SO FA VPC"  # CFA back in feedback with CS on OUT, CFB floating with its charge from INT
 SAMPLE = "SA FA FBV FBO VPC"
 
 # start (us), lines closed

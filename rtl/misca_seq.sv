@@ -83,6 +83,7 @@ module misca_seq #(
                                         | LINES'(1 << VPC) | LINES'(1 << HREF);
   localparam logic [LINES-1:0] CONVERT  = LINES'(1 << SA) | LINES'(1 << FA) | LINES'(1 << VPC)
                                         | LINES'(1 << HREF);
+  localparam logic [LINES-1:0] SETTLE   = (CONVERT & ~LINES'(1 << SA)) | LINES'(1 << SO);
   localparam logic [LINES-1:0] CONV_IN  = CONVERT | LINES'(1 << FBV) | LINES'(1 << FBO);
   localparam logic [LINES-1:0] CONV_AMP = CONVERT | LINES'(1 << FBX);
   localparam logic [LINES-1:0] STROBE   = LINES'(1 << CKH) | LINES'(1 << CKL);
@@ -181,13 +182,15 @@ module misca_seq #(
         phase2_next = gain_next ? SAMPLE_B : PEDESTAL;
       end
       S_AZC: begin
-        // CFA and CFB float with v0 while the OTA re-zeroes, then CFA returns alone.
+        // CFA and CFB float with v0 while the OTA re-zeroes, then CFA returns alone. CS stays
+        // on OUT until the first amplify, because with CFA alone the feedback factor is near one
+        // and OUT needs that load for the loop's phase margin.
         phase1_next = REZERO;
-        phase2_next = CONVERT;
+        phase2_next = SETTLE;
       end
       S_CONV: begin
         // The first step amplifies with the charge that CFB kept from INT, so it has no sample.
-        phase1_next = ((count_next == 4'd0) ? CONVERT : CONV_IN) | STROBE;
+        phase1_next = ((count_next == 4'd0) ? SETTLE : CONV_IN) | STROBE;
         phase2_next = (count_next == 4'd12) ? CONV_IN : CONV_AMP;
       end
       default: begin

@@ -126,6 +126,10 @@ module misca_seq_tb;
     end
 
     // CYCLIC STEPS
+    // With CFA alone in feedback the loop needs CS on OUT for its phase margin.
+    if (line[FA] && !line[FBX] && !line[FBO] && !line[FBV] && !line[AZO] && !line[SO])
+      model_error("CFA alone in feedback without CS on OUT");
+
     if (line[FA] && line[FBV] && line[FBO] && !line[FBX]) begin
       if (x_base != VCM) model_error("residue sampled with X away from VCM");
       cfb = v;

@@ -87,6 +87,8 @@ VREFH       1.6 V        VCM + VR/4
 VREFL       1.4 V        VCM - VR/4
 IREF        5 uA         into the column from VDDA
 CLK         2 MHz        1 ns edges, CLK high is phase 1
+VRD         2.5 V        reset drain of the bench pixel, a hard reset under the 3.6 V row
+                         rail (RST, TX and SEL 0 to 3.6 V)
 =========== ============ ==============================================================
 
 Timing
@@ -110,8 +112,9 @@ loaded at the edge that ends the last step and must be read while VALID is high.
 
 After VDDA and IREF come up, ``misca_bias`` charges the column load's bias line with a start-up
 path that ends about 0.5 us later. The first START may come at a rising edge 0.75 us after
-power-up, as in the column benches; from there VBNL drifts by at most 7.3 uV over a row's
-samples at the corners and crossings, and 19.4 uV at ff_hot_wcs (``bias_start`` bench, schematic).
+power-up, as in the column benches. The ``bias_start`` bench (schematic) ramps VDDA from zero in
+100 ns and leaves the OTA's loads off the bias lines. There VBNL drifts by at most 7.3 uV over a
+row's samples at the corners and crossings, and by 19.4 uV at ff_hot_wcs.
 
 Operation
 ---------
@@ -123,7 +126,9 @@ comparator's offset (20 to 50 mV over corners and mismatch).
 
 The code is CODE = G D / LSB with G = 1 or 16 and LSB = 0.8 V / 4096, clamped to -4096 and
 4095. The sequencer forms it from the digits D_k of the 12 steps, adds 1 where the final
-comparison finds the last residue above VR/4, and subtracts a fixed offset. A 1x row integrates
+comparison finds the last residue above VR/4, and subtracts a fixed offset. A 16x row tops out
+at 4022 (about 49.1 mV), because its digit sum stops at 4096 and the 16x offset is taken off, so
+the threshold with the comparator's offset must stay below that. A 1x row integrates
 with VPI on VCMD while CS transfers, so the held result is (CS/CF) (D - 35 mV) and a CDS
 difference of 0.8 V still lies inside the converter's range. The 1x offset (OFFSET_1X, -190 LSB)
 adds this pedestal back; the 16x offset is 74 LSB. Both offsets and VR were taken once from the
@@ -142,7 +147,8 @@ All figures of this section come from one run, the clean-clone CI run of commit 
 (``.ci/run``, ``signoff run`` of ``signoff/misca.toml`` and ``signoff/misca_core.toml``), unless
 a line names another. Each block of the column is a transistor circuit in every bench, and the
 corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C) for the analog
-supply, with the logic supply at 1.2, 1.08 and 1.32 V.
+supply, with the logic supply at 1.2, 1.08 and 1.32 V. Every figure assumes the bench pixel's
+reset drain at VRD = 2.5 V.
 
 Extracted core
 ~~~~~~~~~~~~~~

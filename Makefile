@@ -29,7 +29,7 @@ sim: rtl layout flow
 	signoff sim signoff/misca.toml $(BENCH) --corner $(CORNER)
 
 # Crossings of the supply, temperature and process ranges outside CI (doc/crossings.rst)
-CROSSINGS := ff_hot_3v0,sf_cold_3v0,fs_hot_3v6,ss_cold_bcs,ff_hot_wcs
+CROSSINGS := ff_hot_3v0,ss_hot_3v0,sf_cold_3v0,fs_hot_3v6,ss_cold_bcs,ff_hot_wcs
 crossings: rtl layout
 	signoff sim benches/crossings.toml core_settle core_loop decision swing noise offset \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings

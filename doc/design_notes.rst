@@ -233,6 +233,20 @@ OTA and bias
   swing. The OTA alone on a DC servo read 69 dB there. A lower VBNC (XN3 at 0.5/18) and a 1.5 um
   cascode bring the loop bench to 76 dB in CONV amplify. The middle of the swing reads 84 dB at
   ff_hot, and tt and ss_cold read 80 and 83 dB at 1.05 V.
+- **54 degrees of margin in the hold of AZC phase 2 and CONV 0 phase 1.** There CFA alone sat
+  from X to OUT, CFB floated and CS sat on COL, so the feedback factor was near one and OUT carried
+  only CFA, the comparators and its wiring. The loop bench had no such copy. With one added (OUT
+  at VCM + VR) it read 54.16 deg at ss_cold and 66.18 at tt (commit 3af7d3d, crossover about
+  21 MHz). CS now stays on OUT through both phases, as in AZC phase 1, which loads OUT like
+  CFB does in the CONV sample phase. The hold then reads 75.20 deg at ss_cold, 85.97 at tt and
+  84.73 at ff_hot (commit 519cc13), and DEC is again the worst configuration. CS leaves OUT for
+  COL at the first amplify and X keeps its charge, so no noise event and no code step changes.
+  The OTA itself is unchanged.
+- **Loop bench without an operating point at ff_hot with eight copies.** With the hold copy added
+  and 1 TOhm shunts, gmin stepping and source stepping failed at ff_hot, and the transient op left
+  every servoed OUT off its level, so the bench printed no figure. 100 GOhm shunts let dynamic gmin
+  stepping finish. At tt and ss_cold the gain read at 100 Hz falls by about 0.05 dB with them
+  (80.15 to 80.10 dB in CONV amplify at tt), and the margins move by less than 0.01 deg.
 
 Comparator, shifters and phases
 -------------------------------

@@ -268,3 +268,28 @@ revision covers; the others stay open for the revisions that build them.
      - ``make sweep`` at b958681: 17 CDS differences from 0 to 0.8 V at tt, every one converted
        with the right gain, errors 0.24 to 3.88 LSB (``doc/design_notes.rst``, Run time); the ten
        column runs and the power run of the CI run of 87f77e6 ran through.
+
+Found in the column's own runs
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Hold of AZC phase 2 and CONV 0 phase 1 (CFA alone, OUT at VCM + VR): 54.2 deg at ss_cold,
+       never measured.
+     - breaks a row
+     - CS stays on OUT there.
+     - ``core_loop`` hold copy; the logic bench's model.
+   * - L2
+     - The datasheet left out the pixel's reset drain, where the 16x range ends and the conditions
+       of the VBNL drift run.
+     - hides an assumption
+     - VRD 2.5 V, code 4022 and the ``bias_start`` conditions stated.
+     - The datasheet against the column fixture and the bench.

@@ -93,8 +93,8 @@ VXS xs 0 1.5
 * VINJ* carries the voltage injection and IINJ* the current injection at the break. Where G or X
 * is an island, a 1e12 H servo sets the level that the row leaves there and is open at every
 * analysed frequency. INT holds OUT at the top of its swing (2.05 V), CONV amplify at the
-* bottom (1.05 V) and the hold at VCM + VR (1.91 V). The X servos reach the island by its name inside misca_capsw (x), which the
-* drawn leaf must keep as a labelled net.
+* bottom (1.05 V) and the hold at VCM + VR (1.91 V). The X servos reach the island by its name
+* inside misca_capsw (x), which the drawn leaf must keep as a labelled net.
 
 * AZR: OUT on G, X on COL, CF from X to OUT
 XAZR out_azr ga_azr gn_azr vpi_azr vdda 0 loop_core azo=1 azx=1 sa=1 fa=1 fbx=1 fbo=1 vpc=1

@@ -40,7 +40,7 @@ TRANSFER = 0.5                  # us, TX with COL stepping down
 PHASE = 0.25                    # us, a phase of the row
 HELD = 0.75                     # us, a converter phase held until OUT settles
 LATER_STEPS = 3
-AMPLIFY = {1: "SA FA FBX DP VPC", 0: "SA FA FBX DZ VPC", -1: "SA FA FBX DN VPC"}
+AMPLIFY = {1: "FA FBX DP VPC", 0: "FA FBX DZ VPC", -1: "FA FBX DN VPC"}
 
 
 # SIMULATION

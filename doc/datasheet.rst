@@ -103,7 +103,7 @@ AZR       4       pixel reset (RST falls two clocks before the end), OTA auto-ze
 TX        3       charge transfer, COL falls by the CDS difference D
 DEC       1       CF cleared on VCM, X driven to the reset level minus 35 mV, comparator H decides the gain
 INT       1 or 16 phase A samples COL on CS, phase B adds (CS/CF) D to OUT, at 1x with VPI on VCMD
-AZC       1       OTA re-zeroed with X on VCM, CF floats with its charge, CS loads OUT
+AZC       1       OTA re-zeroed on VCM with CS on OUT and CF floating, then CFA returns
 CONV      13      12 cyclic steps v(k+1) = 2 v(k) - D_k VR and a final comparison
 ========= ======= ================================================================================
 

@@ -239,9 +239,15 @@ OTA and bias
   at VCM + VR) it read 54.16 deg at ss_cold and 66.18 at tt (commit 3af7d3d, crossover about
   21 MHz). CS now stays on OUT through both phases, as in AZC phase 1, which loads OUT like
   CFB does in the CONV sample phase. The hold then reads 75.20 deg at ss_cold, 85.97 at tt and
-  84.73 at ff_hot (commit 519cc13), and DEC is again the worst configuration. CS leaves OUT for
-  COL at the first amplify and X keeps its charge, so no noise event and no code step changes.
-  The OTA itself is unchanged.
+  84.73 at ff_hot (commit 519cc13), and DEC is again the worst configuration. The OTA itself is
+  unchanged.
+- **CS taken back to COL at the first amplify moved X.** In that first fix CS left OUT for COL at
+  CONV 0 phase 2, while X floats, and its top plate fell from VCM + v0 to COL. Through the off
+  capacitance of SB that put a charge proportional to v0 on X, a gain error on the first step,
+  which the model bench reads as an X-to-OUT gain of 1448 against 1850 (model INL 0.54 mV against
+  0.45 at tt). The old sequence had moved CS from OUT at G's level, where v0 does not act. CS now
+  floats with its top plate at VCM + v0 from the first amplify until the row ends, and returns to
+  COL in IDLE, once the code is taken.
 - **Loop bench without an operating point at ff_hot with eight copies.** With the hold copy added
   and 1 TOhm shunts, gmin stepping and source stepping failed at ff_hot, and the transient op left
   every servoed OUT off its level, so the bench printed no figure. 100 GOhm shunts let dynamic gmin

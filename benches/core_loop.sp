@@ -129,7 +129,7 @@ VSINTB srv_intb gn_intb 0.55
 LXINTB xintb.xcapsw.x xs 1e12
 
 * CONV AMPLIFY: CFA in feedback, CFB from X to the DAC at VCM
-XAMP out_amp ga_amp gn_amp vpi_amp vdda 0 loop_core fa=1 fbx=1 dz=1 vpc=1
+XAMP out_amp ga_amp gn_amp vpi_amp vdda 0 loop_core sa=1 fa=1 fbx=1 dz=1 vpc=1
 VINJAMP ga_amp gn_amp dc 0 ac 0
 IINJAMP 0 ga_amp dc 0 ac 0
 LSAMP out_amp srv_amp 1e12
@@ -137,7 +137,7 @@ VSAMP srv_amp gn_amp -0.45
 LXAMP xamp.xcapsw.x xs 1e12
 
 * CONV SAMPLE: CFA in feedback, CFB from OUT to VCM
-XSAMP out_samp ga_samp gn_samp vpi_samp vdda 0 loop_core fa=1 fbv=1 fbo=1 vpc=1
+XSAMP out_samp ga_samp gn_samp vpi_samp vdda 0 loop_core sa=1 fa=1 fbv=1 fbo=1 vpc=1
 VINJSAMP ga_samp gn_samp dc 0 ac 0
 IINJSAMP 0 ga_samp dc 0 ac 0
 LSSAMP out_samp srv_samp 1e12

@@ -40,7 +40,7 @@ TRANSFER = 0.5                  # us, TX with COL stepping down
 PHASE = 0.25                    # us, a phase of the row
 HELD = 0.75                     # us, a converter phase held until OUT settles
 LATER_STEPS = 3
-AMPLIFY = {1: "FA FBX DP VPC", 0: "FA FBX DZ VPC", -1: "FA FBX DN VPC"}
+AMPLIFY = {1: "SA FA FBX DP VPC", 0: "SA FA FBX DZ VPC", -1: "SA FA FBX DN VPC"}
 
 
 # SIMULATION
@@ -339,7 +339,9 @@ def conversion(plan, waves):
 
     Each phase is read where it has settled: v = OUT - VCM, x = X - VCM and c = OUT - X across CFA.
     - X follows OUT as x = e - v/A within a row, so A and the AZC offset e of each row come from those
-      lines, and e against the row's CDS difference gives the AZC offset and its slope.
+      lines, and e against the row's CDS difference gives the AZC offset and its slope. The hold
+      after AZC is left out of the lines: CS's top plate follows OUT there and puts a charge on the
+      island that the first amplify takes back.
     - Each amplify conserves the charge on X: c_a - c_s = rho (v_s + x_a - D VR) + q, where s is the
       sample phase before it and a its own end (for the first, CFB's voltage is c at the end of INT).
     - The gates that an amplify opens move c once more before the next sample; with q this gives the
@@ -355,7 +357,8 @@ def conversion(plan, waves):
             out, vcm, x = (at(name, start + HELD) for name in ("v(out)", "v(vcm)", "v(xcore.xcapsw.x)"))
             read.append({"v": out - vcm, "x": x - vcm, "c": out - x,
                          "early": at("v(out)", start + PHASE) - at("v(vcm)", start + PHASE) - (out - vcm)})
-            lines.append((index, out - vcm, x - vcm))
+            if kind != "azc":
+                lines.append((index, out - vcm, x - vcm))
         held = at("v(out)", row["int_end"]) - at("v(xcore.xcapsw.x)", row["int_end"])
         reads.append((held, read[0]["c"], difference(at, row)))
         for step, (kind, digit, start) in enumerate(phases):

@@ -36,8 +36,8 @@ CONFIGURATIONS = {
     "int_a": "SA FA FBX FBO VPC",
     "int_b": "SB FA FBX FBO VPC",
     "azc": "AZO AZV SO VPC",
-    "conv_sample": "FA FBV FBO VPC",
-    "conv_amplify": "FA FBX DZ VPC",
+    "conv_sample": "SA FA FBV FBO VPC",
+    "conv_amplify": "SA FA FBX DZ VPC",
 }
 
 # Nodes that float in some configuration. Each gets a noiseless path, so that .noise runs at the

@@ -19,24 +19,24 @@ INT_B = "SB FA FBX FBO VPC"
 INT_B_1X = "SB FA FBX FBO VPD"  # a 1x row transfers with VPI on VCMD
 AZC_1 = "AZO AZV SO VPC"
 AZC_2 = "SO FA VPC"  # CFA back in feedback with CS on OUT, CFB floating with its charge from INT
-SAMPLE = "FA FBV FBO VPC"  # CS floats through the cyclic steps
+SAMPLE = "SA FA FBV FBO VPC"
 
 # start (us), lines closed
 TABLES = {
     # INT and CONV phases held 2 us, so that each 250 ns value can be compared with its settled one
     "core_settle": [
         (0.0, AZR), (1.0, HOLD), (2.0, DEC), (2.25, DEC_2), (2.5, HOLD), (3.0, INT_B), (5.0, HOLD), (5.5, AZC_1),
-        (6.0, AZC_2), (8.0, "FA FBX DP VPC"), (10.0, SAMPLE),
+        (6.0, AZC_2), (8.0, "SA FA FBX DP VPC"), (10.0, SAMPLE),
         (12.0, AZR), (13.0, HOLD), (14.0, DEC), (14.25, DEC_2), (14.5, HOLD), (15.0, INT_B), (15.5, AZC_1),
-        (16.0, AZC_2), (18.0, "FA FBX DP VPC"), (20.0, SAMPLE), (22.0, "FA FBX DN VPC"), (24.0, SAMPLE),
-        (26.0, "FA FBX DZ VPC"),
+        (16.0, AZC_2), (18.0, "SA FA FBX DP VPC"), (20.0, SAMPLE), (22.0, "SA FA FBX DN VPC"), (24.0, SAMPLE),
+        (26.0, "SA FA FBX DZ VPC"),
     ],
     # reset, then the gain decision held while the search steps the column through the test input
     "decision": [(0.0, AZR), (1.0, HOLD), (1.5, DEC)],
     # one 1x row at the row's own pace, through the second cyclic residue with zero digits
     "offset": [
         (0.0, AZR), (2.0, HOLD), (3.5, DEC), (3.75, DEC_2), (4.0, HOLD), (4.25, INT_B_1X), (4.5, AZC_1),
-        (4.75, AZC_2), (5.25, "FA FBX DZ VPC"), (5.5, SAMPLE), (5.75, "FA FBX DZ VPC"),
+        (4.75, AZC_2), (5.25, "SA FA FBX DZ VPC"), (5.5, SAMPLE), (5.75, "SA FA FBX DZ VPC"),
     ],
 }
 

@@ -49,9 +49,9 @@ TX        3       SA FA FBX FBO VPC HCOL                     same
 DEC       1       CLR SA FAV FBV DZ VPD HCOL                 CLR SA FAV FBV DZ VPC HCOL CKH
 INT       1 or 16 SA FA FBX FBO VPC HCOL                     SB FA FBX FBO VPC HCOL (VPD at 1x)
 AZC       1       AZO AZV SO VPC HREF                        SO FA VPC HREF
-CONV 0    1       SO FA VPC HREF CKH CKL                     FA FBX VPC HREF and one of DP DZ DN
-CONV 1-11 11      FA FBV FBO VPC HREF CKH CKL                FA FBX VPC HREF and one of DP DZ DN
-CONV 12   1       FA FBV FBO VPC HREF CKH CKL                FA FBV FBO VPC HREF
+CONV 0    1       SO FA VPC HREF CKH CKL                     SA FA FBX VPC HREF and one of DP DZ DN
+CONV 1-11 11      SA FA FBV FBO VPC HREF CKH CKL             SA FA FBX VPC HREF and one of DP DZ DN
+CONV 12   1       SA FA FBV FBO VPC HREF CKH CKL             SA FA FBV FBO VPC HREF
 ========= ======= ========================================== ==========================================
 
 A row takes 23 clocks at 1x and 38 at 16x (11.5 us or 19 us).
@@ -70,9 +70,10 @@ A row takes 23 clocks at 1x and 38 at 16x (11.5 us or 19 us).
   phase 2, and CONV 0 amplifies with the charge that CFB kept, so it has no sample phase.
 - CS stays on OUT from AZC phase 1 to the end of CONV 0 phase 1. With CFA alone in feedback the
   loop's feedback factor is near one, and without CS the light load on OUT leaves too little
-  phase margin (``core_loop``, hold configuration). CS then floats with its top plate at
-  VCM + v0 until the row ends. Taken back to COL while X floats, that plate would move X through
-  the off capacitance of SB in proportion to v0, a gain error on the first step.
+  phase margin (``core_loop``, hold configuration). CS must return to COL at the first amplify:
+  its top plate follows OUT to VCM + v0 in the hold and couples a charge in proportion to v0 onto
+  the G and X island, which the return takes back. Left floating instead, it made a gain error
+  of about -0.2 % at 1x.
 - GAIN16 is the inverse of CMPH sampled at the
   edge that ends DEC, unless FORCE_GAIN forces it. The same edge sets the INT length.
 - The comparators are strobed at the rising edge that starts each CONV step. The digit

@@ -81,8 +81,9 @@ module misca_seq #(
   localparam logic [LINES-1:0] PEDESTAL = (SAMPLE_B & ~LINES'(1 << VPC)) | LINES'(1 << VPD);
   localparam logic [LINES-1:0] REZERO   = LINES'(1 << AZO) | LINES'(1 << AZV) | LINES'(1 << SO)
                                         | LINES'(1 << VPC) | LINES'(1 << HREF);
-  localparam logic [LINES-1:0] CONVERT  = LINES'(1 << FA) | LINES'(1 << VPC) | LINES'(1 << HREF);
-  localparam logic [LINES-1:0] SETTLE   = CONVERT | LINES'(1 << SO);
+  localparam logic [LINES-1:0] CONVERT  = LINES'(1 << SA) | LINES'(1 << FA) | LINES'(1 << VPC)
+                                        | LINES'(1 << HREF);
+  localparam logic [LINES-1:0] SETTLE   = (CONVERT & ~LINES'(1 << SA)) | LINES'(1 << SO);
   localparam logic [LINES-1:0] CONV_IN  = CONVERT | LINES'(1 << FBV) | LINES'(1 << FBO);
   localparam logic [LINES-1:0] CONV_AMP = CONVERT | LINES'(1 << FBX);
   localparam logic [LINES-1:0] STROBE   = LINES'(1 << CKH) | LINES'(1 << CKL);
@@ -183,9 +184,7 @@ module misca_seq #(
       S_AZC: begin
         // CFA and CFB float with v0 while the OTA re-zeroes, then CFA returns alone. CS stays
         // on OUT until the first amplify, because with CFA alone the feedback factor is near one
-        // and OUT needs that load for the loop's phase margin. CS then floats until the row ends:
-        // its top plate, left at VCM + v0, would move X through SB's off capacitance on its way
-        // back to COL.
+        // and OUT needs that load for the loop's phase margin.
         phase1_next = REZERO;
         phase2_next = SETTLE;
       end

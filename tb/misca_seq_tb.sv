@@ -126,12 +126,9 @@ module misca_seq_tb;
     end
 
     // CYCLIC STEPS
-    // With CFA alone in feedback the loop needs CS on OUT for its phase margin, and after that
-    // CS must float, because its top plate would move X on its way back to COL.
+    // With CFA alone in feedback the loop needs CS on OUT for its phase margin.
     if (line[FA] && !line[FBX] && !line[FBO] && !line[FBV] && !line[AZO] && !line[SO])
       model_error("CFA alone in feedback without CS on OUT");
-    if (line[FA] && !(line[FBX] && line[FBO]) && (line[SA] || line[SB]))
-      model_error("CS on COL or X in a cyclic step");
 
     if (line[FA] && line[FBV] && line[FBO] && !line[FBX]) begin
       if (x_base != VCM) model_error("residue sampled with X away from VCM");

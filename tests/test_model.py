@@ -331,8 +331,11 @@ TRUTH = {"rho": 0.9984, "gain": 1900.0, "vr": 0.41050, "azc": 2.5e-4, "slope": 2
          "ratio": 0.5135, "int_offset": -7e-4, "sample_offset": 6e-4, "amplify": 2e-4, "sample": -3e-4}
 
 
-def known_core():
-    """Waves of the step bench from a core that conserves charge on X with the values of TRUTH."""
+def known_core(hold_kick=0.0):
+    """Waves of the step bench from a core that conserves charge on X with the values of TRUTH.
+
+    hold_kick moves X in the hold after AZC by that fraction of v, as CS's top plate does there.
+    """
     switching, column, plan, stop = bench.schedule()
     u = 1 / TRUTH["gain"]
     rho, vr = TRUTH["rho"], TRUTH["vr"]
@@ -367,6 +370,8 @@ def known_core():
             else:
                 v, x = settled(charge)
                 early = v + (TRUTH["sample"] * (digit * bench.VR - v) if kind == "sample" else 0.0)
+            if kind == "azc":
+                x += hold_kick * v
             points[start + bench.PHASE] = (1.5 + early, 1.5, 1.5)
             points[start + bench.HELD] = (1.5 + v, 1.5, 1.5 + x)
             previous = v
@@ -393,6 +398,15 @@ def test_steps_give_back_a_known_core():
     assert steps["settle_amplify"] == pytest.approx(TRUTH["amplify"], rel=1e-6)
     assert steps["settle_sample"] == pytest.approx(TRUTH["sample"], rel=1e-3)
     assert steps["fit_error"] < 1e-9
+
+
+def test_hold_kick_leaves_the_gain_and_the_azc_offset():
+    # X 0.24 mV low in the hold of a 0.36 V row, as the extracted core reads it at tt
+    plan, waves = known_core(hold_kick=-6.7e-4)
+    steps = bench.conversion(plan, waves)
+    assert steps["ota_gain"] == pytest.approx(TRUTH["gain"], rel=1e-6)
+    assert steps["azc_offset"] == pytest.approx(TRUTH["azc"], abs=1e-6)
+    assert steps["azc_slope"] == pytest.approx(TRUTH["slope"], abs=5e-6)
 
 
 def test_int_rows_give_back_a_known_core():

@@ -241,13 +241,17 @@ OTA and bias
   CFB does in the CONV sample phase. The hold then reads 75.20 deg at ss_cold, 85.97 at tt and
   84.73 at ff_hot (commit 519cc13), and DEC is again the worst configuration. The OTA itself is
   unchanged.
-- **CS taken back to COL at the first amplify moved X.** In that first fix CS left OUT for COL at
-  CONV 0 phase 2, while X floats, and its top plate fell from VCM + v0 to COL. Through the off
-  capacitance of SB that put a charge proportional to v0 on X, a gain error on the first step,
-  which the model bench reads as an X-to-OUT gain of 1448 against 1850 (model INL 0.54 mV against
-  0.45 at tt). The old sequence had moved CS from OUT at G's level, where v0 does not act. CS now
-  floats with its top plate at VCM + v0 from the first amplify until the row ends, and returns to
-  COL in IDLE, once the code is taken.
+- **The model bench misread the hold with CS on OUT.** CS's top plate follows OUT to VCM + v0
+  in the hold and couples a charge in proportion to v0 onto the G and X island (X 0.24 mV low in
+  the hold of a 0.36 V row at tt), and CS's return to COL at the first amplify takes it back. The
+  first residues of the model bench's rows then match those of 3af7d3d within 0.02 mV, but its
+  X-to-OUT gain, fitted on lines that held the hold's point, read 1448 against 1850 and the model
+  INL 0.54 mV against 0.45 at tt (commit 519cc13). Letting CS float from the first amplify to the
+  end of the row (commit c7f6036) restored the fit but kept the charge: the 1x codes at tt fell by
+  about 0.2 % (0.7 V read 3361 against 3366.46, 0.85 V 4075 against 4082.71, 16x at 20 mV 1550
+  against 1551.37), so that change was taken back. The sequencer is that of 519cc13 again, and
+  the model bench leaves the hold out of its X lines (a test of a known core with a kick in the
+  hold covers it).
 - **Loop bench without an operating point at ff_hot with eight copies.** With the hold copy added
   and 1 TOhm shunts, gmin stepping and source stepping failed at ff_hot, and the transient op left
   every servoed OUT off its level, so the bench printed no figure. 100 GOhm shunts let dynamic gmin

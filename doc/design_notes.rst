@@ -336,13 +336,12 @@ Sequencer
   exact cases at +-0.4 LSB now depend on the final comparison alone.
 - **d_cosim delay of 0.2 ns or less** warned of an output scheduled with an impossible delay at
   power-up reset. The bridge runs with 0.5 ns.
-- **The sequencer's share of the power rose from 25.2 to 33.3 uW** when the flow was run again
-  for the hold change and CS floating through the cyclic steps. Its cells barely changed (670 to
-  678, 112 to 113 flops), but clock tree synthesis placed 55 buffers (22 buf_16, 33 buf_8)
-  where it had placed 27, and the clock's power went from 8.8 to 16.6 uW in the typical power
-  report (``make flow`` at 3af7d3d and at the commit of the CS change). The column's power at
-  20 mV and tt goes from 260.9 to 269.1 uW against 420, so the tree's settings were left as
-  they are.
+- **The sequencer's share of the power rose from 25.2 to 34.8 uW** when the flow was run again
+  for the hold change. Its cells barely changed (670 to 678 after synthesis), but clock tree
+  synthesis placed 43 buffers (42 buf_16, 1 buf_8) where it had placed 27 (10 buf_16, 17
+  buf_8), and the clock's power went from 8.8 to 18.0 uW in the typical power report (``make
+  flow`` at 3af7d3d and at 519cc13). The column's power at 20 mV and tt goes from 260.9 to
+  270.5 uW against 420, so the tree's settings were left as they are.
 
 Run time
 --------

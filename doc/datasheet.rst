@@ -143,7 +143,7 @@ repeated frames is in ``doc/test_mode.rst``.
 Results
 -------
 
-All figures of this section come from one run, the clean-clone CI run of commit 87f77e6
+All figures of this section come from one run, the clean-clone CI run of commit f54aa88
 (``.ci/run``, ``signoff run`` of ``signoff/misca.toml`` and ``signoff/misca_core.toml``), unless
 a line names another. Each block of the column is a transistor circuit in every bench, and the
 corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C) for the analog
@@ -161,22 +161,25 @@ estimate of each switch opening with kT/C from the extracted capacitances, combi
 Figure                                          Limit        tt                 ss_cold          ff_hot
 =============================================== ============ ================== ================ ================
 Gain decision at 20 mV, 0.3 V, 0.7 V            correct      correct            correct          correct
-Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.37, 0.12, 0.54   11.5, 1.3, 3.2   13.8, 3.5, 8.4
-Code error at 0.796 V, 1x (LSB)                 8            0.71 (code 4082)
-OTA gain in the loop, worst (dB)                72 min       80.1               82.8             76.4
-OTA phase margin, worst (deg)                   60 min       69.5               66.7             70.0
+Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.37, 0.88, 1.54   11.5, 1.3, 2.2   13.8, 3.5, 8.4
+Code error at 0.796 V, 1x (LSB)                 8            0.29 (code 4083)
+OTA gain in the loop, worst (dB)                72 min       80.1               82.7             76.3
+OTA phase margin, worst (deg)                   60 min       69.4               66.7             70.0
 OTA excess noise factor                         1.5 max      1.314              1.316            1.311
-Settling residue, 250 ns phases (mV)            0.1 max      0.006              0.010            0.028
+Settling residue, 250 ns phases (mV)            0.1 max      0.006              0.007            0.028
 Dark noise at 16x (uVrms)                       120 max      93.9               82.8             107.7
 Dark noise at 1x (uVrms)                        450 max      324.6              289.6            370.1
 Gain decision threshold (mV)                    20 to 50     34.6               35.1             33.8
 Decision threshold, 30 samples (mV)             20 to 50     27.1 to 40.4
 Column offset sigma, 30 samples (mV)            0.5 max      0.133
-Column power, 16x row (uW)                      420 max      260.5
+Column power, 16x row at 20 mV (uW)             420 max      270.5
 =============================================== ============ ================== ================ ================
 
-The power is 226.8 uW of analog supply over a 16x row, 8.4 uW of the phase generator and 25.3 uW
-of the sequencer's share from the flow's power report at 2 MHz. The mean column offset is
+The power is 227.3 uW of analog supply over a 16x row at 20 mV (averaged from START to VALID in
+the column run), 8.4 uW of the phase generator and 34.8 uW of the sequencer's share from the
+flow's power report at 2 MHz. The loop figures are the worst over the integrator's eight
+feedback configurations, among them the hold of AZC phase 2 and CONV 0 phase 1 with CS on OUT
+(86.0, 75.2 and 84.7 degrees at tt, ss_cold and ff_hot). The mean column offset is
 -39.9 mV, the 1x pedestal referred to the column, which ``OFFSET_1X`` removes. The 16x noise
 misses the stretch goal of 60 uVrms at every corner.
 
@@ -203,12 +206,12 @@ simulations on the extracted core.
 =============================================== ============ ================== ================ ================
 Figure                                          Limit        tt                 ss_cold          ff_hot
 =============================================== ============ ================== ================ ================
-INL with fixed-seed capacitor mismatch (mV)     1.56 max     0.45               0.44             0.51
-INL without mismatch (mV)                                    0.59               0.56             0.63
-16x noise, model (uVrms)                                     100.3              88.8             115.1
-16x noise, transistor estimate (uVrms)                       94.0               82.9             107.9
-16x noise agreement (%)                         15 max       6.7                7.0              6.6
-1x noise, model (uVrms)                                      351.4              319.9            396.3
+INL with fixed-seed capacitor mismatch (mV)     1.56 max     0.46               0.45             0.51
+INL without mismatch (mV)                                    0.57               0.57             0.63
+16x noise, model (uVrms)                                     100.2              88.7             115.0
+16x noise, transistor estimate (uVrms)                       93.9               82.8             107.7
+16x noise agreement (%)                         15 max       6.8                7.2              6.8
+1x noise, model (uVrms)                                      351.3              319.8            396.1
 =============================================== ============ ================== ================ ================
 
 The INL misses the stretch goal of 0.391 mV. The test-mode procedure (``python3 -m
@@ -220,8 +223,8 @@ Logic
 ~~~~~
 
 The sequencer testbench passes its 39 cases with no unknown output after reset (Icarus 13). The
-stock OpenROAD flow routes ``misca_seq`` with no violation, with 238.7 ns of setup slack and
-0.105 ns of hold slack over the slow and fast corners with a 5 % derate.
+stock OpenROAD flow routes ``misca_seq`` with no violation, with 240.9 ns of setup slack and
+0.109 ns of hold slack over the slow and fast corners with a 5 % derate.
 
 Plots
 -----

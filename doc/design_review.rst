@@ -269,6 +269,31 @@ revision covers; the others stay open for the revisions that build them.
        with the right gain, errors 0.24 to 3.88 LSB (``doc/design_notes.rst``, Run time); the ten
        column runs and the power run of the CI run of 87f77e6 ran through.
 
+Review of the CPU work
+----------------------
+
+The landings that cut CI's CPU time were read as a design review. The row below is the finding
+that this revision covers; the others stay open for the revisions that build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The power bench repeated the column bench's whole-column run at 20 mV at tt (17.7 CPU
+       minutes) to average the supplies of the same row.
+     - costs CPU
+     - The column bench averages both supplies from START to VALID at every level and
+       ``benches/column_post.py`` adds the sequencer's flow power; the power row reads the run
+       at 20 mV, and the power bench is gone.
+     - The power row on the column run at tt; tests of the sum, of a figure in watts and of
+       missing or garbled supplies; the CPU table of the README.
+
 Found in the column's own runs
 ------------------------------
 

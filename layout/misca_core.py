@@ -483,14 +483,20 @@ def capsw():
         for low, high in sorted(breaks):
             spans += [low, high]
         spans.append(top)
-        for low, high in zip(spans[::2], spans[1::2]):
+        strip = list(zip(spans[::2], spans[1::2]))
+        for low, high in strip:
             box(cell, "TopMetal1", centre - 0.9, low, centre + 0.9, high)
         for y in (bottom, top):
             box(cell, "TopMetal1", centre - GAP / 2 - 0.5, y - 1.0, centre + GAP / 2 + 0.5, y + 1.0)
         if column in ROOFED:
+            # TopVia1 down to the roof only where the strip or its end bars enclose the cut by 0.42 um (TV1.d):
+            # the roof reaches over the dummy row, below the strip's lower bar.
+            strip[0] = (bottom - 1.0, strip[0][1])
+            strip[-1] = (strip[-1][0], top + 1.0)
             y = shield_bottom + 1.0
             while y < shield_top - 0.6:
-                if not any(gap == column and abs(y - tab) < 3.2 for gap, tab in tabs):
+                enclosed = any(low + 0.63 <= y <= high - 0.63 for low, high in strip)
+                if enclosed and not any(gap == column and abs(y - tab) < 3.2 for gap, tab in tabs):
                     cut(cell, "TopVia1", centre, y, 0.42)
                 y += 3.0
     middle = mim(1, 0)[1] + UNIT + GAP / 2

@@ -25,10 +25,12 @@ save i(vddas) i(vddds) v(vdda_s) v(vddd_s) v(col) v(vddd) v(dcds_level) v(valid)
 * benches/column_post.py then finds VALID low and fails the run; a run that ngspice gave up on
 * keeps t_read at 20.45 us, past its end, so its code measures fail.
 stop when v(valid) > 0.8
-* KLU with a 5 ns maximum step took 8 % fewer time points and 40 % less factor time than Sparse
-* with 2 ns at 0.3 V, for a code 2 LSB away. Without a cap on the step the column stalled at clock
-* edges. trtol at 7 (set xtrtol) stalled 3 runs of 4 (doc/design_notes.rst, Run time).
-option klu
+* Sparse with a 5 ns maximum step ran the ten CI levels and corners through. KLU with 5 ns took
+* 2 to 13 % less time a run, but stopped the 0.7 V run at ss_cold with a time step too small 73 ns
+* after a clock edge, where the strobe timer ends, and KLU with 4.5 ns stopped both 20 mV runs at
+* tt and ss_cold. Without a cap on the step the column stalled at clock edges. trtol at 7
+* (set xtrtol) stalled 3 runs of 4 (doc/design_notes.rst, Run time).
+option sparse
 tran 20n 20.5u 0 5n uic
 let t_valid = time[length(time) - 1]
 let valid_now = v(valid)[length(time) - 1]

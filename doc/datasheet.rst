@@ -143,7 +143,7 @@ repeated frames is in ``doc/test_mode.rst``.
 Results
 -------
 
-All figures of this section come from one run, the clean-clone CI run of commit f54aa88
+All figures of this section come from one run, the clean-clone CI run of commit b0c907c
 (``.ci/run``, ``signoff run`` of ``signoff/misca.toml`` and ``signoff/misca_core.toml``), unless
 a line names another. Each block of the column is a transistor circuit in every bench, and the
 corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C) for the analog
@@ -161,8 +161,8 @@ estimate of each switch opening with kT/C from the extracted capacitances, combi
 Figure                                          Limit        tt                 ss_cold          ff_hot
 =============================================== ============ ================== ================ ================
 Gain decision at 20 mV, 0.3 V, 0.7 V            correct      correct            correct          correct
-Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.37, 0.88, 1.54   11.5, 1.3, 2.2   13.8, 3.5, 8.4
-Code error at 0.796 V, 1x (LSB)                 8            0.29 (code 4083)
+Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.44, 0.23, 1.70   11.2, 1.4, 2.3   14.1, 3.4, 8.2
+Code error at 0.796 V, 1x (LSB)                 8            0.23 (code 4083)
 OTA gain in the loop, worst (dB)                72 min       80.1               82.7             76.3
 OTA phase margin, worst (deg)                   60 min       69.4               66.7             70.0
 OTA excess noise factor                         1.5 max      1.314              1.316            1.311

@@ -140,6 +140,16 @@ Drawn core
   were taken again from two column runs at tt (below), and ``core_settle`` reads 0.003, 0.008
   and 0.024 mV at tt, ss_cold and ff_hot, and 0.001 to 0.022 mV at the five crossings.
 
+- **TopVia1 cuts outside TopMetal1 over the dummy row.** The VSSA roof of column gap 3 reaches
+  down over the dummy row, below the lower end bar of the TopMetal1 strip, and the cuts that tie
+  the strip to the roof were stepped over the whole roof: three of them, at x = 88.9 um, lay on
+  Metal5 with no TopMetal1 over them. They joined nothing, so LVS matched, and the kit's TV1.d
+  check measures the enclosure only where TopMetal1 has edges round a cut, so the sign-off DRC
+  found nothing. A cut is now placed only where the strip or its end bar encloses it by 0.42 um,
+  and a KLayout region check run once by hand (not in CI) found no cut from Via1 to TopVia2
+  outside either of its metals in either leaf. The extracted capacitances moved by at most
+  7 aF.
+
 - **The planted VPI fault caught nothing once the core was drawn.** It swapped the gates of the
   two reference switches in the schematic of ``misca_capsw``, but the benches now simulate the
   extracted layout, so the copy ran unchanged. The circuit fault now swaps the input resistors of
@@ -428,8 +438,8 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   KLU and 5 ns (code 1551, 0.37 LSB). A copy of that run with Sparse and 2 ns but two more
   inverters behind each timer inverter, which sharpen the edges that the XORs and the strobe
   latch see, ran through as well (code 1550, 0.02 LSB), so the timers' slow edges are a likely
-  cause. That change is not taken here: the timers stay as they are, and the column runs with KLU
-  and 5 ns, which the sweep below ran at every level.
+  cause. That change is not taken here: the timers stay as they are. The column ran with KLU and
+  5 ns, which the sweep below ran at every level, until that stalled a run (Sparse, below).
 - **Why a stall never recovers.** A stalled run's last message, "timestep too small ... cause
   unrecorded", gives a step of exactly one eighth of the minimum step (6.25e-21 s with the 5 ns
   cap), so it is a Newton failure at the minimum step, not the truncation-error test. Copies of
@@ -559,6 +569,22 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   time (taken back above), also took the right gain at every level, with errors of 0.05 to
   3.83 LSB; a level's error moved by at most 1.3 LSB against the table and its code by at most 5,
   with the COL level that the bench measured. It took 243 CPU minutes beside other runs.
+
+- **KLU stalled the 0.7 V run at ss_cold (Sparse taken).** With the three TopVia1 cuts gone
+  (Drawn core), the clean-clone CI run of 52ae947 stopped the column at ss_cold and 0.7 V with a
+  time step too small at 6.07279 us, 73 ns after a clock edge, where the strobe timer ends; a
+  rerun of its folder stopped at the same instant. Copies of that folder stopped as well with a
+  4 ns cap (at 9.82 us), a 2.5 ns cap (11.32 us), ``rshunt`` 1e12 (2.57 us) and ``gmin`` 1e-11
+  (6.07 us), each 72 to 74 ns after an edge, and ran through with a 4.5 ns cap (code 3090) and
+  with Sparse at 5 ns (code 3088). A TopMetal1 strip drawn over the three cuts, in place of their
+  removal, stopped the run at 4.57 us. Over the ten CI levels and corners (``signoff sim`` of
+  52ae947), KLU with 4.5 ns stopped both 20 mV runs (ss_cold at 1.57 us, tt at 16.56 us), and
+  Sparse with 5 ns ran all ten through, 2 to 13 % slower a run than KLU with the same load on the
+  machine. The column now runs with Sparse and a 5 ns cap; the clean-clone CI run of b0c907c ran
+  every column run through, with each code within 1 LSB of the KLU run of f54aa88, in 107.8 CPU
+  minutes for the ten. A stop and resume of the KLU run at 6.0725 us also carried it past
+  6.07279 us: the step that meets a diverging Newton iteration moves with any change, so a
+  setting that runs these ten through says little of the levels and corners between them.
 
 Fixed code constants
 --------------------

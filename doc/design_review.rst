@@ -243,7 +243,7 @@ revision covers; the others stay open for the revisions that build them.
      - blocks landing
      - A budget of 180 CPU minutes for the whole of ``.ci/run``: the row starts at 0.75 us behind
        a bias start-up boost, the line multiplexers moved into the sequencer, a column run ends
-       once VALID rises, KLU with a 5 ns step, and a decision bench that searches its threshold
+       once VALID rises, a 5 ns step cap, and a decision bench that searches its threshold
        in ten strobes. No row, corner, level or sample was removed.
      - ``.ci/run`` on a clean clone of 4af7333 pinned to two cores (``taskset -c 0,1``): SIGNOFF
        PASS on both configurations in 111.9 minutes and 209.5 CPU minutes (README, Run time). It
@@ -261,7 +261,8 @@ revision covers; the others stay open for the revisions that build them.
        small. With the new sequencer lines the 20 mV row itself stopped at 16.56 us with Sparse
        and 2 ns.
      - a run that cannot finish fails its row
-     - KLU with a 5 ns maximum step, which ran that row through. A stall is one step whose Newton
+     - A 5 ns maximum step, which ran that row through (with KLU at first, with Sparse since KLU
+       stalled the 0.7 V run at ss_cold). A stall is one step whose Newton
        iterations diverge (into NaN inside PSP103), which ngspice retries from that iterate, so no
        smaller step mends it; the stalls met lie at the ends of the dead time and the strobe timer
        and in the supply ramp (``doc/design_notes.rst``, Run time).

@@ -24,11 +24,11 @@ which runs inside the column benches through d_cosim on Icarus Verilog.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit f54aa88: `.ci/run` in a fresh clone
+The figures below come from the clean-clone CI run of commit b0c907c: `.ci/run` in a fresh clone
 in an empty folder with a copy of `shared/` beside it (8 cores, env -i, empty HOME, CI=true) under
 bash's `time`, which ran the whole of `signoff run signoff/misca.toml` and
 `signoff run signoff/misca_core.toml` and ended with exit 0 and SIGNOFF PASS on both (the lock
-check passed), in 1997 s (33.3 minutes) and 160.0 CPU minutes. The integrator core's two
+check passed), in 1868 s (31.1 minutes) and 149.7 CPU minutes. The integrator core's two
 leaves, `misca_ota` and `misca_capsw`, are drawn (`layout/misca_core.py`) and simulated extracted
 (capacitance only) in every bench that holds the core. The swing bench has no core and is schematic, as are all other blocks in every bench,
 with estimated wire loads. The model rows come from the Python model, whose parameters the model
@@ -39,9 +39,9 @@ the row with the averaging by `benches/noise.py`, because ngspice has no periodi
 | Row | Bench | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Gain decision at 20 mV, 0.3 V, 0.7 V | column | extracted core | correct | correct | correct | correct | met |
-| Code error, typical (20 mV, 0.3 V, 0.7 V) | column | extracted core | 8 LSB | 0.37, 0.88, 1.54 | | | met |
-| Code error, every corner (20 mV, 0.3 V, 0.7 V) | column | extracted core | 20 LSB | 0.37, 0.88, 1.54 | 11.5, 1.3, 2.2 | 13.8, 3.5, 8.4 | met |
-| Code error near full scale (own row, 0.796 V at 1x) | column | extracted core | 8 LSB | 0.29 (code 4083) | | | met |
+| Code error, typical (20 mV, 0.3 V, 0.7 V) | column | extracted core | 8 LSB | 0.44, 0.23, 1.70 | | | met |
+| Code error, every corner (20 mV, 0.3 V, 0.7 V) | column | extracted core | 20 LSB | 0.44, 0.23, 1.70 | 11.2, 1.4, 2.3 | 14.1, 3.4, 8.2 | met |
+| Code error near full scale (own row, 0.796 V at 1x) | column | extracted core | 8 LSB | 0.23 (code 4083) | | | met |
 | Column swing | swing | schematic | at least 1.0 V | 1.27 V | 1.22 V | 1.31 V | met |
 | OTA gain in the loop, worst configuration | core_loop | extracted core | at least 72 dB | 80.1 dB | 82.7 dB | 76.3 dB | met |
 | OTA phase margin, worst configuration (eight, the hold included) | core_loop | extracted core | at least 60 deg | 69.4 | 66.7 | 70.0 | met |
@@ -70,12 +70,10 @@ corrected by fixed constants taken once from the typical extracted core: VR = 0.
 bench references, and offsets of -190 LSB at 1x (which also adds back the 1x pedestal) and 74 LSB
 at 16x in the sequencer (`doc/design_notes.rst`). They were not taken again for this revision, so
 the codes moved a little from the run that set them (the design notes' Run time section has them
-lever by lever). Against the run of d6cd81a, CS on OUT through the hold of AZC phase 2 and CONV 0
-phase 1 moved the tt codes by at most 1 LSB (1551, 1451, 3368 and 4083) and the ss_cold code at
-0.7 V by 1 LSB, and left the ff_hot codes as they were. The loop bench's 100 GOhm shunts read its
-gains about 0.05 dB lower than the 1 TOhm of that run. The column's power rose from 260.4 to
-270.5 uW, because the flow's new clock tree draws 18.0 uW where the old one drew 8.8
-(`doc/design_notes.rst`, Sequencer). The flow bench runs once, so its figures stand in the tt
+lever by lever). The column codes are 1551, 1450, 3369 and 4083 at tt, 1411, 1329 and 3088 at
+ss_cold and 1717, 1596 and 3702 at ff_hot; against the run of f54aa88, whose column ran with the
+KLU solver, each moved by at most 1 LSB. The column's power is 270.5 uW, of which the flow's
+clock tree draws 18.0 uW (`doc/design_notes.rst`, Sequencer). The flow bench runs once, so its figures stand in the tt
 column. The crossings of the supply, temperature and process ranges are in `doc/crossings.rst`.
 The OTA gain at the lowest supply when hot (71.90 dB at ff, 3.0 V, 85 C and 69.25 dB at ss,
 3.0 V, 85 C, crossings outside CI) and the two unmet stretch rows stand in `signoff/pending` with
@@ -84,37 +82,38 @@ their reasons. The datasheet is `doc/datasheet.rst`.
 ## Run time
 
 CI must land inside 120 minutes on a machine that may have two cores, so a whole `.ci/run` is
-held under 180 CPU minutes. The clean-clone run of f54aa88 above took 158.9 minutes of user and
-1.1 of system time (bash's `time`) on 8 cores, inside that budget, and 33.3 minutes of wall time
+held under 180 CPU minutes. The clean-clone run of b0c907c above took 148.8 minutes of user and
+1.0 of system time (bash's `time`) on 8 cores, inside that budget, and 31.1 minutes of wall time
 against the specification's aim of 30. The power row now reads the column run at 20 mV, so the
 whole-column run that the power bench repeated is gone. Earlier clean-clone runs with that bench
 read 209.5 CPU minutes on two cores (4af7333) and 262.2 on eight (37ba1e3) on another host. A run
 takes about 30 % more CPU beside seven others than alone, and CPU figures move by about a fifth
-between runs, so only runs side by side compare. CPU a bench in the run of f54aa88, from the file
+between runs, so only runs side by side compare. CPU a bench in the run of b0c907c, from the file
 times of each run folder (one thread a run):
 
 | Bench | Runs | CPU each | CPU total |
 |---|---|---|---|
-| column | 3 levels x 3 corners + 0.85 V at tt | 9.6 to 15.8 min | 116.0 min |
-| decision | 3 corners + 30 samples | 0.3 to 0.4 min | 11.8 min |
-| planted faults | two model faults, the decision fault, the logic fault | | 11.5 min |
-| model | 3 corners | 1.9 to 2.1 min | 5.9 min |
-| offset | 30 samples | 0.1 to 0.2 min | 4.4 min |
-| core_loop | 3 corners | 1.1 to 1.2 min | 3.3 min |
-| noise | 3 corners | 0.6 to 0.7 min | 1.9 min |
-| core_settle | 3 corners | 0.4 min | 1.2 min |
-| flow, swing, logic, layout, DRC, LVS, pytest, set-up | 1 or 3 each | | about 4 min (the rest of the total) |
+| column | 3 levels x 3 corners + 0.85 V at tt | 8.8 to 14.7 min | 107.8 min |
+| planted faults | two model faults, the decision fault, the logic fault | | 11.3 min |
+| decision | 3 corners + 30 samples | 0.2 to 0.4 min | 10.4 min |
+| model | 3 corners | 1.5 to 1.7 min | 4.8 min |
+| offset | 30 samples | 0.1 min | 3.8 min |
+| core_loop | 3 corners | 0.9 min | 2.8 min |
+| noise | 3 corners | 0.5 to 0.7 min | 1.8 min |
+| core_settle | 3 corners | 0.3 min | 1.0 min |
+| flow, swing, logic, layout, DRC, LVS, pytest, set-up | 1 or 3 each | | about 6 min (the rest of the total) |
 
 The whole-column runs are almost three quarters of it, and a column run is almost all device
 evaluation (PSP103 about three quarters of it), about 3.2 Newton iterations a time point, a
 quarter of the time points rejected by the truncation-error test, and in CONV about 1,200 time
 points a clock.
 The levers taken (a row at 0.75 us behind a bias start-up boost, the line multiplexers in the
-sequencer's RTL, a run that ends once VALID rises, KLU with a 5 ns step, a decision bench that
+sequencer's RTL, a run that ends once VALID rises, a 5 ns step cap, a decision bench that
 searches in ten strobes, three operating points in place of five in core_loop, the 5 ns step in
 offset, core_settle and the model, the CLK pin placed away from the power grid in the flow) and
 those that failed are in `doc/design_notes.rst` (Run time), with the codes before and after
-each. Looser step tolerances would halve a column run, but they stall most runs: ngspice retries
+each. The column runs with the Sparse solver: KLU took 2 to 13 % less time a run side by side,
+but stalled the 0.7 V run at ss_cold. Looser step tolerances would halve a column run, but they stall most runs: ngspice retries
 a rejected step from its last Newton iterate, which the compiled PSP103 models read as it is, so
 one step whose iterations diverge stops the run (the design notes give the evidence).
 `make sweep` runs the column at 17 CDS differences that no row names (outside CI, about 250 to

@@ -15,6 +15,21 @@ MISCA whole column: pixel, column line, column and sequencer at one CDS differen
 * the CDS difference asked for, as a node the measures can read
 VDCDS dcds_level 0 {dcds}
 
+* TIME POINTS AT THE TIMER ENDS
+* No device hangs on these three sources. Their corners only put time points at 7, 10, 13 and
+* 16 ns and every 5 ns from 50 to 85 ns after each CLK edge (one every 250 ns from 0.25 us). The
+* switch lines close when the dead-time timer of misca_phase ends, 8.1 to 13.9 ns after the
+* edge, and the comparators reset when the strobe timer ends, 52.4 to 83.0 ns after it, over the
+* three corners and the six crossings (phase_block, schematic). ngspice steps from each corner
+* with a tenth of the gap to the next, so it meets those edges in steps of 0.3 to 0.5 ns, not in
+* one step of up to 5 ns.
+VTP1 tp1 0 PULSE(0 1 257n 3n 3n 3n 250n)
+RTP1 tp1 0 1meg
+VTP2 tp2 0 PULSE(0 1 300n 5n 5n 5n 250n)
+RTP2 tp2 0 1meg
+VTP3 tp3 0 PULSE(0 1 320n 5n 5n 5n 250n)
+RTP3 tp3 0 1meg
+
 .control
 set num_threads=1
 save i(vddas) i(vddds) v(vdda_s) v(vddd_s) v(col) v(vddd) v(dcds_level) v(valid) v(gain16) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
@@ -25,12 +40,14 @@ save i(vddas) i(vddds) v(vdda_s) v(vddd_s) v(col) v(vddd) v(dcds_level) v(valid)
 * benches/column_post.py then finds VALID low and fails the run; a run that ngspice gave up on
 * keeps t_read at 20.45 us, past its end, so its code measures fail.
 stop when v(valid) > 0.8
-* Sparse with a 5 ns maximum step ran the ten CI levels and corners through. KLU with 5 ns took
-* 2 to 13 % less time a run, but stopped the 0.7 V run at ss_cold with a time step too small 73 ns
-* after a clock edge, where the strobe timer ends, and KLU with 4.5 ns stopped both 20 mV runs at
-* tt and ss_cold. Without a cap on the step the column stalled at clock edges. trtol at 7
-* (set xtrtol) stalled 3 runs of 4 (doc/design_notes.rst, Run time).
-option sparse
+* KLU with a 5 ns maximum step and the time points above. With them and the squared-up timer
+* edges of misca_phase, copies of the column at ss_cold at eight levels from 0.05 to 0.65 V ran
+* through, where Sparse with neither stopped 3 of the 8 with a time step too small. A stall is one
+* step whose Newton iterations diverge inside the compiled PSP103 models, which ngspice then
+* retries from the diverged iterate; the stalls met lie where a timer ends. Without a cap on the
+* step the column stalled at clock edges. trtol at 7 (set xtrtol) stalled 3 runs of 4
+* (doc/design_notes.rst, Run time).
+option klu
 tran 20n 20.5u 0 5n uic
 let t_valid = time[length(time) - 1]
 let valid_now = v(valid)[length(time) - 1]

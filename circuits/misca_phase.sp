@@ -33,7 +33,9 @@ XC2 CLKA CLKN VDDD VSSD sg13g2_inv_4         ; sharp timer clock into the XORs a
 XT1 RCIN CLKA VDDD VSSD sg13g2_inv_1         ; its output resistance is small against XR1
 XR1 RCIN RC VSSD rppd w=0.5u l=40u           ; 21 kOhm, with XC5 a 12 ns RC for 8 ns of dead time at ff_hot
 XC5 RC VSSD cap_cmim w=20u l=20u             ; 0.6 pF, large against the gate load on RC
-XT2 CLKD RC VDDD VSSD sg13g2_inv_1           ; unit input load on the RC node
+XT2 CLKD0 RC VDDD VSSD sg13g2_inv_1          ; unit input load on the RC node
+XT2A CLKD1 CLKD0 VDDD VSSD sg13g2_inv_1      ; with XT2B, squares up the slow ramp that XT2 makes of RC,
+XT2B CLKD CLKD1 VDDD VSSD sg13g2_inv_1       ; so the XOR switches at once (doc/design_notes.rst, Run time)
 XT3 DT CLKA CLKD VDDD VSSD sg13g2_xor2_1     ; DT is high from a CLK edge until CLKD follows
 XT4 DTB DT VDDD VSSD sg13g2_inv_4            ; 19 o21ai inputs, about 55 fF
 
@@ -41,7 +43,9 @@ XT4 DTB DT VDDD VSSD sg13g2_inv_4            ; 19 o21ai inputs, about 55 fF
 XS1 SRCIN CLKA VDDD VSSD sg13g2_inv_1        ; its output resistance is small against XR2
 XR2 SRCIN SRC VSSD rppd w=0.5u l=200u        ; 105 kOhm, with XC7 about 70 ns to the inverter threshold
 XC7 SRC VSSD cap_cmim w=25.8u l=25.8u        ; 1 pF
-XS2 CLKS SRC VDDD VSSD sg13g2_inv_1          ; unit input load on the RC node
+XS2 CLKS0 SRC VDDD VSSD sg13g2_inv_1         ; unit input load on the RC node
+XS2A CLKS1 CLKS0 VDDD VSSD sg13g2_inv_1      ; with XS2B, squares up the slow ramp that XS2 makes of SRC,
+XS2B CLKS CLKS1 VDDD VSSD sg13g2_inv_1       ; so ST, and the strobes and comparator resets behind it, fall at once
 XS3 ST CLKA CLKS VDDD VSSD sg13g2_xor2_1     ; ST is high from a CLK edge until CLKS follows
 
 * SWITCH LINES

@@ -143,7 +143,7 @@ repeated frames is in ``doc/test_mode.rst``.
 Results
 -------
 
-All figures of this section come from one run, the clean-clone CI run of commit b0c907c
+All figures of this section come from one run, the clean-clone CI run of commit 7a85a67
 (``.ci/run``, ``signoff run`` of ``signoff/misca.toml`` and ``signoff/misca_core.toml``), unless
 a line names another. Each block of the column is a transistor circuit in every bench, and the
 corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C) for the analog
@@ -161,8 +161,8 @@ estimate of each switch opening with kT/C from the extracted capacitances, combi
 Figure                                          Limit        tt                 ss_cold          ff_hot
 =============================================== ============ ================== ================ ================
 Gain decision at 20 mV, 0.3 V, 0.7 V            correct      correct            correct          correct
-Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.44, 0.23, 1.70   11.2, 1.4, 2.3   14.1, 3.4, 8.2
-Code error at 0.796 V, 1x (LSB)                 8            0.23 (code 4083)
+Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.51, 0.34, 1.54   11.2, 1.3, 1.6   13.9, 3.5, 8.8
+Code error at 0.796 V, 1x (LSB)                 8            0.07 (code 4078)
 OTA gain in the loop, worst (dB)                72 min       80.1               82.7             76.3
 OTA phase margin, worst (deg)                   60 min       69.4               66.7             70.0
 OTA excess noise factor                         1.5 max      1.314              1.316            1.311
@@ -172,11 +172,11 @@ Dark noise at 1x (uVrms)                        450 max      324.6              
 Gain decision threshold (mV)                    20 to 50     34.6               35.1             33.8
 Decision threshold, 30 samples (mV)             20 to 50     27.1 to 40.4
 Column offset sigma, 30 samples (mV)            0.5 max      0.133
-Column power, 16x row at 20 mV (uW)             420 max      270.5
+Column power, 16x row at 20 mV (uW)             420 max      270.7
 =============================================== ============ ================== ================ ================
 
-The power is 227.3 uW of analog supply over a 16x row at 20 mV (averaged from START to VALID in
-the column run), 8.4 uW of the phase generator and 34.8 uW of the sequencer's share from the
+The power is 227.4 uW of analog supply over a 16x row at 20 mV (averaged from START to VALID in
+the column run), 8.5 uW of the phase generator and 34.8 uW of the sequencer's share from the
 flow's power report at 2 MHz. The loop figures are the worst over the integrator's eight
 feedback configurations, among them the hold of AZC phase 2 and CONV 0 phase 1 with CS on OUT
 (86.0, 75.2 and 84.7 degrees at tt, ss_cold and ff_hot). The mean column offset is

@@ -438,8 +438,8 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   KLU and 5 ns (code 1551, 0.37 LSB). A copy of that run with Sparse and 2 ns but two more
   inverters behind each timer inverter, which sharpen the edges that the XORs and the strobe
   latch see, ran through as well (code 1550, 0.02 LSB), so the timers' slow edges are a likely
-  cause. That change is not taken here: the timers stay as they are. The column ran with KLU and
-  5 ns, which the sweep below ran at every level, until that stalled a run (Sparse, below).
+  cause. The timers now have those two inverters, and the column bench time points at the timer
+  ends (Stalls at the timer ends, below).
 - **Why a stall never recovers.** A stalled run's last message, "timestep too small ... cause
   unrecorded", gives a step of exactly one eighth of the minimum step (6.25e-21 s with the 5 ns
   cap), so it is a Newton failure at the minimum step, not the truncation-error test. Copies of
@@ -467,7 +467,8 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   13.8 ns after an edge (the end of the dead time) and once 72 ns after one (the end of the strobe
   timer); the 0.85 V run that ended read 1.46 LSB against 0.71. The looser tolerance takes longer
   steps inside the fast edges themselves, so a diverging step stays likely however the steps
-  ahead of an edge are held. Neither is taken.
+  ahead of an edge are held. Neither was taken with that tolerance; time points at the timer
+  ends with the configuration's tolerances are (Stalls at the timer ends, below).
 - **Where a half-period's time points go.** These and the next bullets come from copies of CI
   column run folders (extracted core, every other block on its schematic), rerun with one change
   each. A copy of the CI's tt run at 0.3 V (commit 87f77e6) run to 4 us with its time points written out: about 272 accepted points in each 250 ns
@@ -482,7 +483,8 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   comparators decide 2 to 5 ns after the edge (about 250 points) and reset with the dead time.
 - **What the timers cost.** Copies of that 4 us run with ideal pulses for DTB took 13 % fewer
   iterations, for ST 17 %, for both 37 %. An ideal comparator in place of each timer's slow
-  inverter changed nothing, two more inverters behind each (sharper edges) cost 11 % more, and a
+  inverter changed nothing, two more inverters behind each (sharper edges, taken since for the
+  stalls, below) cost 11 % more, and a
   Schmitt trigger in place of each timer inverter stalled at 2.26 us. The cost is in the gates
   that switch one after another once a threshold is crossed, not in the slow crossing itself.
 - **Strobes that ended with the dead time stalled a column run (taken back).** The strobe timer
@@ -570,21 +572,59 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   3.83 LSB; a level's error moved by at most 1.3 LSB against the table and its code by at most 5,
   with the COL level that the bench measured. It took 243 CPU minutes beside other runs.
 
-- **KLU stalled the 0.7 V run at ss_cold (Sparse taken).** With the three TopVia1 cuts gone
-  (Drawn core), the clean-clone CI run of 52ae947 stopped the column at ss_cold and 0.7 V with a
-  time step too small at 6.07279 us, 73 ns after a clock edge, where the strobe timer ends; a
-  rerun of its folder stopped at the same instant. Copies of that folder stopped as well with a
-  4 ns cap (at 9.82 us), a 2.5 ns cap (11.32 us), ``rshunt`` 1e12 (2.57 us) and ``gmin`` 1e-11
-  (6.07 us), each 72 to 74 ns after an edge, and ran through with a 4.5 ns cap (code 3090) and
-  with Sparse at 5 ns (code 3088). A TopMetal1 strip drawn over the three cuts, in place of their
-  removal, stopped the run at 4.57 us. Over the ten CI levels and corners (``signoff sim`` of
-  52ae947), KLU with 4.5 ns stopped both 20 mV runs (ss_cold at 1.57 us, tt at 16.56 us), and
-  Sparse with 5 ns ran all ten through, 2 to 13 % slower a run than KLU with the same load on the
-  machine. The column now runs with Sparse and a 5 ns cap; the clean-clone CI run of b0c907c ran
-  every column run through, with each code within 1 LSB of the KLU run of f54aa88, in 107.8 CPU
-  minutes for the ten. A stop and resume of the KLU run at 6.0725 us also carried it past
-  6.07279 us: the step that meets a diverging Newton iteration moves with any change, so a
-  setting that runs these ten through says little of the levels and corners between them.
+- **Stalls at the timer ends (timers squared up, time points taken).** With the three TopVia1
+  cuts gone (Drawn core), KLU with a 5 ns cap stopped the clean-clone CI run of 52ae947 at
+  ss_cold and 0.7 V with a time step too small at 6.07279 us, 73 ns after a clock edge, where the
+  strobe timer ends. Copies of that folder stopped as well with a 4 ns cap (at 9.82 us), a 2.5 ns
+  cap (11.32 us), ``rshunt`` 1e12 (2.57 us) and ``gmin`` 1e-11 (6.07 us), and a TopMetal1 strip
+  drawn over the three cuts, in place of their removal, stopped it at 4.57 us; KLU with 4.5 ns
+  stopped both 20 mV runs. Sparse with 5 ns ran the ten CI runs through (clean-clone runs of
+  b0c907c and f782a02), but not the levels between them: ``make sweep`` at f782a02 stopped
+  0.2 V at tt at 7.56401 us (64 ns after an edge), ``signoff sim`` at ss_cold stopped 8 mV,
+  0.1 V and 0.2 V at 6.07 to 6.57 us (72 to 74 ns after an edge) and ran 0.5 V, and at ff_hot
+  ran all four. Each stop repeats at the same instant when its folder is rerun. Two changes were
+  tried on copies of the run folders of f782a02, alone and together, with eight levels at ss_cold
+  (0.05, 0.12, 0.18, 0.27, 0.35, 0.45, 0.55 and 0.65 V, 1x) as the common test:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Setting
+       - Eight levels at ss_cold
+       - Other runs
+     * - Sparse, 5 ns
+       - 3 stop (0.18, 0.45 and 0.55 V, 72 ns after an edge)
+       - as above
+     * - Sparse, timers squared up
+       - 1 stops (0.35 V at 11.8217 us, 72 ns after an edge)
+       - ss_cold 8 mV, 0.1 and 0.2 V, which had stopped, ran
+     * - KLU, time points
+       - none stops
+       - ``make sweep`` at tt: all 17 ran with the right gain, errors 0.23 to 3.87 LSB; ss_cold
+         0.1, 0.2 and 0.5 V and ff_hot 8 mV, 0.1, 0.2 and 0.5 V ran, and ss_cold 8 mV stopped at
+         16.824 us, 74 ns after an edge (Sparse with the time points stopped it at the same
+         instant); with dead-time corners at 6 to 12 ns, the stalled copies of ss_cold 0.7 V and
+         tt 0.2 V ran (codes 3091 and 965), and of both 20 mV runs with KLU and 4.5 ns (1551
+         and 1409)
+     * - KLU, time points, timers squared up
+       - none stops
+       - ss_cold 8 mV ran; see below for the CI run and the sweep
+
+  The time points are three pulse sources on no device whose corners fall 7 to 16 ns and 50 to
+  85 ns after each edge, around the ends of the dead-time timer (lines close 8.1 to 13.9 ns after
+  the edge) and of the strobe timer (strobes end 52.4 to 83.0 ns after it) over the corners and
+  crossings, so ngspice crosses both in steps of 0.3 to 0.5 ns (``benches/column.sp``). The
+  squared-up timers put two unit inverters behind each timer's slow inverter in
+  ``misca_phase``, so the XORs, the strobe latches, the up-shifters and the comparators see one
+  sharp edge; ``phase_block`` (schematic, three corners and six crossings) read the lines closing
+  8.1 to 14.1 ns and the strobes ending 52.5 to 83.0 ns after an edge before, and the same runts
+  (0.1 mV) and held levels after. The column now has both, with KLU and a 5 ns cap. The
+  clean-clone CI run of 7a85a67 ran every column run through with each code within 2 LSB of the
+  run of b0c907c (the 0.85 V code 5 LSB lower, 0.07 LSB from its ideal), in 82.6 CPU minutes for
+  the ten against 93.6 for f782a02 on the same host.
+  No setting makes a stall impossible: a stall is one step whose Newton iterations diverge
+  inside PSP103, and the step that meets one moves with any change, so these runs say how often
+  the column stops, not that a level or corner not run will not.
 
 Fixed code constants
 --------------------

@@ -15,6 +15,23 @@ MISCA whole column: pixel, column line, column and sequencer at one CDS differen
 * the CDS difference asked for, as a node the measures can read
 VDCDS dcds_level 0 {dcds}
 
+* TIME POINTS THROUGH THE START-UP
+* A fourth source on no device has a corner every 2 ns from 0 to 250 ns: through the supply ramp,
+* the release of RST_N at 100 ns and the bias start-up, up to the first CLK edge. With steps of up
+* to 5 ns there, the tt run at 0.1 V stopped at 133 ns with a time step too small, and with the
+* corners it ran through (doc/design_notes.rst, Run time).
+VTP0 tp0 0 PWL(0n 0 2n 0 4n 0 6n 0 8n 0 10n 0 12n 0 14n 0 16n 0 18n 0 20n 0 22n 0 24n 0 26n 0
++ 28n 0 30n 0 32n 0 34n 0 36n 0 38n 0 40n 0 42n 0 44n 0 46n 0 48n 0 50n 0 52n 0 54n 0 56n 0 58n 0
++ 60n 0 62n 0 64n 0 66n 0 68n 0 70n 0 72n 0 74n 0 76n 0 78n 0 80n 0 82n 0 84n 0 86n 0 88n 0 90n 0
++ 92n 0 94n 0 96n 0 98n 0 100n 0 102n 0 104n 0 106n 0 108n 0 110n 0 112n 0 114n 0 116n 0 118n 0
++ 120n 0 122n 0 124n 0 126n 0 128n 0 130n 0 132n 0 134n 0 136n 0 138n 0 140n 0 142n 0 144n 0
++ 146n 0 148n 0 150n 0 152n 0 154n 0 156n 0 158n 0 160n 0 162n 0 164n 0 166n 0 168n 0 170n 0
++ 172n 0 174n 0 176n 0 178n 0 180n 0 182n 0 184n 0 186n 0 188n 0 190n 0 192n 0 194n 0 196n 0
++ 198n 0 200n 0 202n 0 204n 0 206n 0 208n 0 210n 0 212n 0 214n 0 216n 0 218n 0 220n 0 222n 0
++ 224n 0 226n 0 228n 0 230n 0 232n 0 234n 0 236n 0 238n 0 240n 0 242n 0 244n 0 246n 0 248n 0
++ 250n 0)
+RTP0 tp0 0 1meg
+
 * TIME POINTS AT THE TIMER ENDS
 * No device hangs on these three sources. Their corners only put time points at 7, 10, 13 and
 * 16 ns and every 5 ns from 50 to 85 ns after each CLK edge (one every 250 ns from 0.25 us). The
@@ -44,7 +61,8 @@ stop when v(valid) > 0.8
 * edges of misca_phase, copies of the column at ss_cold at eight levels from 0.05 to 0.65 V ran
 * through, where Sparse with neither stopped 3 of the 8 with a time step too small. A stall is one
 * step whose Newton iterations diverge inside the compiled PSP103 models, which ngspice then
-* retries from the diverged iterate; the stalls met lie where a timer ends. Without a cap on the
+* retries from the diverged iterate; the stalls met lie where a timer ends and in the start-up
+* before the first CLK edge. Without a cap on the
 * step the column stalled at clock edges. trtol at 7 (set xtrtol) stalled 3 runs of 4
 * (doc/design_notes.rst, Run time).
 option klu

@@ -143,7 +143,7 @@ repeated frames is in ``doc/test_mode.rst``.
 Results
 -------
 
-All figures of this section come from one run, the clean-clone CI run of commit 7a85a67
+All figures of this section come from one run, the clean-clone CI run of commit 3aa0da9
 (``.ci/run``, ``signoff run`` of ``signoff/misca.toml`` and ``signoff/misca_core.toml``), unless
 a line names another. Each block of the column is a transistor circuit in every bench, and the
 corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C) for the analog
@@ -161,7 +161,7 @@ estimate of each switch opening with kT/C from the extracted capacitances, combi
 Figure                                          Limit        tt                 ss_cold          ff_hot
 =============================================== ============ ================== ================ ================
 Gain decision at 20 mV, 0.3 V, 0.7 V            correct      correct            correct          correct
-Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.51, 0.34, 1.54   11.2, 1.3, 1.6   13.9, 3.5, 8.8
+Code error at 20 mV, 0.3 V, 0.7 V (LSB)         8 tt, 20     0.51, 0.34, 1.54   11.6, 0.8, 2.0   13.9, 3.5, 8.8
 Code error at 0.796 V, 1x (LSB)                 8            0.07 (code 4078)
 OTA gain in the loop, worst (dB)                72 min       80.1               82.7             76.3
 OTA phase margin, worst (deg)                   60 min       69.4               66.7             70.0

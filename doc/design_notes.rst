@@ -622,6 +622,17 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   clean-clone CI run of 7a85a67 ran every column run through with each code within 2 LSB of the
   run of b0c907c (the 0.85 V code 5 LSB lower, 0.07 LSB from its ideal), in 82.6 CPU minutes for
   the ten against 93.6 for f782a02 on the same host.
+- **A stall in the start-up (corners every 2 ns up to the first edge).** ``make sweep`` at
+  6c28770 (the circuits and bench of 7a85a67) ran 16 of the 17 levels with the right gain and
+  errors of 0.05 to 3.85 LSB, and stopped 0.1 V at 133.27 ns with a time step too small, 33 ns
+  after the supplies end their ramp and RST_N rises, before the first CLK edge at 250 ns, where
+  no time point held the step below 5 ns. ``signoff sim`` of the same commit ran 8 mV, 0.1, 0.2
+  and 0.5 V through at ss_cold and at ff_hot (errors 0.77 to 11.6 LSB). The stop repeated at the
+  same instant in a copy of its folder, and a copy with a zero-valued source whose corners fall
+  every 2 ns from 0 to 250 ns ran through (code 481, 3.02 LSB from its ideal). The column bench
+  has that source since 3aa0da9; over the first 2 us of the tt 0.3 V run it costs 5 % more CPU
+  (121.8 against 115.5 s, side by side). The clean-clone CI run of 3aa0da9 ran the ten column
+  runs through with each code within 1 LSB of the run of 7a85a67.
   No setting makes a stall impossible: a stall is one step whose Newton iterations diverge
   inside PSP103, and the step that meets one moves with any change, so these runs say how often
   the column stops, not that a level or corner not run will not.

@@ -261,15 +261,18 @@ revision covers; the others stay open for the revisions that build them.
        small. With the new sequencer lines the 20 mV row itself stopped at 16.56 us with Sparse
        and 2 ns.
      - a run that cannot finish fails its row
-     - KLU with a 5 ns maximum step, time points at the ends of the dead-time and strobe timers,
-       and two inverters that square up each timer's edge in ``misca_phase``. A stall is one step
+     - KLU with a 5 ns maximum step, time points at the ends of the dead-time and strobe timers
+       and every 2 ns through the start-up, and two inverters that square up each timer's edge in
+       ``misca_phase``. A stall is one step
        whose Newton iterations diverge (into NaN inside PSP103), which ngspice retries from that
        iterate, so no smaller step mends it; the stalls met lie at the ends of the dead time and
-       the strobe timer and in the supply ramp (``doc/design_notes.rst``, Run time).
+       the strobe timer, in the supply ramp and in the start-up before the first CLK edge
+       (``doc/design_notes.rst``, Run time).
      - Eight levels at ss_cold from 0.05 to 0.65 V that no row names: none stopped, where Sparse
-       without the time points and the squared-up timers stopped 3; the ten column runs of the
-       clean-clone CI run of 7a85a67 ran through (``doc/design_notes.rst``, Run
-       time). Still open: a stall is not ruled out at a level or corner not run.
+       without the time points and the squared-up timers stopped 3; the tt run at 0.1 V, which
+       stopped at 133 ns without the start-up points, ran through with them; the ten column runs
+       of the clean-clone CI run of 3aa0da9 ran through (``doc/design_notes.rst``, Run time).
+       Still open: a stall is not ruled out at a level or corner not run.
 
 Review of the CPU work
 ----------------------

@@ -24,11 +24,12 @@ which runs inside the column benches through d_cosim on Icarus Verilog.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 7a85a67: `.ci/run` in a fresh clone
+The figures below come from the clean-clone CI run of commit 3aa0da9: `.ci/run` in a fresh clone
 in an empty folder with a copy of `shared/` beside it (8 cores, env -i, empty HOME, CI=true) under
 bash's `time`, which ran the whole of `signoff run signoff/misca.toml` and
 `signoff run signoff/misca_core.toml` and ended with exit 0 and SIGNOFF PASS on both (the lock
-check passed), in 1428 s (23.8 minutes) and 115.8 CPU minutes. The integrator core's two
+check passed), in 3422 s (57.0 minutes) and 291.0 CPU minutes, on a host that runs ngspice about
+2.5 times slower than the host of the earlier runs (Run time, below). The integrator core's two
 leaves, `misca_ota` and `misca_capsw`, are drawn (`layout/misca_core.py`) and simulated extracted
 (capacitance only) in every bench that holds the core. The swing bench has no core and is schematic, as are all other blocks in every bench,
 with estimated wire loads. The model rows come from the Python model, whose parameters the model
@@ -40,7 +41,7 @@ the row with the averaging by `benches/noise.py`, because ngspice has no periodi
 |---|---|---|---|---|---|---|---|
 | Gain decision at 20 mV, 0.3 V, 0.7 V | column | extracted core | correct | correct | correct | correct | met |
 | Code error, typical (20 mV, 0.3 V, 0.7 V) | column | extracted core | 8 LSB | 0.51, 0.34, 1.54 | | | met |
-| Code error, every corner (20 mV, 0.3 V, 0.7 V) | column | extracted core | 20 LSB | 0.51, 0.34, 1.54 | 11.2, 1.3, 1.6 | 13.9, 3.5, 8.8 | met |
+| Code error, every corner (20 mV, 0.3 V, 0.7 V) | column | extracted core | 20 LSB | 0.51, 0.34, 1.54 | 11.6, 0.8, 2.0 | 13.9, 3.5, 8.8 | met |
 | Code error near full scale (own row, 0.796 V at 1x) | column | extracted core | 8 LSB | 0.07 (code 4078) | | | met |
 | Column swing | swing | schematic | at least 1.0 V | 1.27 V | 1.22 V | 1.31 V | met |
 | OTA gain in the loop, worst configuration | core_loop | extracted core | at least 72 dB | 80.1 dB | 82.7 dB | 76.3 dB | met |
@@ -70,10 +71,10 @@ corrected by fixed constants taken once from the typical extracted core: VR = 0.
 bench references, and offsets of -190 LSB at 1x (which also adds back the 1x pedestal) and 74 LSB
 at 16x in the sequencer (`doc/design_notes.rst`). They were not taken again for this revision, so
 the codes moved a little from the run that set them (the design notes' Run time section has them
-lever by lever). The column codes are 1551, 1450, 3368 and 4078 at tt, 1411, 1329 and 3090 at
-ss_cold and 1717, 1596 and 3703 at ff_hot; against the run of b0c907c, before the timers' edges
-were squared up and the column bench took its time points at the timer ends, each moved by at
-most 2 LSB and the 0.85 V code by 5. The column's power is 270.7 uW, of which the flow's
+lever by lever). The column codes are 1551, 1450, 3368 and 4078 at tt, 1410, 1330 and 3090 at
+ss_cold and 1717, 1596 and 3703 at ff_hot; against the run of 7a85a67, without the time points
+through the start-up, the ss_cold codes at 20 mV and 0.3 V moved by 1 LSB and the others not at
+all. The column's power is 270.7 uW, of which the flow's
 clock tree draws 18.0 uW (`doc/design_notes.rst`, Sequencer). The flow bench runs once, so its figures stand in the tt
 column. The crossings of the supply, temperature and process ranges are in `doc/crossings.rst`.
 The OTA gain at the lowest supply when hot (71.90 dB at ff, 3.0 V, 85 C and 69.25 dB at ss,
@@ -83,29 +84,32 @@ their reasons. The datasheet is `doc/datasheet.rst`.
 ## Run time
 
 CI must land inside 120 minutes on a machine that may have two cores, so a whole `.ci/run` is
-held under 180 CPU minutes. The clean-clone run of 7a85a67 above took 115.0 minutes of user and
-0.8 of system time (bash's `time`) on 8 cores, inside that budget, and 23.8 minutes of wall time,
-inside the specification's aim of 30 on this host. The run of b0c907c, before the timers' edges
-were squared up and with the column on Sparse, took 149.7 CPU minutes and 31.1 minutes on another
-8-core host; a clean-clone run of its circuits (commit f782a02) on the host of 7a85a67 took 128.3
-and 26.1. The power row now reads the column run at 20 mV, so the
-whole-column run that the power bench repeated is gone. Earlier clean-clone runs with that bench
-read 209.5 CPU minutes on two cores (4af7333) and 262.2 on eight (37ba1e3) on another host. A run
+held under 180 CPU minutes. The clean-clone run of 3aa0da9 above took 289.4 minutes of user and
+1.6 of system time (bash's `time`) on 8 cores, above that budget, and 57.0 minutes of wall time,
+above the specification's aim of 30, on a host on which each ngspice bench of a minute or more
+took 2.1 to 2.8 times its CPU in the clean-clone run of 7a85a67 on another 8-core host, the
+benches unchanged since then included (decision 2.5, offset 2.8, core_loop 2.4, noise 2.7, model
+2.1 times). That run,
+of the same circuits without the time points through the start-up, took 115.8 CPU minutes and
+23.8 minutes; on this host the time points cost 5 % more CPU over the first 2 us of the tt 0.3 V
+run (121.8 against 115.5 s, side by side). No run of 7a85a67 was made on this host. The power row
+reads the column run at 20 mV, so no bench repeats a whole-column run. Earlier clean-clone runs
+read 209.5 CPU minutes on two cores (4af7333) and 262.2 on eight (37ba1e3) on other hosts. A run
 takes about 30 % more CPU beside seven others than alone, and CPU figures move by about a fifth
-between runs, so only runs side by side compare. CPU a bench in the run of 7a85a67, from the file
-times of each run folder (one thread a run):
+between runs on one host, so only runs side by side compare. CPU a bench in the run of 3aa0da9,
+from the file times of each run folder (one thread a run):
 
 | Bench | Runs | CPU each | CPU total |
 |---|---|---|---|
-| column | 3 levels x 3 corners + 0.85 V at tt | 6.9 to 11.0 min | 82.6 min |
-| planted faults | two model faults, the decision fault, the logic fault | | 8.1 min (runs only) |
-| decision | 3 corners + 30 samples | 0.2 to 0.3 min | 8.2 min |
-| model | 3 corners | 1.3 to 1.4 min | 4.0 min |
-| offset | 30 samples | 0.1 min | 3.2 min |
-| core_loop | 3 corners | 0.8 min | 2.4 min |
-| noise | 3 corners | 0.5 min | 1.5 min |
-| core_settle | 3 corners | 0.3 min | 1.0 min |
-| flow, swing, logic, layout, DRC, LVS, pytest, set-up, the fault copies' builds | 1 or 3 each | | about 5 min (the rest of the total) |
+| column | 3 levels x 3 corners + 0.85 V at tt | 14.6 to 28.4 min | 212.5 min |
+| planted faults | two model faults, the decision fault, the logic fault | | 12.0 min (runs only) |
+| decision | 3 corners + 30 samples | 0.5 to 0.8 min | 20.2 min |
+| offset | 30 samples | 0.2 to 0.4 min | 8.8 min |
+| model | 3 corners | 2.7 to 2.8 min | 8.3 min |
+| core_loop | 3 corners | 1.9 to 2.1 min | 5.8 min |
+| noise | 3 corners | 1.2 to 1.7 min | 4.1 min |
+| core_settle | 3 corners | 0.8 to 1.0 min | 2.6 min |
+| flow, swing, logic, layout, DRC, LVS, pytest, set-up, the fault copies' builds | 1 or 3 each | | about 17 min (the rest of the total) |
 
 The whole-column runs are almost three quarters of it, and a column run is almost all device
 evaluation (PSP103 about three quarters of it), about 3.2 Newton iterations a time point, a
@@ -116,10 +120,11 @@ sequencer's RTL, a run that ends once VALID rises, a 5 ns step cap, a decision b
 searches in ten strobes, three operating points in place of five in core_loop, the 5 ns step in
 offset, core_settle and the model, the CLK pin placed away from the power grid in the flow) and
 those that failed are in `doc/design_notes.rst` (Run time), with the codes before and after
-each. The column runs with KLU, a 5 ns step cap and time points at the ends of the timers, and
-the timers' edges are squared up by two inverters each: without those, Sparse stopped 3 of 8
-column runs at ss_cold at levels that no row names, and KLU the 0.7 V run at ss_cold (design
-notes, Stalls at the timer ends). Looser step tolerances would halve a column run, but they stall most runs: ngspice retries
+each. The column runs with KLU, a 5 ns step cap, time points at the ends of the timers and every
+2 ns through the start-up, and the timers' edges are squared up by two inverters each: without
+those, Sparse stopped 3 of 8 column runs at ss_cold at levels that no row names, KLU the 0.7 V
+run at ss_cold, and KLU without the start-up points the tt run at 0.1 V (design notes, Stalls at
+the timer ends). Looser step tolerances would halve a column run, but they stall most runs: ngspice retries
 a rejected step from its last Newton iterate, which the compiled PSP103 models read as it is, so
 one step whose iterations diverge stops the run (the design notes give the evidence).
 `make sweep` runs the column at 17 CDS differences that no row names (outside CI, about 250 to

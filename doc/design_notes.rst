@@ -632,7 +632,11 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   every 2 ns from 0 to 250 ns ran through (code 481, 3.02 LSB from its ideal). The column bench
   has that source since 3aa0da9; over the first 2 us of the tt 0.3 V run it costs 5 % more CPU
   (121.8 against 115.5 s, side by side). The clean-clone CI run of 3aa0da9 ran the ten column
-  runs through with each code within 1 LSB of the run of 7a85a67.
+  runs through with each code within 1 LSB of the run of 7a85a67. ``make sweep`` at 3aa0da9 ran
+  all 17 levels with the right gain, each code the same as in the sweep of 6c28770 and 0.1 V at
+  481 (errors 0.05 to 3.85 LSB), in 338 CPU minutes with eight runs side by side on the host of
+  that CI run, and ``signoff sim`` at ss_cold and ff_hot ran 8 mV, 0.1, 0.2 and 0.5 V through
+  (errors 0.77 to 12.1 LSB, each code within 1 LSB of 6c28770's).
   No setting makes a stall impossible: a stall is one step whose Newton iterations diverge
   inside PSP103, and the step that meets one moves with any change, so these runs say how often
   the column stops, not that a level or corner not run will not.

@@ -271,7 +271,8 @@ revision covers; the others stay open for the revisions that build them.
      - Eight levels at ss_cold from 0.05 to 0.65 V that no row names: none stopped, where Sparse
        without the time points and the squared-up timers stopped 3; the tt run at 0.1 V, which
        stopped at 133 ns without the start-up points, ran through with them; the ten column runs
-       of the clean-clone CI run of 3aa0da9 ran through (``doc/design_notes.rst``, Run time).
+       of the clean-clone CI run of 3aa0da9, ``make sweep`` at tt (17 levels) and 8 mV, 0.1, 0.2
+       and 0.5 V at ss_cold and ff_hot ran through (``doc/design_notes.rst``, Run time).
        Still open: a stall is not ruled out at a level or corner not run.
 
 Review of the CPU work

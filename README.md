@@ -127,8 +127,8 @@ run at ss_cold, and KLU without the start-up points the tt run at 0.1 V (design 
 the timer ends). Looser step tolerances would halve a column run, but they stall most runs: ngspice retries
 a rejected step from its last Newton iterate, which the compiled PSP103 models read as it is, so
 one step whose iterations diverge stops the run (the design notes give the evidence).
-`make sweep` runs the column at 17 CDS differences that no row names (outside CI, about 250 to
-290 CPU minutes).
+`make sweep` runs the column at 17 CDS differences that no row names (outside CI; 338 CPU minutes
+at 3aa0da9 on the host of its CI run, 243 to 288 on earlier hosts).
 
 ## Use
 

@@ -622,7 +622,8 @@ the table; the clean-clone CI run in the README gives the absolute figures. Code
   clean-clone CI run of 7a85a67 ran every column run through with each code within 2 LSB of the
   run of b0c907c (the 0.85 V code 5 LSB lower, 0.07 LSB from its ideal), in 82.6 CPU minutes for
   the ten against 93.6 for f782a02 on the same host.
-- **A stall in the start-up (corners every 2 ns up to the first edge).** ``make sweep`` at
+- **A stall in the start-up (corners every 2 ns up to the first edge).** These column runs have
+  the extracted core and every other block on its schematic. ``make sweep`` at
   6c28770 (the circuits and bench of 7a85a67) ran 16 of the 17 levels with the right gain and
   errors of 0.05 to 3.85 LSB, and stopped 0.1 V at 133.27 ns with a time step too small, 33 ns
   after the supplies end their ramp and RST_N rises, before the first CLK edge at 250 ns, where

@@ -91,7 +91,7 @@ took 2.1 to 2.8 times its CPU in the clean-clone run of 7a85a67 on another 8-cor
 benches unchanged since then included (decision 2.5, offset 2.8, core_loop 2.4, noise 2.7, model
 2.1 times). That run, of the same circuits without the time points through the start-up, took
 115.8 CPU minutes and 23.8 minutes; on this host the time points cost 5 % more CPU over the first 2 us of the tt 0.3 V
-run (121.8 against 115.5 s, side by side). No run of 7a85a67 was made on this host. The power row
+run (121.8 against 115.5 s, side by side). No run of 7a85a67 was made on this host. A second clean-clone run on the same host, of 09a9f43 (documents only after 3aa0da9), in a folder from `mktemp -d`, passed with the same codes in 47.0 minutes and 251.3 CPU minutes, also above the budget. The power row
 reads the column run at 20 mV, so no bench repeats a whole-column run. Earlier clean-clone runs
 read 209.5 CPU minutes on two cores (4af7333) and 262.2 on eight (37ba1e3) on other hosts. A run
 takes about 30 % more CPU beside seven others than alone, and CPU figures move by about a fifth
